@@ -1,0 +1,212 @@
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+BOLTZMANN_OVER_Q = 8.617333262e-5
+TAPS = {0: 0.6, 1: 0.7}
+
+LIVE_TAP_FRACTION = 0.20
+SETTLED_TAP_FRACTION = 0.05
+SETTLE_BAND = 0.01
+END_MATCH = 1e-3
+QUIET_FRACTION = 1e-3
+QUIET_WINDOW = 50e-6
+MIN_RECORD = 400e-6
+TIME_SLACK = 1e-9
+
+BOX_TEMPS = (0.0, 70.0)
+BOX_TEMP_TOLERANCE = 0.01
+LINE_SUPPLIES = (1.08, 1.32)
+LINE_SUPPLY_TOLERANCE = 1e-3
+
+LOOP_SIGN_LIMIT = 45.0
+
+
+class LoopResult(NamedTuple):
+    pm_deg: float
+    ugf_hz: float
+    loop_gain_db: float
+
+
+def _arrays(*arrays):
+    result = [np.asarray(array, dtype=float) for array in arrays]
+    length = len(result[0])
+    for array in result:
+        if array.ndim != 1 or len(array) != length:
+            raise MeasureError("arrays must be one-dimensional and of equal length")
+        if not np.all(np.isfinite(array)):
+            raise MeasureError("non-finite sample")
+    if length < 2:
+        raise MeasureError("fewer than 2 samples")
+    return result
+
+
+def tap_voltage(sel):
+    try:
+        return TAPS[int(sel)]
+    except (KeyError, ValueError, TypeError):
+        raise MeasureError(f"tap select must be 0 or 1, got {sel!r}") from None
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
+
+
+def vr1_floor(temp_c):
+    return 0.5 * thermal_voltage(temp_c) * math.log(8.0)
+
+
+def check_live(vref_dc, vr1_dc, tap, temp_c):
+    if not abs(vref_dc - tap) <= LIVE_TAP_FRACTION * tap:
+        raise MeasureError(
+            f"dead reference: vref_dc {vref_dc:.6g} V is not within 20 % of the {tap} V tap")
+    floor = vr1_floor(temp_c)
+    if not vr1_dc > floor:
+        raise MeasureError(
+            f"dead reference: vr1_dc {vr1_dc:.6g} V is not above {floor:.6g} V")
+
+
+def check_live_sweep(vr1, temp_c):
+    vr1, temp_c = np.broadcast_arrays(np.asarray(vr1, dtype=float),
+                                      np.asarray(temp_c, dtype=float))
+    floor = vr1_floor(temp_c)
+    dead = ~(vr1 > floor)
+    if np.any(dead):
+        index = int(np.argmax(dead))
+        raise MeasureError(
+            f"dead reference at point {index}: vr1 {vr1[index]:.6g} V is not above "
+            f"{floor[index]:.6g} V")
+
+
+def rising_crossing(x, y, level):
+    """First upward crossing of level by y, linearly interpolated in x."""
+    x, y = _arrays(x, y)
+    below = y < level
+    hits = np.nonzero(below[:-1] & ~below[1:])[0]
+    if len(hits) == 0:
+        raise MeasureError(f"no upward crossing of {level:.6g}")
+    index = hits[0]
+    fraction = (level - y[index]) / (y[index + 1] - y[index])
+    return x[index] + fraction * (x[index + 1] - x[index])
+
+
+def settling_time(time, vref, t_event, vref_dc, tap):
+    """Time from the event until vref stays within 1 % of the DC operating point."""
+    time, vref = _arrays(time, vref)
+
+    # guards, with slack for the rounding of the written time scale
+    if time[-1] - t_event < MIN_RECORD - TIME_SLACK:
+        raise MeasureError(
+            f"record ends {(time[-1] - t_event) * 1e6:.6g} us after the event, "
+            f"need {MIN_RECORD * 1e6:.0f} us")
+    if not abs(vref_dc - tap) <= SETTLED_TAP_FRACTION * tap:
+        raise MeasureError(f"vref_dc {vref_dc:.6g} V is not within 5 % of the {tap} V tap")
+    if not abs(vref[-1] - vref_dc) <= END_MATCH * vref_dc:
+        raise MeasureError(
+            f"final vref {vref[-1]:.6g} V is not within 0.1 % of vref_dc {vref_dc:.6g} V")
+
+    window_start = time[-1] - QUIET_WINDOW
+    tail = np.concatenate(([np.interp(window_start, time, vref)],
+                           vref[time > window_start]))
+    movement = tail.max() - tail.min()
+    if not movement < QUIET_FRACTION * vref_dc:
+        raise MeasureError(
+            f"vref still moves {movement * 1e3:.4g} mV over the last 50 us")
+
+    band = SETTLE_BAND * vref_dc
+    outside = np.abs(vref - vref_dc) > band
+    if not np.any(outside):
+        raise MeasureError("vref never leaves the 1 % band, no wake-up in the record")
+
+    # last exit from the band
+    index = int(np.nonzero(outside)[0][-1])
+    edge = vref_dc + math.copysign(band, vref[index] - vref_dc)
+    fraction = (edge - vref[index]) / (vref[index + 1] - vref[index])
+    t_settled = time[index] + fraction * (time[index + 1] - time[index])
+    return max(t_settled - t_event, 0.0)
+
+
+def vref_error_pct(vref_end, tap):
+    return (vref_end - tap) / tap * 100.0
+
+
+def vref_range(*sweeps):
+    values = [np.asarray(sweep, dtype=float) for sweep in sweeps]
+    if not values or any(len(value) == 0 for value in values):
+        raise MeasureError("no vref samples")
+    joined = np.concatenate(values)
+    if not np.all(np.isfinite(joined)):
+        raise MeasureError("non-finite vref sample")
+    return float(joined.min()), float(joined.max())
+
+
+def _check_span(scale, low, high, tolerance, label):
+    if abs(scale[0] - low) > tolerance or abs(scale[-1] - high) > tolerance:
+        raise MeasureError(
+            f"{label} sweep runs {scale[0]:.6g} to {scale[-1]:.6g}, "
+            f"must run {low:g} to {high:g}")
+
+
+def box_drift_ppm(temp, vref):
+    temp, vref = _arrays(temp, vref)
+    if np.any(np.diff(temp) <= 0):
+        raise MeasureError("temperature sweep is not ascending")
+    _check_span(temp, *BOX_TEMPS, BOX_TEMP_TOLERANCE, "temperature")
+    mean = vref.mean()
+    if not mean > 0:
+        raise MeasureError(f"mean vref {mean:.6g} V is not positive")
+    return (vref.max() - vref.min()) / (mean * (temp[-1] - temp[0])) * 1e6
+
+
+def line_regulation_pct(vdd, vref):
+    vdd, vref = _arrays(vdd, vref)
+    if np.any(np.diff(vdd) <= 0):
+        raise MeasureError("supply sweep is not ascending")
+    _check_span(vdd, *LINE_SUPPLIES, LINE_SUPPLY_TOLERANCE, "supply")
+    mean = vref.mean()
+    if not mean > 0:
+        raise MeasureError(f"mean vref {mean:.6g} V is not positive")
+    return (vref.max() - vref.min()) / mean * 100.0
+
+
+def phase_margin(freq, t_re, t_im):
+    """Worst phase margin over every unity crossing of the loop gain T."""
+    freq, t_re, t_im = _arrays(freq, t_re, t_im)
+    if not np.all(freq > 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must be positive and strictly increasing")
+
+    gain = t_re + 1j * t_im
+    magnitude = np.abs(gain)
+    if not magnitude[0] > 1:
+        raise MeasureError(f"|T| = {magnitude[0]:.6g} at the lowest frequency, not above 1")
+    if np.any(magnitude == 0):
+        raise MeasureError("|T| is zero at some frequency")
+
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > LOOP_SIGN_LIMIT:
+        raise MeasureError(
+            f"phase of T is {phase[0]:.4g} deg at the lowest frequency, loop sign is wrong")
+
+    # unity crossings, log|T| against log f
+    log_freq = np.log10(freq)
+    log_gain = np.log10(magnitude)
+    above = log_gain > 0
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if len(crossings) == 0:
+        raise MeasureError("|T| does not cross 1 in the record")
+
+    worst = None
+    for index in crossings:
+        fraction = -log_gain[index] / (log_gain[index + 1] - log_gain[index])
+        ugf = 10 ** (log_freq[index] + fraction * (log_freq[index + 1] - log_freq[index]))
+        margin = 180.0 + phase[index] + fraction * (phase[index + 1] - phase[index])
+        if worst is None or margin < worst[0]:
+            worst = (margin, ugf)
+
+    return LoopResult(float(worst[0]), float(worst[1]), float(20 * log_gain[0]))

@@ -1,0 +1,168 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from .measure import (
+    MeasureError,
+    box_drift_ppm,
+    check_live,
+    check_live_sweep,
+    line_regulation_pct,
+    phase_margin,
+    rising_crossing,
+    settling_time,
+    tap_voltage,
+    vref_error_pct,
+    vref_range,
+)
+from .waveform import DataError, read_scalars, read_table
+
+RAMP_EVENT_V = 1.08 - 0.5e-3
+
+
+class SetupError(ValueError):
+    pass
+
+
+def _env(name):
+    value = os.environ.get(name)
+    if value is None or not value.strip():
+        raise SetupError(f"{name} is not set")
+    return value.strip()
+
+
+def _env_float(name):
+    text = _env(name)
+    try:
+        value = float(text)
+    except ValueError:
+        raise SetupError(f"{name}='{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise SetupError(f"{name}='{text}' is not finite")
+    return value
+
+
+def _run_dir():
+    path = Path(_env("SIGNOFF_DIR"))
+    if not path.is_dir():
+        raise SetupError(f"SIGNOFF_DIR {path} is not a folder")
+    return path
+
+
+def _tap():
+    text = os.environ.get("SIGNOFF_SEL")
+    if text is None:
+        return tap_voltage(0)
+    if text.strip() not in ("0", "1"):
+        raise SetupError(f"SIGNOFF_SEL='{text}' must be 0 or 1")
+    return tap_voltage(int(text))
+
+
+def _live_sweep(path, scale, temp_c=None):
+    table = read_table(path, scale, ["vref", "vr1"])
+    try:
+        check_live_sweep(table["vr1"], table[scale] if temp_c is None else temp_c)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return table
+
+
+def vref_figures():
+    folder = _run_dir()
+    temp_c = _env_float("SIGNOFF_TEMP")
+
+    # temperature sweeps are judged at each point's own temperature
+    sweeps = {stem: _live_sweep(folder / f"{stem}.dat", "temp-sweep")
+              for stem in ("temp_lo", "temp_mid", "temp_hi")}
+    supply = _live_sweep(folder / "supply.dat", "v-sweep", temp_c)
+
+    low, high = vref_range(*(table["vref"] for table in sweeps.values()), supply["vref"])
+    mid = sweeps["temp_mid"]
+    return [
+        ("vref_min_v", low),
+        ("vref_max_v", high),
+        ("drift_ppm_c", box_drift_ppm(mid["temp-sweep"], mid["vref"])),
+        ("line_pct", line_regulation_pct(supply["v-sweep"], supply["vref"])),
+    ]
+
+
+def _settle_figures(table, operating_point, t_event):
+    tap = _tap()
+    temp_c = _env_float("SIGNOFF_TEMP")
+    vref_dc = operating_point["vref_dc"]
+    check_live(vref_dc, operating_point["vr1_dc"], tap, temp_c)
+    print(f"event at {t_event * 1e6:.6g} us, vref_dc {vref_dc:.6g} V", file=sys.stderr)
+
+    t_settle = settling_time(table["time"], table["vref"], t_event, vref_dc, tap)
+    return [
+        ("t_settle_us", t_settle * 1e6),
+        ("vref_error_pct", vref_error_pct(table["vref"][-1], tap)),
+    ]
+
+
+def wake_figures():
+    folder = _run_dir()
+    table = read_table(folder / "wake.dat", "time", ["vref", "en", "vdd"])
+    operating_point = read_scalars(folder / "wake_op.txt", ["vref_dc", "vr1_dc"])
+
+    # enable threshold follows vdd at each sample
+    t_event = rising_crossing(table["time"], table["en"] - 0.5 * table["vdd"], 0.0)
+    return _settle_figures(table, operating_point, t_event)
+
+
+def ramp_figures():
+    folder = _run_dir()
+    table = read_table(folder / "ramp.dat", "time", ["vref", "vdd"])
+    operating_point = read_scalars(folder / "ramp_op.txt", ["vref_dc", "vr1_dc"])
+
+    # the 1.08 V ramp ends exactly at 1.08 V, so trigger 0.5 mV below it
+    t_event = rising_crossing(table["time"], table["vdd"], RAMP_EVENT_V)
+    return _settle_figures(table, operating_point, t_event)
+
+
+def loop_figures():
+    folder = _run_dir()
+    table = read_table(folder / "loop.dat", "frequency", ["t_re", "t_im"])
+    result = phase_margin(table["frequency"], table["t_re"], table["t_im"])
+    return [
+        ("pm_deg", result.pm_deg),
+        ("ugf_hz", result.ugf_hz),
+        ("loop_gain_db", result.loop_gain_db),
+    ]
+
+
+BENCHES = {
+    "vref": vref_figures,
+    "wake": wake_figures,
+    "ramp": ramp_figures,
+    "loop": loop_figures,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m arete_ref.post",
+        description="Post-process one arete-ref bench run in SIGNOFF_DIR.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+
+    try:
+        figures = BENCHES[args.bench]()
+    except (DataError, MeasureError, SetupError) as error:
+        print(f"{args.bench}: no value: {error}", file=sys.stderr)
+        return 1
+
+    # print only once every figure is known and finite
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"{args.bench}: no value: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,28 @@
+.subckt startup vdd vss en pg ng gn vbe
+
+* enable inverter
+xmpi enb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xmni enb en vss vss sg13_lv_nmos w=0.5u l=0.5u
+
+* vbe sense: e is high while the ptat loop runs and vbe is still dead
+xmpe e pg vdd vdd sg13_lv_pmos w=0.3u l=40u
+xmne e vbe vss vss sg13_lv_nmos w=1u l=1u
+
+* live flag: high once pg pulls up and e is low
+xmpu live pg vdd vdd sg13_lv_pmos w=1u l=16u
+xmnd live e vss vss sg13_lv_nmos w=1u l=1u
+xmnk live vss vss vss sg13_lv_nmos w=0.3u l=2u
+xmnc live enb vss vss sg13_lv_nmos w=0.5u l=0.5u
+
+* injection into ng, cut by en
+xmpj1 j1 live vdd vdd sg13_lv_pmos w=0.3u l=10u
+xmpj2 ng enb j1 vdd sg13_lv_pmos w=0.5u l=0.5u
+
+* gn follows pg until both loops are live
+xmpt gn live pg vdd sg13_lv_pmos w=1u l=0.5u
+
+* wire load estimates
+xclive live vss cparasitic c=5f
+xce e vss cparasitic c=5f
+
+.ends startup
