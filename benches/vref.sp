@@ -1,0 +1,48 @@
+arete-ref vref: live dc point, temperature and supply sweeps
+.param vdd=1.2 sel=0
+.include $ROOT/cells/arete_ref.sp
+
+vsup vdd 0 dc {vdd}
+
+* pins follow the supply through the sweeps
+een en_src 0 vdd 0 1
+ren en_src en 10k
+esel sel_src 0 vdd 0 {sel}
+rsel sel_src sel 10k
+xdut vdd 0 en sel vref arete_ref
+cload vref 0 1p
+
+* live state, as the start-up leaves it
+.nodeset v(xdut.pg)={vdd-0.45} v(xdut.gn)={vdd-0.45} v(xdut.ng)=0.2
+.nodeset v(xdut.vbe)=0.65 v(xdut.pcas)={vdd-0.75} v(xdut.ncas)=0.75
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+op
+print v(vref) v(xdut.xptat.ns) v(xdut.vbe) v(xdut.ng) v(xdut.pg) v(xdut.gn)
+
+* box at the corner supply and at both supply ends
+dc temp 0 70 2
+
+let vr1 = v(xdut.xptat.ns)
+wrdata temp_mid.dat vref vr1
+alter vsup dc = 1.08
+dc temp 0 70 2
+
+let vr1 = v(xdut.xptat.ns)
+wrdata temp_lo.dat vref vr1
+alter vsup dc = 1.32
+dc temp 0 70 2
+
+let vr1 = v(xdut.xptat.ns)
+wrdata temp_hi.dat vref vr1
+
+* line at the corner temperature
+dc vsup 1.08 1.32 0.02
+
+let vr1 = v(xdut.xptat.ns)
+wrdata supply.dat vref vr1
+.endc
+.end
