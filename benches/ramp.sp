@@ -1,0 +1,31 @@
+arete-ref ramp: supply from 0 V in 10 us, en tied high
+.param vdd=1.2 sel=0
+.include $ROOT/cells/arete_ref.sp
+
+* dc value for the live point, ramp for the transient
+vsup vdd 0 dc {vdd} pwl(0 0 5u 0 15u {vdd})
+ren vdd en 10k
+esel sel_src 0 vdd 0 {sel}
+rsel sel_src sel 10k
+xdut vdd 0 en sel vref arete_ref
+cload vref 0 1p
+
+.nodeset v(xdut.pg)={vdd-0.45} v(xdut.gn)={vdd-0.45} v(xdut.ng)=0.2
+.nodeset v(xdut.vbe)=0.65 v(xdut.pcas)={vdd-0.75} v(xdut.ncas)=0.75
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+op
+let vr1 = v(xdut.xptat.ns)
+echo "vref_dc = $&v(vref)" > ramp_op.txt
+echo "vr1_dc = $&vr1" >> ramp_op.txt
+
+save vref vdd xdut.xptat.ns
+tran 0.2u 460u 0 0.5u
+let vr1 = v(xdut.xptat.ns)
+wrdata ramp.dat vref vdd vr1
+.endc
+.end

@@ -1,0 +1,34 @@
+arete-ref wake: enable edge from power-down, vdd steady
+.param vdd=1.2 sel=0
+.include $ROOT/cells/arete_ref.sp
+
+vsup vdd 0 dc {vdd}
+
+* en: dc value for the live point, pulse for the transient
+ven en_src 0 dc {vdd} pulse(0 {vdd} 20u 1u 1u 1 2)
+ren en_src en 10k
+esel sel_src 0 vdd 0 {sel}
+rsel sel_src sel 10k
+xdut vdd 0 en sel vref arete_ref
+cload vref 0 1p
+
+.nodeset v(xdut.pg)={vdd-0.45} v(xdut.gn)={vdd-0.45} v(xdut.ng)=0.2
+.nodeset v(xdut.vbe)=0.65 v(xdut.pcas)={vdd-0.75} v(xdut.ncas)=0.75
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* settled value from the live dc point of the same circuit
+op
+let vr1 = v(xdut.xptat.ns)
+echo "vref_dc = $&v(vref)" > wake_op.txt
+echo "vr1_dc = $&vr1" >> wake_op.txt
+
+save vref en vdd xdut.xptat.ns
+tran 0.2u 460u 0 0.5u
+let vr1 = v(xdut.xptat.ns)
+wrdata wake.dat vref en vdd vr1
+.endc
+.end
