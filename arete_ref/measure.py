@@ -210,3 +210,20 @@ def phase_margin(freq, t_re, t_im):
             worst = (margin, ugf)
 
     return LoopResult(float(worst[0]), float(worst[1]), float(20 * log_gain[0]))
+
+
+def psrr_db(gain):
+    """Supply rejection from the magnitude of vref over vdd."""
+    if not (math.isfinite(gain) and gain > 0):
+        raise MeasureError(f"supply gain {gain!r} is not a positive number")
+    return -20.0 * math.log10(gain)
+
+
+def supply_current(ammeter_a, allow_zero=False):
+    """Current drawn from a supply, from an ammeter that reads negative while it delivers."""
+    if not math.isfinite(ammeter_a):
+        raise MeasureError(f"supply current {ammeter_a!r} is not finite")
+    drawn = -ammeter_a
+    if drawn < 0 or (drawn == 0 and not allow_zero):
+        raise MeasureError(f"supply reads {ammeter_a:.6g} A, it must deliver current")
+    return drawn

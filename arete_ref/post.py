@@ -11,6 +11,8 @@ from .measure import (
     check_live_sweep,
     line_regulation_pct,
     phase_margin,
+    psrr_db,
+    supply_current,
     rising_crossing,
     settling_time,
     tap_voltage,
@@ -20,6 +22,7 @@ from .measure import (
 from .waveform import DataError, read_scalars, read_table
 
 RAMP_EVENT_V = 1.08 - 0.5e-3
+POWER_DOWN_FRACTION = 0.05
 
 
 class SetupError(ValueError):
@@ -122,8 +125,14 @@ def ramp_figures():
     return _settle_figures(table, operating_point, t_event)
 
 
+def _check_live_point(operating_point, vref_key="vref_dc", vr1_key="vr1_dc"):
+    check_live(operating_point[vref_key], operating_point[vr1_key], _tap(),
+               _env_float("SIGNOFF_TEMP"))
+
+
 def loop_figures():
     folder = _run_dir()
+    _check_live_point(read_scalars(folder / "loop_op.txt", ["vref_dc", "vr1_dc"]))
     table = read_table(folder / "loop.dat", "frequency", ["t_re", "t_im"])
     result = phase_margin(table["frequency"], table["t_re"], table["t_im"])
     return [
@@ -133,11 +142,37 @@ def loop_figures():
     ]
 
 
+def psrr_figures():
+    folder = _run_dir()
+    point = read_scalars(folder / "psrr.txt", ["vref_dc", "vr1_dc", "gain_1khz"])
+    _check_live_point(point)
+    return [("psrr_db", psrr_db(point["gain_1khz"]))]
+
+
+def idd_figures():
+    folder = _run_dir()
+    point = read_scalars(folder / "idd.txt", ["idd_on_a", "istart_on_a", "vref_on", "vr1_on",
+                                              "idd_off_a", "vref_off"])
+    _check_live_point(point, "vref_on", "vr1_on")
+    tap = _tap()
+    if not abs(point["vref_off"]) <= POWER_DOWN_FRACTION * tap:
+        raise MeasureError(f"vref {point['vref_off']:.6g} V in power-down, not clamped to vss")
+
+    # the supply delivers current, so its ammeter reads negative
+    return [
+        ("idd_ua", supply_current(point["idd_on_a"]) * 1e6),
+        ("idd_off_na", supply_current(point["idd_off_a"]) * 1e9),
+        ("istart_na", supply_current(point["istart_on_a"], allow_zero=True) * 1e9),
+    ]
+
+
 BENCHES = {
     "vref": vref_figures,
     "wake": wake_figures,
     "ramp": ramp_figures,
     "loop": loop_figures,
+    "psrr": psrr_figures,
+    "idd": idd_figures,
 }
 
 

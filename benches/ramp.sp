@@ -10,8 +10,8 @@ rsel sel_src sel 10k
 xdut vdd 0 en sel vref arete_ref
 cload vref 0 1p
 
-.nodeset v(xdut.pg)={vdd-0.45} v(xdut.gn)={vdd-0.45} v(xdut.ng)=0.2
-.nodeset v(xdut.vbe)=0.65 v(xdut.pcas)={vdd-0.75} v(xdut.ncas)=0.75
+.nodeset v(xdut.xcore.pg)={vdd-0.45} v(xdut.gn)={vdd-0.45} v(xdut.xcore.ng)=0.2
+.nodeset v(xdut.xcore.vbe)=0.65 v(xdut.xcore.pcas)={vdd-0.75} v(xdut.xcore.ncas)=0.75
 
 .control
 set wr_singlescale
@@ -19,13 +19,13 @@ set wr_vecnames
 option numdgt=7
 
 op
-let vr1 = v(xdut.xptat.ns)
+let vr1 = v(xdut.xcore.xptat.ns)
 echo "vref_dc = $&v(vref)" > ramp_op.txt
 echo "vr1_dc = $&vr1" >> ramp_op.txt
 
-save vref vdd xdut.xptat.ns
+save vref vdd xdut.xcore.xptat.ns
 tran 0.2u 460u 0 0.5u
-let vr1 = v(xdut.xptat.ns)
+let vr1 = v(xdut.xcore.xptat.ns)
 wrdata ramp.dat vref vdd vr1
 .endc
 .end

@@ -13,36 +13,35 @@ xdut vdd 0 en sel vref arete_ref
 cload vref 0 1p
 
 * live state, as the start-up leaves it
-.nodeset v(xdut.pg)={vdd-0.45} v(xdut.gn)={vdd-0.45} v(xdut.ng)=0.2
-.nodeset v(xdut.vbe)=0.65 v(xdut.pcas)={vdd-0.75} v(xdut.ncas)=0.75
+.nodeset v(xdut.xcore.pg)={vdd-0.45} v(xdut.gn)={vdd-0.45} v(xdut.xcore.ng)=0.2
+.nodeset v(xdut.xcore.vbe)=0.65 v(xdut.xcore.pcas)={vdd-0.75} v(xdut.xcore.ncas)=0.75
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 op
-print v(vref) v(xdut.xptat.ns) v(xdut.vbe) v(xdut.ng) v(xdut.pg) v(xdut.gn)
 
 * box at the corner supply and at both supply ends
 dc temp 0 70 2
 
-let vr1 = v(xdut.xptat.ns)
+let vr1 = v(xdut.xcore.xptat.ns)
 wrdata temp_mid.dat vref vr1
 alter vsup dc = 1.08
 dc temp 0 70 2
 
-let vr1 = v(xdut.xptat.ns)
+let vr1 = v(xdut.xcore.xptat.ns)
 wrdata temp_lo.dat vref vr1
 alter vsup dc = 1.32
 dc temp 0 70 2
 
-let vr1 = v(xdut.xptat.ns)
+let vr1 = v(xdut.xcore.xptat.ns)
 wrdata temp_hi.dat vref vr1
 
 * line at the corner temperature
 dc vsup 1.08 1.32 0.02
 
-let vr1 = v(xdut.xptat.ns)
+let vr1 = v(xdut.xcore.xptat.ns)
 wrdata supply.dat vref vr1
 .endc
 .end

@@ -12,8 +12,8 @@ rsel sel_src sel 10k
 xdut vdd 0 en sel vref arete_ref
 cload vref 0 1p
 
-.nodeset v(xdut.pg)={vdd-0.45} v(xdut.gn)={vdd-0.45} v(xdut.ng)=0.2
-.nodeset v(xdut.vbe)=0.65 v(xdut.pcas)={vdd-0.75} v(xdut.ncas)=0.75
+.nodeset v(xdut.xcore.pg)={vdd-0.45} v(xdut.gn)={vdd-0.45} v(xdut.xcore.ng)=0.2
+.nodeset v(xdut.xcore.vbe)=0.65 v(xdut.xcore.pcas)={vdd-0.75} v(xdut.xcore.ncas)=0.75
 
 .control
 set wr_singlescale
@@ -22,13 +22,13 @@ option numdgt=7
 
 * settled value from the live dc point of the same circuit
 op
-let vr1 = v(xdut.xptat.ns)
+let vr1 = v(xdut.xcore.xptat.ns)
 echo "vref_dc = $&v(vref)" > wake_op.txt
 echo "vr1_dc = $&vr1" >> wake_op.txt
 
-save vref en vdd xdut.xptat.ns
+save vref en vdd xdut.xcore.xptat.ns
 tran 0.2u 460u 0 0.5u
-let vr1 = v(xdut.xptat.ns)
+let vr1 = v(xdut.xcore.xptat.ns)
 wrdata wake.dat vref en vdd vr1
 .endc
 .end

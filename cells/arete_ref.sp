@@ -1,7 +1,13 @@
 .subckt arete_ref vdd vss en sel vref
-xptat vdd vss pg pcas ncas ng ptat_gen
-xntc vdd vss pg pcas ng gn vbe ntc_gen
-xsum vdd vss pg pcas gn sel vref sum_out
-xstart vdd vss en pg ng gn vbe startup
-xoff vdd vss en pg pcas ncas ng gn vref pwrdn
+xcore vdd vss en sel vref gn gn vdd arete_ref_core
 .ends arete_ref
+
+* the ota output (go) and the start-up's supply (vdd_start) are brought out
+* for the loop and supply-current benches, and tied in arete_ref
+.subckt arete_ref_core vdd vss en sel vref go gn vdd_start
+xptat vdd vss pg pcas ncas ng ptat_gen
+xntc vdd vss pg pcas ng go gn vbe ntc_gen
+xsum vdd vss pg pcas gn sel vref sum_out
+xstart vdd_start vss en pg ng gn vbe startup
+xoff vdd vss en pg pcas ncas ng gn vref pwrdn
+.ends arete_ref_core

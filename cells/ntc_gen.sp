@@ -1,17 +1,17 @@
 .include rhigh_strings.sp
 
-.subckt ntc_gen vdd vss pg pcas ng gn vbe
+.subckt ntc_gen vdd vss pg pcas ng go gn vbe
 
 * ota tail, one pair-unit copy of i_ptat
 xmnt tail ng vss vss sg13_lv_nmos w=5u l=10u
 
 * input pair, 16 um2 for offset; v(r2) on the diode side is the + input
 xmnoa oa vr2 tail vss sg13_lv_nmos w=4u l=4u
-xmnob gn vbe tail vss sg13_lv_nmos w=4u l=4u
+xmnob go vbe tail vss sg13_lv_nmos w=4u l=4u
 
 * mirror load
 xmpoa oa oa vdd vdd sg13_lv_pmos w=2u l=8u
-xmpob gn oa vdd vdd sg13_lv_pmos w=2u l=8u
+xmpob go oa vdd vdd sg13_lv_pmos w=2u l=8u
 
 * i_ntc source, same unit as the ptat mirror
 xmp3 p3 gn vdd vdd sg13_lv_pmos w=4u l=16u
@@ -26,10 +26,11 @@ xq1c vbe vbe vss vss npn13G2
 xq1d vbe vbe vss vss npn13G2
 
 * dominant pole, to vdd so supply ripple moves gate and source together
-xcc vdd gn cap_cmim w=36u l=36u
+xcc vdd go cap_cmim w=36u l=36u
 
 * wire load estimates
-xcgn gn vss cparasitic c=10f
+xcgo go vss cparasitic c=5f
+xcgn gn vss cparasitic c=5f
 xcvr2 vr2 vss cparasitic c=10f
 xcvbe vbe vss cparasitic c=5f
 xcoa oa vss cparasitic c=5f

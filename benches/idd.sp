@@ -1,0 +1,34 @@
+arete-ref idd: enabled and settled, then powered down
+.param vdd=1.2 sel=0
+.include $ROOT/cells/arete_ref.sp
+
+vsup vdd 0 dc {vdd}
+ven en_src 0 pulse(0 {vdd} 10u 1u 1u 300u 1)
+ren en_src en 10k
+esel sel_src 0 vdd 0 {sel}
+rsel sel_src sel 10k
+
+* start-up supply through its own ammeter
+vstart vdd_start vdd dc 0
+xdut vdd 0 en sel vref gn gn vdd_start arete_ref_core
+cload vref 0 1p
+
+.control
+save vref xdut.xptat.ns vsup#branch vstart#branch
+tran 0.2u 460u 0 0.5u
+
+meas tran idd_on avg i(vsup) from=250u to=300u
+meas tran istart_on avg i(vstart) from=250u to=300u
+meas tran vref_on find v(vref) at=300u
+meas tran vr1_on find v(xdut.xptat.ns) at=300u
+meas tran idd_off avg i(vsup) from=410u to=460u
+meas tran vref_off find v(vref) at=460u
+
+echo "idd_on_a = $&idd_on" > idd.txt
+echo "istart_on_a = $&istart_on" >> idd.txt
+echo "vref_on = $&vref_on" >> idd.txt
+echo "vr1_on = $&vr1_on" >> idd.txt
+echo "idd_off_a = $&idd_off" >> idd.txt
+echo "vref_off = $&vref_off" >> idd.txt
+.endc
+.end

@@ -1,0 +1,25 @@
+arete-ref psrr: supply to vref at 1 kHz
+.param vdd=1.2 sel=0
+.include $ROOT/cells/arete_ref.sp
+
+vsup vdd 0 dc {vdd} ac 1
+ren vdd en 10k
+esel sel_src 0 vdd 0 {sel}
+rsel sel_src sel 10k
+xdut vdd 0 en sel vref arete_ref
+cload vref 0 1p
+
+.nodeset v(xdut.xcore.pg)={vdd-0.45} v(xdut.gn)={vdd-0.45} v(xdut.xcore.ng)=0.2
+.nodeset v(xdut.xcore.vbe)=0.65 v(xdut.xcore.pcas)={vdd-0.75} v(xdut.xcore.ncas)=0.75
+
+.control
+op
+let vr1 = v(xdut.xcore.xptat.ns)
+echo "vref_dc = $&v(vref)" > psrr.txt
+echo "vr1_dc = $&vr1" >> psrr.txt
+
+ac lin 1 1k 1k
+let gain = mag(v(vref))
+echo "gain_1khz = $&gain" >> psrr.txt
+.endc
+.end
