@@ -3,15 +3,15 @@
 .subckt ntc_gen vdd vss pg pcas ng go gn vbe
 
 * ota tail, one pair-unit copy of i_ptat
-xmnt tail ng vss vss sg13_lv_nmos w=5u l=10u
+xmnt tail ng vss vss sg13_lv_nmos w=0.625u l=10u
 
 * input pair, 16 um2 for offset; v(r2) on the diode side is the + input
 xmnoa oa vr2 tail vss sg13_lv_nmos w=4u l=4u
 xmnob go vbe tail vss sg13_lv_nmos w=4u l=4u
 
 * mirror load
-xmpoa oa oa vdd vdd sg13_lv_pmos w=2u l=8u
-xmpob go oa vdd vdd sg13_lv_pmos w=2u l=8u
+xmpoa oa oa vdd vdd sg13_lv_pmos w=1u l=4u
+xmpob go oa vdd vdd sg13_lv_pmos w=1u l=4u
 
 * i_ntc source, same unit as the ptat mirror
 xmp3 p3 gn vdd vdd sg13_lv_pmos w=4u l=16u
@@ -26,7 +26,7 @@ xq1c vbe vbe vss vss npn13G2
 xq1d vbe vbe vss vss npn13G2
 
 * dominant pole, to vdd so supply ripple moves gate and source together
-xcc vdd go cap_cmim w=36u l=36u
+xcc vdd go cap_cmim w=40u l=40u
 
 * wire load estimates
 xcgo go vss cparasitic c=5f

@@ -29,13 +29,13 @@ xmn2h d2 ng ns vss sg13_lv_nmos w=5u l=10u
 xr1 ns vss vss r1_string
 
 * cascode bias, fed from ng so that start-up current also opens the cascodes
-xmnb1 pcas ng vss vss sg13_lv_nmos w=1.25u l=10u
+xmnb1 pcas ng vss vss sg13_lv_nmos w=2.5u l=10u
 xmpb1 pcas pcas vdd vdd sg13_lv_pmos w=1u l=60u
 xmpb2 ncas pcas vdd vdd sg13_lv_pmos w=1u l=60u
 
 * replica of mnc2 over mn1 at five times the density puts d2 near ng + v(r1)
-xmnb2 ncas ncas nr vss sg13_lv_nmos w=1u l=1u
-xmnb3 nr nr vss vss sg13_lv_nmos w=0.5u l=20u
+xmnb2 ncas ncas nr vss sg13_lv_nmos w=2u l=1u
+xmnb3 nr nr vss vss sg13_lv_nmos w=1u l=20u
 
 * wire load estimates
 xcpg pg vss cparasitic c=10f

@@ -220,12 +220,12 @@ xs161 n162 n161 bn rhigh w=1u l=20u
 xs162 top n162 bn rhigh w=1u l=20u
 .ends r2_string
 
-.subckt ntc_gen vdd vss pg pcas ng gn vbe
-xmnt tail ng vss vss sg13_lv_nmos w=5u l=10u
+.subckt ntc_gen vdd vss pg pcas ng go gn vbe
+xmnt tail ng vss vss sg13_lv_nmos w=0.625u l=10u
 xmnoa oa vr2 tail vss sg13_lv_nmos w=4u l=4u
-xmnob gn vbe tail vss sg13_lv_nmos w=4u l=4u
-xmpoa oa oa vdd vdd sg13_lv_pmos w=2u l=8u
-xmpob gn oa vdd vdd sg13_lv_pmos w=2u l=8u
+xmnob go vbe tail vss sg13_lv_nmos w=4u l=4u
+xmpoa oa oa vdd vdd sg13_lv_pmos w=1u l=4u
+xmpob go oa vdd vdd sg13_lv_pmos w=1u l=4u
 xmp3 p3 gn vdd vdd sg13_lv_pmos w=4u l=16u
 xmpc3 vr2 pcas p3 vdd sg13_lv_pmos w=4u l=2u
 xr2 vr2 vss vss r2_string
@@ -234,8 +234,9 @@ xq1a vbe vbe vss vss npn13G2
 xq1b vbe vbe vss vss npn13G2
 xq1c vbe vbe vss vss npn13G2
 xq1d vbe vbe vss vss npn13G2
-xcc vdd gn cap_cmim w=36u l=36u
-xcgn gn vss cparasitic c=10f
+xcc vdd go cap_cmim w=40u l=40u
+xcgo go vss cparasitic c=5f
+xcgn gn vss cparasitic c=5f
 xcvr2 vr2 vss cparasitic c=10f
 xcvbe vbe vss cparasitic c=5f
 xcoa oa vss cparasitic c=5f
@@ -382,6 +383,7 @@ xmpu live pg vdd vdd sg13_lv_pmos w=1u l=16u
 xmnd live e vss vss sg13_lv_nmos w=1u l=1u
 xmnk live vss vss vss sg13_lv_nmos w=0.3u l=2u
 xmnc live enb vss vss sg13_lv_nmos w=0.5u l=0.5u
+xcl live vss cap_cmim w=10u l=10u
 xmpj1 j1 live vdd vdd sg13_lv_pmos w=0.3u l=10u
 xmpj2 ng enb j1 vdd sg13_lv_pmos w=0.5u l=0.5u
 xmpt gn live pg vdd sg13_lv_pmos w=1u l=0.5u

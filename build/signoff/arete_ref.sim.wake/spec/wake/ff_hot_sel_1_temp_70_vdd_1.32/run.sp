@@ -13,12 +13,15 @@
 .include cells.spice
 .param vdd=1.2 sel=0
 .subckt arete_ref vdd vss en sel vref
-xptat vdd vss pg pcas ncas ng ptat_gen
-xntc vdd vss pg pcas ng gn vbe ntc_gen
-xsum vdd vss pg pcas gn sel vref sum_out
-xstart vdd vss en pg ng gn vbe startup
-xoff vdd vss en pg pcas ncas ng gn vref pwrdn
+xcore vdd vss en sel vref gn gn vdd arete_ref_core
 .ends arete_ref
+.subckt arete_ref_core vdd vss en sel vref go gn vdd_start
+xptat vdd vss pg pcas ncas ng ptat_gen
+xntc vdd vss pg pcas ng go gn vbe ntc_gen
+xsum vdd vss pg pcas gn sel vref sum_out
+xstart vdd_start vss en pg ng gn vbe startup
+xoff vdd vss en pg pcas ncas ng gn vref pwrdn
+.ends arete_ref_core
 vsup vdd 0 dc {vdd}
 ven en_src 0 dc {vdd} pulse(0 {vdd} 20u 1u 1u 1 2)
 ren en_src en 10k
@@ -26,19 +29,19 @@ esel sel_src 0 vdd 0 {sel}
 rsel sel_src sel 10k
 xdut vdd 0 en sel vref arete_ref
 cload vref 0 1p
-.nodeset v(xdut.pg)={vdd-0.45} v(xdut.gn)={vdd-0.45} v(xdut.ng)=0.2
-.nodeset v(xdut.vbe)=0.65 v(xdut.pcas)={vdd-0.75} v(xdut.ncas)=0.75
+.nodeset v(xdut.xcore.pg)={vdd-0.45} v(xdut.gn)={vdd-0.45} v(xdut.xcore.ng)=0.2
+.nodeset v(xdut.xcore.vbe)=0.65 v(xdut.xcore.pcas)={vdd-0.75} v(xdut.xcore.ncas)=0.75
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 op
-let vr1 = v(xdut.xptat.ns)
+let vr1 = v(xdut.xcore.xptat.ns)
 echo "vref_dc = $&v(vref)" > wake_op.txt
 echo "vr1_dc = $&vr1" >> wake_op.txt
-save vref en vdd xdut.xptat.ns
+save vref en vdd xdut.xcore.xptat.ns
 tran 0.2u 460u 0 0.5u
-let vr1 = v(xdut.xptat.ns)
+let vr1 = v(xdut.xcore.xptat.ns)
 wrdata wake.dat vref en vdd vr1
 .endc
 .param vdd=1.32

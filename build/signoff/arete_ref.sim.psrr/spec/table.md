@@ -1,3 +1,3 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| supply to VREF at 1 kHz | at least 30 | 43.304 | dB | tt sel=1 | 43.304 | 44.624 | met on the schematic |
+| supply to VREF at 1 kHz | at least 30 | 40.628 | dB | ff_hot sel=1 | 40.628 | 41.729 | met on the schematic |
