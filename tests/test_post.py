@@ -129,6 +129,55 @@ def test_loop_guards(run_post, case, message):
     assert_no_value(run_post("loop", case), message)
 
 
+def test_loop_dead(run_post):
+    assert_no_value(run_post("loop", "loop_dead"), "dead reference")
+
+
+def test_loop_needs_operating_point(run_post):
+    assert_no_value(run_post("loop", "loop_two_pole", remove=["loop_op.txt"]), "loop_op.txt")
+
+
+# psrr bench
+def test_psrr(run_post):
+    values = figures(run_post("psrr", "psrr_40db"))
+    assert list(values) == ["psrr_db"]
+    assert values["psrr_db"] == pytest.approx(40.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("psrr_dead", "dead reference"),
+    ("psrr_zero_gain", "not a positive number"),
+])
+def test_psrr_guards(run_post, case, message):
+    assert_no_value(run_post("psrr", case), message)
+
+
+def test_psrr_missing_file(run_post):
+    assert_no_value(run_post("psrr", "loop_two_pole"), "psrr.txt")
+
+
+# idd bench
+@pytest.mark.parametrize("case, idd_ua, off_na, start_na", [
+    ("idd_live", 0.82, 3.5, 4.5),
+    ("idd_off_high", 0.82, 42.0, 30.0),
+])
+def test_idd(run_post, case, idd_ua, off_na, start_na):
+    values = figures(run_post("idd", case))
+    assert list(values) == ["idd_ua", "idd_off_na", "istart_na"]
+    assert values["idd_ua"] == pytest.approx(idd_ua, rel=1e-5)
+    assert values["idd_off_na"] == pytest.approx(off_na, rel=1e-5)
+    assert values["istart_na"] == pytest.approx(start_na, rel=1e-5)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("idd_dead", "dead reference"),
+    ("idd_wrong_sign", "must deliver current"),
+    ("idd_not_clamped", "not clamped"),
+])
+def test_idd_guards(run_post, case, message):
+    assert_no_value(run_post("idd", case), message)
+
+
 # setup
 def test_missing_run_folder(run_post):
     assert_no_value(run_post("loop", "loop_two_pole", SIGNOFF_DIR=None), "SIGNOFF_DIR")

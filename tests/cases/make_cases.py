@@ -125,11 +125,26 @@ def poles_gain(freq, dc_gain, poles):
     return gain
 
 
-def loop_folder(name, freq, gain):
+def loop_folder(name, freq, gain, vr1_dc=VR1_27C):
     write_table(HERE / name / "loop.dat", {
         "frequency": freq,
         "t_re": gain.real,
         "t_im": gain.imag,
+    })
+    write_scalars(HERE / name / "loop_op.txt", {"vref_dc": VREF_DC, "vr1_dc": vr1_dc})
+
+
+# psrr and supply current
+def psrr_folder(name, gain, vref_dc=VREF_DC):
+    write_scalars(HERE / name / "psrr.txt",
+                  {"vref_dc": vref_dc, "vr1_dc": VR1_27C, "gain_1khz": gain})
+
+
+def idd_folder(name, idd_on=-0.82e-6, istart=-4.5e-9, idd_off=-3.5e-9, vref_on=VREF_DC,
+               vref_off=1e-6):
+    write_scalars(HERE / name / "idd.txt", {
+        "idd_on_a": idd_on, "istart_on_a": istart, "vref_on": vref_on, "vr1_on": VR1_27C,
+        "idd_off_a": idd_off, "vref_off": vref_off,
     })
 
 
@@ -218,6 +233,17 @@ def main():
         TWO_CROSSING_MAGNITUDE, [(0, -5), (2, -120), (3, -100), (4, -150), (5, -170)]))
     loop_folder("loop_crossings_b", *piecewise_gain(
         TWO_CROSSING_MAGNITUDE, [(0, -5), (2, -150), (3, -100), (4, -120), (5, -170)]))
+
+    loop_folder("loop_dead", freq, poles_gain(freq, 1000.0, [100.0, 200e3]), vr1_dc=1e-4)
+
+    psrr_folder("psrr_40db", 0.01)
+    psrr_folder("psrr_dead", 1e-6, vref_dc=0.02)
+    psrr_folder("psrr_zero_gain", 0.0)
+    idd_folder("idd_live")
+    idd_folder("idd_off_high", idd_off=-42e-9, istart=-30e-9)
+    idd_folder("idd_dead", idd_on=-0.05e-6, vref_on=0.01)
+    idd_folder("idd_wrong_sign", idd_on=0.82e-6)
+    idd_folder("idd_not_clamped", vref_off=0.59)
 
     garbled_folder()
 
