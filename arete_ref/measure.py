@@ -84,14 +84,14 @@ def check_live_sweep(vr1, temp_c):
             f"{floor[index]:.6g} V")
 
 
-def rising_crossing(x, y, level):
-    """First upward crossing of level by y, linearly interpolated in x."""
+def rising_crossing(x, y, level, last=False):
+    """First (or last) upward crossing of level by y, linearly interpolated in x."""
     x, y = _arrays(x, y)
     below = y < level
     hits = np.nonzero(below[:-1] & ~below[1:])[0]
     if len(hits) == 0:
         raise MeasureError(f"no upward crossing of {level:.6g}")
-    index = hits[0]
+    index = hits[-1] if last else hits[0]
     fraction = (level - y[index]) / (y[index + 1] - y[index])
     return x[index] + fraction * (x[index + 1] - x[index])
 

@@ -125,6 +125,19 @@ def ramp_figures():
     return _settle_figures(table, operating_point, t_event)
 
 
+def restart_figures():
+    folder = _run_dir()
+    table = read_table(folder / "restart.dat", "time", ["vref", "vdd"])
+    operating_point = read_scalars(folder / "restart_op.txt", ["vref_dc", "vr1_dc"])
+
+    # settling counts from the second supply ramp, after the drop
+    crossings = rising_crossing(table["time"], table["vdd"], RAMP_EVENT_V), \
+        rising_crossing(table["time"], table["vdd"], RAMP_EVENT_V, last=True)
+    if not crossings[1] > crossings[0]:
+        raise MeasureError("the supply crosses 1.08 V only once, no restart in the record")
+    return _settle_figures(table, operating_point, crossings[1])
+
+
 def _check_live_point(operating_point, vref_key="vref_dc", vr1_key="vr1_dc"):
     check_live(operating_point[vref_key], operating_point[vr1_key], _tap(),
                _env_float("SIGNOFF_TEMP"))
@@ -171,6 +184,7 @@ BENCHES = {
     "wake": wake_figures,
     "ramp": ramp_figures,
     "loop": loop_figures,
+    "restart": restart_figures,
     "psrr": psrr_figures,
     "idd": idd_figures,
 }

@@ -1,6 +1,6 @@
 .include rhigh_strings.sp
 
-.subckt ntc_gen vdd vss pg pcas ng go gn vbe
+.subckt ntc_gen vdd vss pg pcas ng go gn vbe vr2
 
 * ota tail, one pair-unit copy of i_ptat
 xmnt tail ng vss vss sg13_lv_nmos w=0.625u l=10u

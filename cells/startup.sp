@@ -1,18 +1,18 @@
-.subckt startup vdd vss en pg ng gn vbe
+.subckt startup vdd vss en pg ng gn vr2
 
 * enable inverter
 xmpi enb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 xmni enb en vss vss sg13_lv_nmos w=0.5u l=0.5u
 
-* vbe sense: e is high while the ptat loop runs and vbe is still dead
+* ntc sense on v(r2), which is linear in i_ntc, unlike v_be
+* e is high while the ptat loop runs and i_ntc is still low
 xmpe e pg vdd vdd sg13_lv_pmos w=0.3u l=40u
-xmne e vbe vss vss sg13_lv_nmos w=1u l=1u
+xmne e vr2 vss vss sg13_lv_nmos w=1u l=1u
 
 * live flag: high once pg pulls up and e is low
 xmpu live pg vdd vdd sg13_lv_pmos w=1u l=16u
-xmnd live e vss vss sg13_lv_nmos w=1u l=1u
-xmnk live vss vss vss sg13_lv_nmos w=0.3u l=2u
-xmnc live enb vss vss sg13_lv_nmos w=0.5u l=0.5u
+xmnd live e vss vss sg13_lv_nmos w=0.5u l=4u
+xmnc live enb vss vss sg13_lv_nmos w=0.5u l=4u
 
 * holds live low while vdd ramps, against the well and gate coupling of mpu and mpj1
 xcl live vss cap_cmim w=10u l=10u

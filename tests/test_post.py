@@ -105,6 +105,17 @@ def test_ramp_reads_its_own_files(run_post):
     assert_no_value(run_post("ramp", "wake_first_order"), "ramp.dat")
 
 
+# restart bench, timed from the second crossing
+def test_restart(run_post):
+    values = figures(run_post("restart", "restart_first_order"))
+    assert list(values) == ["t_settle_us", "vref_error_pct"]
+    assert values["t_settle_us"] == pytest.approx(SETTLE_US, abs=0.3)
+
+
+def test_restart_needs_a_drop(run_post):
+    assert_no_value(run_post("restart", "restart_no_drop"), "only once")
+
+
 # loop bench
 @pytest.mark.parametrize("case, margin, ugf, gain_db", [
     ("loop_two_pole", 65.58, 90996.0, 60.0),

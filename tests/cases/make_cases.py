@@ -113,6 +113,35 @@ def ramp_folder(name, vdd_final, end=450e-6):
     write_scalars(HERE / name / "ramp_op.txt", {"vref_dc": VREF_DC, "vr1_dc": VR1_27C})
 
 
+def restart_folder(name, drop=True, end=700e-6):
+    time = list(np.linspace(0.0, 10e-6, 41))
+    step = 0.25e-6
+    while time[-1] < end:
+        step = min(step * 1.05, 1e-6)
+        time.append(min(time[-1] + step, end))
+    time = np.array(time)
+
+    # ramp, hold, drop to 0 V for 2 us, ramp again
+    if drop:
+        knots = ([0.0, 10e-6, 200e-6, 201e-6, 203e-6, 213e-6, end],
+                 [0.0, 1.2, 1.2, 0.0, 0.0, 1.2, 1.2])
+    else:
+        knots = ([0.0, 10e-6, end], [0.0, 1.2, 1.2])
+    vdd = np.interp(time, *knots)
+    first = (1.08 - 0.5e-3) / 1.2 * 10e-6
+    second = 203e-6 + first
+    vref = first_order(time, first, VREF_DC)
+    if drop:
+        vref = np.where(time < 201e-6, vref, first_order(time, second, VREF_DC))
+    write_table(HERE / name / "restart.dat", {
+        "time": time,
+        "vref": vref,
+        "vdd": vdd,
+        "vr1": VR1_27C * vref / VREF_DC,
+    })
+    write_scalars(HERE / name / "restart_op.txt", {"vref_dc": VREF_DC, "vr1_dc": VR1_27C})
+
+
 # loop gain
 def loop_freq():
     return np.logspace(0.0, 9.0, 181)
@@ -221,6 +250,9 @@ def main():
 
     ramp_folder("ramp_first_order", 1.2)
     ramp_folder("ramp_low_corner", 1.08)
+
+    restart_folder("restart_first_order")
+    restart_folder("restart_no_drop", drop=False)
 
     freq = loop_freq()
     loop_folder("loop_two_pole", freq, poles_gain(freq, 1000.0, [100.0, 200e3]))

@@ -165,12 +165,12 @@ xs161 n162 n161 bn rhigh w=1u l=20u
 xs162 top n162 bn rhigh w=1u l=20u
 .ends r2_string
 
-.subckt ntc_gen vdd vss pg pcas ng go gn vbe
-xmnt tail ng vss vss sg13_lv_nmos w=5u l=10u
+.subckt ntc_gen vdd vss pg pcas ng go gn vbe vr2
+xmnt tail ng vss vss sg13_lv_nmos w=0.625u l=10u
 xmnoa oa vr2 tail vss sg13_lv_nmos w=4u l=4u
 xmnob go vbe tail vss sg13_lv_nmos w=4u l=4u
-xmpoa oa oa vdd vdd sg13_lv_pmos w=2u l=8u
-xmpob go oa vdd vdd sg13_lv_pmos w=2u l=8u
+xmpoa oa oa vdd vdd sg13_lv_pmos w=1u l=4u
+xmpob go oa vdd vdd sg13_lv_pmos w=1u l=4u
 xmp3 p3 gn vdd vdd sg13_lv_pmos w=4u l=16u
 xmpc3 vr2 pcas p3 vdd sg13_lv_pmos w=4u l=2u
 xr2 vr2 vss vss r2_string
@@ -179,7 +179,7 @@ xq1a vbe vbe vss vss npn13G2
 xq1b vbe vbe vss vss npn13G2
 xq1c vbe vbe vss vss npn13G2
 xq1d vbe vbe vss vss npn13G2
-xcc vdd go cap_cmim w=36u l=36u
+xcc vdd go cap_cmim w=40u l=40u
 xcgo go vss cparasitic c=5f
 xcgn gn vss cparasitic c=5f
 xcvr2 vr2 vss cparasitic c=10f

@@ -16,9 +16,9 @@ xcore vdd vss en sel vref gn gn vdd arete_ref_core
 .ends arete_ref
 .subckt arete_ref_core vdd vss en sel vref go gn vdd_start
 xptat vdd vss pg pcas ncas ng ptat_gen
-xntc vdd vss pg pcas ng go gn vbe ntc_gen
+xntc vdd vss pg pcas ng go gn vbe vr2 ntc_gen
 xsum vdd vss pg pcas gn sel vref sum_out
-xstart vdd_start vss en pg ng gn vbe startup
+xstart vdd_start vss en pg ng gn vr2 startup
 xoff vdd vss en pg pcas ncas ng gn vref pwrdn
 .ends arete_ref_core
 vsup vdd 0 dc {vdd}

@@ -1,0 +1,31 @@
+arete-ref restart: settled, supply dropped to 0 V for 2 us, ramped again in 10 us
+.param vdd=1.2 sel=0
+.include $ROOT/cells/arete_ref.sp
+
+* the start-up nodes keep charge through a short drop
+vsup vdd 0 dc {vdd} pwl(0 0 5u 0 15u {vdd} 200u {vdd} 201u 0 203u 0 213u {vdd})
+ren vdd en 10k
+esel sel_src 0 vdd 0 {sel}
+rsel sel_src sel 10k
+xdut vdd 0 en sel vref arete_ref
+cload vref 0 1p
+
+.nodeset v(xdut.xcore.pg)={vdd-0.45} v(xdut.gn)={vdd-0.45} v(xdut.xcore.ng)=0.2
+.nodeset v(xdut.xcore.vbe)=0.65 v(xdut.xcore.pcas)={vdd-0.75} v(xdut.xcore.ncas)=0.75 v(xdut.xcore.vr2)=0.62
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+op
+let vr1 = v(xdut.xcore.xptat.ns)
+echo "vref_dc = $&v(vref)" > restart_op.txt
+echo "vr1_dc = $&vr1" >> restart_op.txt
+
+save vref vdd xdut.xcore.xptat.ns
+tran 0.2u 660u 0 0.5u
+let vr1 = v(xdut.xcore.xptat.ns)
+wrdata restart.dat vref vdd vr1
+.endc
+.end
