@@ -2,30 +2,33 @@
 
 .subckt ntc_gen vdd vss pg pcas ng go gn vbe vr2
 
-* ota tail, one pair-unit copy of i_ptat
+* ota tail
+* an eighth-width copy of a pair unit keeps the crossover below the r2 pole
 xmnt tail ng vss vss sg13_lv_nmos w=0.625u l=10u
 
-* input pair, 16 um2 for offset; v(r2) on the diode side is the + input
+* input pair, v(r2) on the diode side is the + input
+* 16 um2 each for about 1 mV offset sigma
 xmnoa oa vr2 tail vss sg13_lv_nmos w=4u l=4u
 xmnob go vbe tail vss sg13_lv_nmos w=4u l=4u
 
 * mirror load
+* small, so its pole at a few nA stays well above the crossover
 xmpoa oa oa vdd vdd sg13_lv_pmos w=1u l=4u
 xmpob go oa vdd vdd sg13_lv_pmos w=1u l=4u
 
-* i_ntc source, same unit as the ptat mirror
+* i_ntc source into r2, same unit and cascode as the ptat mirror
 xmp3 p3 gn vdd vdd sg13_lv_pmos w=4u l=16u
 xmpc3 vr2 pcas p3 vdd sg13_lv_pmos w=4u l=2u
 xr2 vr2 vss vss r2_string
 
-* v_be branch keeps a simple mirror
+* v_be branch keeps a simple mirror, a cascode does not fit at 1.08 v and 0 c
 xmp4 vbe gn vdd vdd sg13_lv_pmos w=4u l=16u
 xq1a vbe vbe vss vss npn13G2
 xq1b vbe vbe vss vss npn13G2
 xq1c vbe vbe vss vss npn13G2
 xq1d vbe vbe vss vss npn13G2
 
-* dominant pole, to vdd so supply ripple moves gate and source together
+* dominant pole, 2.4 pf to vdd so supply ripple moves gate and source together
 xcc vdd go cap_cmim w=40u l=40u
 
 * wire load estimates

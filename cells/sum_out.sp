@@ -2,7 +2,7 @@
 
 .subckt sum_out vdd vss pg pcas gn sel vref
 
-* i_ptat copy
+* i_ptat copy, same unit and cascode as mp1
 xmp5 p5 pg vdd vdd sg13_lv_pmos w=4u l=16u
 xmpc5 top pcas p5 vdd sg13_lv_pmos w=4u l=2u
 
@@ -14,6 +14,7 @@ xmpc6 top pcas p6 vdd sg13_lv_pmos w=4u l=2u
 xr3 top vss tap_low vss r3_string
 
 * tap select
+* minimum-size logic, the taps carry no dc current into vref's gate load
 xmpsi selb sel vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 xmnsi selb sel vss vss sg13_lv_nmos w=0.5u l=0.5u
 xmnth vref sel top vss sg13_lv_nmos w=0.5u l=0.5u

@@ -165,7 +165,7 @@ xs161 n162 n161 bn rhigh w=1u l=20u
 xs162 top n162 bn rhigh w=1u l=20u
 .ends r2_string
 
-.subckt ntc_gen vdd vss pg pcas ng go gn vbe
+.subckt ntc_gen vdd vss pg pcas ng go gn vbe vr2
 xmnt tail ng vss vss sg13_lv_nmos w=0.625u l=10u
 xmnoa oa vr2 tail vss sg13_lv_nmos w=4u l=4u
 xmnob go vbe tail vss sg13_lv_nmos w=4u l=4u

@@ -39,11 +39,11 @@ xmn2f d2 ng ns vss sg13_lv_nmos w=5u l=10u
 xmn2g d2 ng ns vss sg13_lv_nmos w=5u l=10u
 xmn2h d2 ng ns vss sg13_lv_nmos w=5u l=10u
 xr1 ns vss vss r1_string
-xmnb1 pcas ng vss vss sg13_lv_nmos w=1.25u l=10u
+xmnb1 pcas ng vss vss sg13_lv_nmos w=2.5u l=10u
 xmpb1 pcas pcas vdd vdd sg13_lv_pmos w=1u l=60u
 xmpb2 ncas pcas vdd vdd sg13_lv_pmos w=1u l=60u
-xmnb2 ncas ncas nr vss sg13_lv_nmos w=1u l=1u
-xmnb3 nr nr vss vss sg13_lv_nmos w=0.5u l=20u
+xmnb2 ncas ncas nr vss sg13_lv_nmos w=2u l=1u
+xmnb3 nr nr vss vss sg13_lv_nmos w=1u l=20u
 xcpg pg vss cparasitic c=10f
 xcng ng vss cparasitic c=10f
 xcpcas pcas vss cparasitic c=10f

@@ -40,11 +40,11 @@ xmn2f d2 ng ns vss sg13_lv_nmos w=5u l=10u
 xmn2g d2 ng ns vss sg13_lv_nmos w=5u l=10u
 xmn2h d2 ng ns vss sg13_lv_nmos w=5u l=10u
 xr1 ns vss vss r1_string
-xmnb1 pcas ng vss vss sg13_lv_nmos w=1.25u l=10u
+xmnb1 pcas ng vss vss sg13_lv_nmos w=2.5u l=10u
 xmpb1 pcas pcas vdd vdd sg13_lv_pmos w=1u l=60u
 xmpb2 ncas pcas vdd vdd sg13_lv_pmos w=1u l=60u
-xmnb2 ncas ncas nr vss sg13_lv_nmos w=1u l=1u
-xmnb3 nr nr vss vss sg13_lv_nmos w=0.5u l=20u
+xmnb2 ncas ncas nr vss sg13_lv_nmos w=2u l=1u
+xmnb3 nr nr vss vss sg13_lv_nmos w=1u l=20u
 xcpg pg vss cparasitic c=10f
 xcng ng vss cparasitic c=10f
 xcpcas pcas vss cparasitic c=10f
@@ -220,7 +220,7 @@ xs161 n162 n161 bn rhigh w=1u l=20u
 xs162 top n162 bn rhigh w=1u l=20u
 .ends r2_string
 
-.subckt ntc_gen vdd vss pg pcas ng go gn vbe
+.subckt ntc_gen vdd vss pg pcas ng go gn vbe vr2
 xmnt tail ng vss vss sg13_lv_nmos w=0.625u l=10u
 xmnoa oa vr2 tail vss sg13_lv_nmos w=4u l=4u
 xmnob go vbe tail vss sg13_lv_nmos w=4u l=4u
@@ -374,15 +374,14 @@ xcvref vref vss cparasitic c=10f
 .ends sum_out
 
 * startup
-.subckt startup vdd vss en pg ng gn vbe
+.subckt startup vdd vss en pg ng gn vr2
 xmpi enb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 xmni enb en vss vss sg13_lv_nmos w=0.5u l=0.5u
 xmpe e pg vdd vdd sg13_lv_pmos w=0.3u l=40u
-xmne e vbe vss vss sg13_lv_nmos w=1u l=1u
+xmne e vr2 vss vss sg13_lv_nmos w=1u l=1u
 xmpu live pg vdd vdd sg13_lv_pmos w=1u l=16u
-xmnd live e vss vss sg13_lv_nmos w=1u l=1u
-xmnk live vss vss vss sg13_lv_nmos w=0.3u l=2u
-xmnc live enb vss vss sg13_lv_nmos w=0.5u l=0.5u
+xmnd live e vss vss sg13_lv_nmos w=0.5u l=4u
+xmnc live enb vss vss sg13_lv_nmos w=0.5u l=4u
 xcl live vss cap_cmim w=10u l=10u
 xmpj1 j1 live vdd vdd sg13_lv_pmos w=0.3u l=10u
 xmpj2 ng enb j1 vdd sg13_lv_pmos w=0.5u l=0.5u

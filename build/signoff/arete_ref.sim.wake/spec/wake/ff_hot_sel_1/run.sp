@@ -17,9 +17,9 @@ xcore vdd vss en sel vref gn gn vdd arete_ref_core
 .ends arete_ref
 .subckt arete_ref_core vdd vss en sel vref go gn vdd_start
 xptat vdd vss pg pcas ncas ng ptat_gen
-xntc vdd vss pg pcas ng go gn vbe ntc_gen
+xntc vdd vss pg pcas ng go gn vbe vr2 ntc_gen
 xsum vdd vss pg pcas gn sel vref sum_out
-xstart vdd_start vss en pg ng gn vbe startup
+xstart vdd_start vss en pg ng gn vr2 startup
 xoff vdd vss en pg pcas ncas ng gn vref pwrdn
 .ends arete_ref_core
 vsup vdd 0 dc {vdd}
@@ -30,7 +30,7 @@ rsel sel_src sel 10k
 xdut vdd 0 en sel vref arete_ref
 cload vref 0 1p
 .nodeset v(xdut.xcore.pg)={vdd-0.45} v(xdut.gn)={vdd-0.45} v(xdut.xcore.ng)=0.2
-.nodeset v(xdut.xcore.vbe)=0.65 v(xdut.xcore.pcas)={vdd-0.75} v(xdut.xcore.ncas)=0.75
+.nodeset v(xdut.xcore.vbe)=0.65 v(xdut.xcore.pcas)={vdd-0.75} v(xdut.xcore.ncas)=0.75 v(xdut.xcore.vr2)=0.62
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,1 +1,0 @@
-cd /work/main/build/signoff/arete_ref.sim.vref/spec/vref/tt_sel_1 && stdbuf -oL ngspice -b /work/main/build/signoff/arete_ref.sim.vref/spec/vref/tt_sel_1/run.sp

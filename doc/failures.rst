@@ -1,0 +1,91 @@
+Design failures
+===============
+
+Each entry gives the failing case, its cause and its fix. Figures come from
+``signoff sim signoff/arete_ref.toml BENCH --corner CORNER --samples 0`` on the
+schematic, at the state of the circuit described in the entry.
+
+No cascode on MN1
+-----------------
+
+:Case: The plan places an NMOS cascode on each pair device. With MN1 diode-connected
+   in weak inversion, ng sits at 0.17 V at tt and 0.21 V at ss_cold (operating point,
+   vref bench). A cascode above MN1 needs its own gate-source voltage plus MN1's
+   saturation voltage below ng, which is not available.
+:Cause: A diode-connected device sets its drain at its own gate voltage, so a cascode
+   on it has no headroom in weak inversion.
+:Fix: MN1 stays a plain diode and only MN2 is cascoded (MNC2). Its gate ncas comes from
+   a replica (MNB2 over MNB3) that places MN2's drain near ng plus V(R1), so both pair
+   devices see nearly the same VDS (11 mV apart at ss_cold, 47 mV at ff_hot).
+
+R2/R1 from the bipolar alone
+----------------------------
+
+:Case: R2 of 171 units (R2/R1 = 8.1) gives 84 ppm/C box drift at tt on the present
+   circuit (vref bench, tt, unit count changed by hand in a copy of the project).
+:Cause: V(R1) is 63 mV at tt, not U_T ln 8 = 53.8 mV, because of the pair's slope factor
+   and DIBL, so the PTAT slope differs from the ideal law.
+:Fix: R2 was set from the whole circuit's box drift at tt. Scans at 160, 163 and 166
+   units gave 21, 9 and 37 ppm/C on the 0.6 V tap, and 163 units was kept. R3 was then
+   set to 109 units with the low tap at 93 units, which puts the taps at 0.603 V and
+   0.707 V at tt.
+
+Pins held at the corner supply in the vref sweeps
+-------------------------------------------------
+
+:Case: In the supply-end sweeps of the vref bench, VREF fell from 0.601 V at 0 C to
+   0.585 V at 70 C at ss and 1.32 V, while an operating point at the same condition gave
+   0.602 V.
+:Cause: en and sel were driven from fixed sources at the corner supply of 1.08 V, so at
+   1.32 V the power-down PMOS clamps (gate en) had 0.24 V of gate drive and pulled on
+   pg, pcas and gn.
+:Fix: In every bench that moves vdd, en and sel follow vdd through a controlled source
+   and a 10 kohm source resistance.
+
+Start-up flag floating on the supply ramp
+-----------------------------------------
+
+:Case: Ramp at ss_cold: VREF settled 102 us after vdd crossed 1.08 V. The circuit stayed
+   dead for about 80 us after the ramp.
+:Cause: During the ramp the start-up flag (live) followed about 0.58 vdd, coupled up by
+   the well junction of MPU and the gate of MPJ1. MPJ1 then injected only a few nA into
+   ng, which was too little to pull pcas down through MNB1 and open the cascodes.
+:Fix: A 150 fF MIM capacitor from live to vss holds the flag low on the ramp. The ramp at
+   ss_cold then settled in 27 us.
+
+OTA loop phase margin
+---------------------
+
+:Case: Loop bench with the OTA tail a full pair unit (5u/10u), 2u/8u mirror loads and a
+   1.9 pF Cc: phase margin 15 degrees at tt, 17 at ss_cold and 14.6 at ff_hot, unity
+   gain at 220-370 kHz.
+:Cause: The R2 node (4.6 Mohm with the string's own capacitance and the OTA input gate)
+   places a second pole near 150-230 kHz, below the crossover.
+:Fix: The tail was cut to an eighth of a pair unit (0.625u/10u), the mirror loads to
+   1u/4u (mirror pole 4 times higher) and Cc raised to 2.4 pF (40 um x 40 um MIM). The
+   margin is now 65.5 degrees at ff_hot, the worst corner, with unity gain at 80 kHz.
+
+PMOS mirror headroom at ss_cold
+-------------------------------
+
+:Case: Operating point at ss_cold, 1.08 V, sel = 1: MP1, MP2, MP3, MP5 and MP6 had a VSD
+   of 0.098-0.108 V against a saturation voltage of 0.118-0.127 V.
+:Cause: pcas sat only 0.108 V below the mirror gates' source drop, because the bias diode
+   MPB1 ran at the cascodes' own current density.
+:Fix: MNB1 was doubled (2.5u/10u), which doubles the current in MPB1. MNB2 and MNB3 were
+   doubled with it so that ncas does not move. The mirrors now have 0.16-0.17 V and the
+   output cascodes 0.21-0.22 V at ss_cold.
+
+Slow restart after a short supply drop
+--------------------------------------
+
+:Case: Found in the review of the architecture changes. After VREF had settled, vdd was
+   dropped to 0 V for 2 us and ramped again in 10 us (restart bench). At ss_cold VREF
+   settled 168 us after the second crossing of 1.08 V, against the 200 us limit.
+:Cause: The flag capacitor keeps 0.16-0.25 V through the drop, so the flag releases
+   early on the second ramp. The NTC sense (MNE) was gated by vbe, which reaches 0.545 V
+   at 1/25 of the operating current, so it released while the NTC branch was still
+   nearly off, and the OTA then slewed gn alone.
+:Fix: MNE senses V(R2), which is linear in I_NTC, through a new ntc_gen port vr2. The
+   restart bench now settles in 31 us at ss_cold. The case stays as the project's own
+   row wake_restart at every corner.
