@@ -23,23 +23,23 @@ option numdgt=7
 op
 
 * box at the corner supply and at both supply ends
-dc temp 0 70 2
+dc temp 0 70 5
 
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata temp_mid.dat vref vr1
 alter vsup dc = 1.08
-dc temp 0 70 2
+dc temp 0 70 5
 
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata temp_lo.dat vref vr1
 alter vsup dc = 1.32
-dc temp 0 70 2
+dc temp 0 70 5
 
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata temp_hi.dat vref vr1
 
 * line at the corner temperature
-dc vsup 1.08 1.32 0.02
+dc vsup 1.08 1.32 0.04
 
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata supply.dat vref vr1

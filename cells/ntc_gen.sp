@@ -23,10 +23,14 @@ xr2 vr2 vss vss r2_string
 
 * v_be branch keeps a simple mirror, a cascode does not fit at 1.08 v and 0 c
 xmp4 vbe gn vdd vdd sg13_lv_pmos w=4u l=16u
-xq1a vbe vbe vss vss npn13G2
-xq1b vbe vbe vss vss npn13G2
-xq1c vbe vbe vss vss npn13G2
-xq1d vbe vbe vss vss npn13G2
+
+* q1, four instances for the kit's per-instance area mismatch
+* self-heating is off: it is about 1 mK at this current, and its thermal node
+* returns nan in the first newton steps of some mismatch samples
+xq1a vbe vbe vss vss npn13G2 selft=0
+xq1b vbe vbe vss vss npn13G2 selft=0
+xq1c vbe vbe vss vss npn13G2 selft=0
+xq1d vbe vbe vss vss npn13G2 selft=0
 
 * dominant pole, 2.4 pf to vdd so supply ripple moves gate and source together
 xcc vdd go cap_cmim w=40u l=40u

@@ -89,3 +89,14 @@ Slow restart after a short supply drop
 :Fix: MNE senses V(R2), which is linear in I_NTC, through a new ntc_gen port vr2. The
    restart bench now settles in 31 us at ss_cold. The case stays as the project's own
    row wake_restart at every corner.
+
+Operating point lost in mismatch samples
+----------------------------------------
+
+:Case: vref bench at tt with 100 mismatch samples: six samples (8, 11, 26, 38, 70 and 93)
+   never left the operating point. Their logs show a singular matrix in the resistor
+   strings, then a NaN in the bipolar's temperature limiting, then failed gmin and source
+   stepping and a transient operating point that did not finish in minutes.
+:Cause: The self-heating network of npn13G2 returned NaN in the first Newton steps.
+:Fix: Q1 runs with the kit's self-heating switch off (selft=0). The heating is about
+   1 mK at the NTC branch's current. Sample 8 then converges through source stepping.

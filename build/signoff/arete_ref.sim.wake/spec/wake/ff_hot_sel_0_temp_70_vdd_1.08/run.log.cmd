@@ -1,1 +1,0 @@
-cd /work/main/build/signoff/arete_ref.sim.wake/spec/wake/ff_hot_sel_0_temp_70_vdd_1.08 && stdbuf -oL ngspice -b /work/main/build/signoff/arete_ref.sim.wake/spec/wake/ff_hot_sel_0_temp_70_vdd_1.08/run.sp
