@@ -94,32 +94,35 @@ def slow_tail(time):
     return VREF_DC * (1.0 - 0.975 * np.exp(-elapsed / TAU) - 0.025 * np.exp(-elapsed / 1e-3))
 
 
-def ramp_folder(name, vdd_final, end=450e-6):
+def ramp_time(end, longest_step):
     time = list(np.linspace(0.0, 10e-6, 41))
     step = 0.25e-6
     while time[-1] < end:
-        step = min(step * 1.05, 3e-6)
+        step = min(step * 1.05, longest_step)
         time.append(min(time[-1] + step, end))
-    time = np.array(time)
-    vdd = vdd_final * np.clip(time / 10e-6, 0.0, 1.0)
-    event = (1.08 - 0.5e-3) / vdd_final * 10e-6
-    vref = first_order(time, event, VREF_DC)
-    write_table(HERE / name / "ramp.dat", {
+    return np.array(time)
+
+
+def write_supply_record(folder, stem, time, vref, vdd):
+    write_table(folder / f"{stem}.dat", {
         "time": time,
         "vref": vref,
         "vdd": vdd,
         "vr1": VR1_27C * vref / VREF_DC,
     })
-    write_scalars(HERE / name / "ramp_op.txt", {"vref_dc": VREF_DC, "vr1_dc": VR1_27C})
+    write_scalars(folder / f"{stem}_op.txt", {"vref_dc": VREF_DC, "vr1_dc": VR1_27C})
+
+
+def ramp_folder(name, vdd_final, end=450e-6):
+    time = ramp_time(end, 3e-6)
+    vdd = vdd_final * np.clip(time / 10e-6, 0.0, 1.0)
+    event = (1.08 - 0.5e-3) / vdd_final * 10e-6
+    vref = first_order(time, event, VREF_DC)
+    write_supply_record(HERE / name, "ramp", time, vref, vdd)
 
 
 def restart_folder(name, drop=True, end=700e-6):
-    time = list(np.linspace(0.0, 10e-6, 41))
-    step = 0.25e-6
-    while time[-1] < end:
-        step = min(step * 1.05, 1e-6)
-        time.append(min(time[-1] + step, end))
-    time = np.array(time)
+    time = ramp_time(end, 1e-6)
 
     # ramp, hold, drop to 0 V for 2 us, ramp again
     if drop:
@@ -133,13 +136,7 @@ def restart_folder(name, drop=True, end=700e-6):
     vref = first_order(time, first, VREF_DC)
     if drop:
         vref = np.where(time < 201e-6, vref, first_order(time, second, VREF_DC))
-    write_table(HERE / name / "restart.dat", {
-        "time": time,
-        "vref": vref,
-        "vdd": vdd,
-        "vr1": VR1_27C * vref / VREF_DC,
-    })
-    write_scalars(HERE / name / "restart_op.txt", {"vref_dc": VREF_DC, "vr1_dc": VR1_27C})
+    write_supply_record(HERE / name, "restart", time, vref, vdd)
 
 
 # loop gain
