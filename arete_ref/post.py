@@ -58,9 +58,13 @@ def _tap():
     text = os.environ.get("SIGNOFF_SEL")
     if text is None:
         return tap_voltage(0)
-    if text.strip() not in ("0", "1"):
+    try:
+        sel = float(text)
+    except ValueError:
+        sel = None
+    if sel not in (0.0, 1.0):
         raise SetupError(f"SIGNOFF_SEL='{text}' must be 0 or 1")
-    return tap_voltage(int(text))
+    return tap_voltage(int(sel))
 
 
 def _live_sweep(path, scale, temp_c=None):

@@ -66,11 +66,16 @@ def test_wake_upper_tap(run_post):
     assert values["vref_error_pct"] == pytest.approx(-0.5 / 7, abs=1e-4)
 
 
+def test_wake_upper_tap_as_float(run_post):
+    values = figures(run_post("wake", "wake_sel1", SIGNOFF_SEL="1.0"))
+    assert values["vref_error_pct"] == pytest.approx(-0.5 / 7, abs=1e-4)
+
+
 def test_wake_tap_defaults_to_lower(run_post):
     assert_no_value(run_post("wake", "wake_sel1", SIGNOFF_SEL=None), "5 %")
 
 
-@pytest.mark.parametrize("setting", ["2", "", "one"])
+@pytest.mark.parametrize("setting", ["2", "", "one", "0.5", "nan"])
 def test_wake_bad_select(run_post, setting):
     assert_no_value(run_post("wake", "wake_first_order", SIGNOFF_SEL=setting), "SIGNOFF_SEL")
 

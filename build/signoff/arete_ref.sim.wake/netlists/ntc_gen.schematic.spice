@@ -175,10 +175,10 @@ xmp3 p3 gn vdd vdd sg13_lv_pmos w=4u l=16u
 xmpc3 vr2 pcas p3 vdd sg13_lv_pmos w=4u l=2u
 xr2 vr2 vss vss r2_string
 xmp4 vbe gn vdd vdd sg13_lv_pmos w=4u l=16u
-xq1a vbe vbe vss vss npn13G2
-xq1b vbe vbe vss vss npn13G2
-xq1c vbe vbe vss vss npn13G2
-xq1d vbe vbe vss vss npn13G2
+xq1a vbe vbe vss vss npn13G2 selft=0
+xq1b vbe vbe vss vss npn13G2 selft=0
+xq1c vbe vbe vss vss npn13G2 selft=0
+xq1d vbe vbe vss vss npn13G2 selft=0
 xcc vdd go cap_cmim w=40u l=40u
 xcgo go vss cparasitic c=5f
 xcgn gn vss cparasitic c=5f

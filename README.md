@@ -23,34 +23,48 @@ vdd ─┬──────────────────┬────�
 
 ## Results
 
-All figures are from the schematic (kit models, junction areas from the devices and
-estimated wire loads), not from an extracted layout, and come from
-`signoff sim signoff/arete_ref.toml BENCH --corner CORNER --samples 0` on this
-revision unless the row says otherwise. The whole CI run (`.ci/run`) repeats them and
-prints its own table.
+Every figure below is from the schematic (kit models, junction areas from the devices and
+estimated wire loads), not from an extracted layout. All come from one whole CI run,
+`.ci/run` in a clean clone of revision 65cee02 with an empty HOME, which
+ended SIGNOFF OPEN with 14 of 15 specification items met and `model_error` open. That run
+took 11.5 minutes of wall time on 2 cores. Two figures per cell are the 0.6 V and 0.7 V taps.
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
-| VREF error, 0.6 V tap, after wake (%) | RESULT | RESULT | RESULT | -5 to 5 | wake |
-| VREF error, 0.7 V tap, after wake (%) | RESULT | RESULT | RESULT | -5 to 5 | wake |
-| drift, box 0-70 C, 0.6 / 0.7 V tap (ppm/C) | RESULT | RESULT | RESULT | 150 | vref |
-| wake from en, 0.6 / 0.7 V tap (us) | RESULT | RESULT | RESULT | 200 | wake |
-| wake from the supply ramp, 0.6 / 0.7 V tap (us) | RESULT | RESULT | RESULT | 200 | ramp |
-| restart after a 2 us supply drop (us) | RESULT | RESULT | RESULT | 200 | restart |
-| PSRR at 1 kHz, 0.6 / 0.7 V tap (dB) | RESULT | RESULT | RESULT | 30 | psrr |
-| OTA loop phase margin (deg) | RESULT | RESULT | RESULT | 45 | loop |
-| supply current (uA) | RESULT | RESULT | RESULT | 1.8 at tt | idd |
-| power-down current (nA) | RESULT | RESULT | RESULT | 10 at tt | idd |
-| line regulation 1.08-1.32 V (%) | RESULT | RESULT | RESULT | 1 (stretch) | vref |
+| VREF error after wake (%) | 0.48 / 0.94 | -0.18 / 0.28 | 1.64 / 2.03 | -5 to 5 | wake |
+| VREF error at tt over 0-70 C and 1.08-1.32 V (%) | 0.32 to 1.14 | | | -5 to 5 | wake |
+| VREF, mean - 3 sigma and mean + 3 sigma, 100 samples (V) | 0.5871 / 0.6176 | 0.5833 / 0.6199 | 0.5859 / 0.6238 | 0.57 / 0.63 | vref |
+| drift, box 0-70 C (ppm/C) | 8.4 / 6.7 | 21.8 / 22.3 | 21.3 / 28.1 | 150 | vref |
+| wake from en (us) | 18.3 / 17.0 | 31.0 / 21.3 | 11.7 / 10.9 | 200 | wake |
+| wake from en, worst of 30 mismatch samples, 0.6 V tap (us) | | 33.8 | | 200 | wake |
+| wake from the supply ramp (us) | 13.2 / 17.8 | 45.6 / 47.0 | 9.1 / 6.8 | 200 | ramp |
+| restart after a 2 us supply drop, 0.6 V tap (us) | 27.1 | 31.3 | 5.8 | 200 (own) | restart |
+| PSRR at 1 kHz (dB) | 41.8 / 40.5 | 42.5 / 41.1 | 41.5 / 40.4 | 30 | psrr |
+| OTA loop phase margin (deg) | 67.8 | 72.2 | 65.5 | 45 | loop |
+| supply current (uA) | 0.76 | 0.55 | 1.20 | 1.8 at tt | idd |
+| power-down current (nA) | 4.0 | 0.39 | 51.5 | 10 at tt (own) | idd |
+| start-up current when live (nA) | 4.2 | 2.3 | 12.2 | 5 at tt (own) | idd |
+| line regulation 1.08-1.32 V, 0.6 V tap (%) | 0.32 | 0.30 | 0.39 | 1 (stretch) | vref |
 
-The accuracy rows (100 mismatch samples, mean and 3 sigma) and start-up under mismatch
-(30 samples) are run only by the whole CI run. Their status, with every other open item,
-is in `signoff/pending`, which CI prints. The Python model and the drawn PTAT core do not
-exist yet, so the model row and every figure that names the extracted core are open.
+The mean and 3 sigma of the accuracy rows cover the 100 samples at each corner, and the
+wake row under mismatch covers 30 samples at each corner, of which ss_cold is the worst.
+The power-down current at ff_hot (51.5 nA) and the start-up current at ff_hot (12.2 nA)
+exceed the typical budgets, which bind at tt only, and both stand in `signoff/pending`.
+The Python model and the drawn PTAT core do not exist yet, so the model row is open and
+every figure that names the extracted core is met on the schematic only.
 
-The blocks draw about 0.76 uA at tt. The PTAT core takes about 200 nA with 40 nA of
-cascode bias, the NTC generator two branches of about 120 nA and an OTA of about 10 nA,
-and the output mirrors about 220 nA.
+The blocks draw 0.76 uA at tt. The PTAT core takes about 200 nA with about 60 nA of
+cascode bias, the NTC generator two branches of about 120 nA and an OTA of a few nA, and
+the output mirrors about 220 nA.
+
+![VREF over temperature at tt](doc/vref_temperature.png)
+
+![wake from enable at tt](doc/wake_enable.png)
+
+The plots are drawn by `doc/plots.py` from the tt runs of `make plots`. On the 1.2 V and
+1.32 V curves, the top of R3 steps by about 0.1 mV between 0 and 5 C while the mirror
+drains and V(R2) move smoothly. The step stays with reltol = 1e-6, and its cause has not
+been found yet.
 
 ## Commands
 
