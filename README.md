@@ -78,7 +78,8 @@ Run the tests (the measurement tests, then `signoff run` on every configuration 
 
     make test
 
-`.ci/run` installs the Python packages (numpy, pytest) and runs `make test`.
+`.ci/run` installs the Python packages (numpy, pytest) and runs `make test`. `make plots`
+redraws the plots and needs matplotlib as well.
 
 ## Sign-off
 
