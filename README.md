@@ -24,19 +24,21 @@ vdd ─┬──────────────────┬────�
 ## Results
 
 Every figure below is from the schematic (kit models, junction areas from the devices and
-estimated wire loads), not from an extracted layout. All come from one whole CI run,
-`.ci/run` in a clean clone of revision 65cee02 with an empty HOME, which
-ended SIGNOFF OPEN with 14 of 15 specification items met and `model_error` open. That run
-took 11.5 minutes of wall time on 2 cores. Two figures per cell are the 0.6 V and 0.7 V taps.
+estimated wire loads), not from an extracted layout. All come from the whole CI run,
+`.ci/run` in a clean clone of revision 007582c with an empty HOME, which ended SIGNOFF
+OPEN with 14 of 15 specification items met, `model_error` open and the planted fault
+caught. That run took 4.2 minutes of wall time, and an earlier whole run on revision
+65cee02, with the same circuit and benches, took 11.5 minutes and gave the same figures.
+Two figures per cell are the 0.6 V and 0.7 V taps.
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
 | VREF error after wake (%) | 0.48 / 0.94 | -0.18 / 0.28 | 1.64 / 2.03 | -5 to 5 | wake |
 | VREF error at tt over 0-70 C and 1.08-1.32 V (%) | 0.32 to 1.14 | | | -5 to 5 | wake |
-| VREF, mean - 3 sigma and mean + 3 sigma, 100 samples (V) | 0.5871 / 0.6176 | 0.5833 / 0.6199 | 0.5859 / 0.6238 | 0.57 / 0.63 | vref |
+| least VREF at mean - 3 sigma, greatest at mean + 3 sigma, 0.6 V tap, 100 samples (V) | 0.5871 / 0.6176 | 0.5833 / 0.6148 | 0.5925 / 0.6238 | 0.57 / 0.63 | vref |
 | drift, box 0-70 C (ppm/C) | 8.4 / 6.7 | 21.8 / 22.3 | 21.3 / 28.1 | 150 | vref |
 | wake from en (us) | 18.3 / 17.0 | 31.0 / 21.3 | 11.7 / 10.9 | 200 | wake |
-| wake from en, worst of 30 mismatch samples, 0.6 V tap (us) | | 33.8 | | 200 | wake |
+| wake from en, worst of 30 mismatch samples, 0.6 V tap (us) | 20.3 | 33.8 | 12.8 | 200 (own) | wake |
 | wake from the supply ramp (us) | 13.2 / 17.8 | 45.6 / 47.0 | 9.1 / 6.8 | 200 | ramp |
 | restart after a 2 us supply drop, 0.6 V tap (us) | 27.1 | 31.3 | 5.8 | 200 (own) | restart |
 | PSRR at 1 kHz (dB) | 41.8 / 40.5 | 42.5 / 41.1 | 41.5 / 40.4 | 30 | psrr |
@@ -46,16 +48,16 @@ took 11.5 minutes of wall time on 2 cores. Two figures per cell are the 0.6 V an
 | start-up current when live (nA) | 4.2 | 2.3 | 12.2 | 5 at tt (own) | idd |
 | line regulation 1.08-1.32 V, 0.6 V tap (%) | 0.32 | 0.30 | 0.39 | 1 (stretch) | vref |
 
-The mean and 3 sigma of the accuracy rows cover the 100 samples at each corner, and the
-wake row under mismatch covers 30 samples at each corner, of which ss_cold is the worst.
+The accuracy rows take the mean and 3 sigma of 100 samples at each corner, and the wake
+row under mismatch takes the worst of 30 samples at each corner.
 The power-down current at ff_hot (51.5 nA) and the start-up current at ff_hot (12.2 nA)
 exceed the typical budgets, which bind at tt only, and both stand in `signoff/pending`.
 The Python model and the drawn PTAT core do not exist yet, so the model row is open and
 every figure that names the extracted core is met on the schematic only.
 
-The blocks draw 0.76 uA at tt. The PTAT core takes about 200 nA with about 60 nA of
-cascode bias, the NTC generator two branches of about 120 nA and an OTA of a few nA, and
-the output mirrors about 220 nA.
+The blocks draw 0.76 uA at tt. In the operating point at tt, the PTAT core takes 202 nA
+and its cascode bias 94 nA, the NTC generator two branches of 117 nA and an OTA of 10 nA,
+the output mirrors 218 nA and the start-up 4 nA.
 
 ![VREF over temperature at tt](doc/vref_temperature.png)
 
