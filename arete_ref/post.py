@@ -95,11 +95,15 @@ def vref_figures():
     ]
 
 
+def _check_live_point(operating_point, vref_key="vref_dc", vr1_key="vr1_dc"):
+    check_live(operating_point[vref_key], operating_point[vr1_key], _tap(),
+               _env_float("SIGNOFF_TEMP"))
+
+
 def _settle_figures(table, operating_point, t_event):
     tap = _tap()
-    temp_c = _env_float("SIGNOFF_TEMP")
     vref_dc = operating_point["vref_dc"]
-    check_live(vref_dc, operating_point["vr1_dc"], tap, temp_c)
+    _check_live_point(operating_point)
     print(f"event at {t_event * 1e6:.6g} us, vref_dc {vref_dc:.6g} V", file=sys.stderr)
 
     t_settle = settling_time(table["time"], table["vref"], t_event, vref_dc, tap)
@@ -135,16 +139,11 @@ def restart_figures():
     operating_point = read_scalars(folder / "restart_op.txt", ["vref_dc", "vr1_dc"])
 
     # settling counts from the second supply ramp, after the drop
-    crossings = rising_crossing(table["time"], table["vdd"], RAMP_EVENT_V), \
-        rising_crossing(table["time"], table["vdd"], RAMP_EVENT_V, last=True)
-    if not crossings[1] > crossings[0]:
+    first = rising_crossing(table["time"], table["vdd"], RAMP_EVENT_V)
+    last = rising_crossing(table["time"], table["vdd"], RAMP_EVENT_V, last=True)
+    if not last > first:
         raise MeasureError("the supply crosses 1.08 V only once, no restart in the record")
-    return _settle_figures(table, operating_point, crossings[1])
-
-
-def _check_live_point(operating_point, vref_key="vref_dc", vr1_key="vr1_dc"):
-    check_live(operating_point[vref_key], operating_point[vr1_key], _tap(),
-               _env_float("SIGNOFF_TEMP"))
+    return _settle_figures(table, operating_point, last)
 
 
 def loop_figures():

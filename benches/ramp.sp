@@ -10,8 +10,7 @@ rsel sel_src sel 10k
 xdut vdd 0 en sel vref arete_ref
 cload vref 0 1p
 
-.nodeset v(xdut.xcore.pg)={vdd-0.45} v(xdut.gn)={vdd-0.45} v(xdut.xcore.ng)=0.2
-.nodeset v(xdut.xcore.vbe)=0.65 v(xdut.xcore.pcas)={vdd-0.75} v(xdut.xcore.ncas)=0.75 v(xdut.xcore.vr2)=0.62
+.include $ROOT/benches/live_state.sp
 
 .control
 set wr_singlescale

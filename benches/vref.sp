@@ -12,9 +12,7 @@ rsel sel_src sel 10k
 xdut vdd 0 en sel vref arete_ref
 cload vref 0 1p
 
-* live state, as the start-up leaves it
-.nodeset v(xdut.xcore.pg)={vdd-0.45} v(xdut.gn)={vdd-0.45} v(xdut.xcore.ng)=0.2
-.nodeset v(xdut.xcore.vbe)=0.65 v(xdut.xcore.pcas)={vdd-0.75} v(xdut.xcore.ncas)=0.75 v(xdut.xcore.vr2)=0.62
+.include $ROOT/benches/live_state.sp
 
 .control
 set wr_singlescale
@@ -24,23 +22,21 @@ op
 
 * box at the corner supply and at both supply ends
 dc temp 0 70 5
-
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata temp_mid.dat vref vr1
+
 alter vsup dc = 1.08
 dc temp 0 70 5
-
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata temp_lo.dat vref vr1
+
 alter vsup dc = 1.32
 dc temp 0 70 5
-
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata temp_hi.dat vref vr1
 
 * line at the corner temperature
 dc vsup 1.08 1.32 0.04
-
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata supply.dat vref vr1
 .endc
