@@ -27,9 +27,10 @@ Findings on the plan
        gn to pg until both are live. The NTC sense was moved from vbe to V(R2) after R-1
        below.
      - wake_enable, wake_supply, function_typical and function_corners at ss_cold, and
-       wake_mismatch: met. With the NTC sense removed (MNE's gate at vdd) the wake still
-       settles in 30.5 us at ss_cold, because the gn precharge alone starts the NTC
-       branch, and the restart takes 168 us, inside its limit. No row catches that fault
+       wake_mismatch: met. With the NTC sense removed (MNE's gate at vdd, in a copy of the
+       project) the wake, ramp and restart benches at ss_cold give 30.5 us, 45.8 us and
+       168 us. The wake settles because the gn precharge alone starts the NTC
+       branch, and the restart stays inside its limit. No row catches that fault
        yet, so it is listed as pending and not entered.
    * - DR-2
      - high
@@ -61,8 +62,8 @@ Findings on the plan
      - The idd bench prints idd_off_na. Row idd_off holds 10 nA at tt, and the stretch row
        idd_off_corners prints it at every corner.
      - idd_off at tt: met. ff_hot reads 52 nA (stretch, printed, and pending). The
-       planted fault no_en_gating (MPJ2's gate at vss) gives 1031 nA at tt and fails
-       idd_off (faults check: pass).
+       planted fault no_en_gating (MPJ2's gate at vss) gives 1031 nA at tt (idd bench on a
+       patched copy) and fails idd_off (faults check of the CI run: pass).
    * - DR-6
      - medium
      - R2 sized for 140 nA from the ideal law gives about 154 ppm/C at tt.

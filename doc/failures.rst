@@ -1,9 +1,11 @@
 Design failures
 ===============
 
-Each entry gives the failing case, its cause and its fix. Figures come from
+Each entry gives the failing case, its cause and its fix. Bench figures come from
 ``signoff sim signoff/arete_ref.toml BENCH --corner CORNER --samples 0`` on the
-schematic, at the state of the circuit described in the entry.
+schematic, at the state of the circuit described in the entry. Figures named as an
+operating point come from a hand-run ngspice operating point of the same netlist at that
+corner.
 
 No cascode on MN1
 -----------------
@@ -26,7 +28,8 @@ R2/R1 from the bipolar alone
 :Cause: V(R1) is 63 mV at tt, not U_T ln 8 = 53.8 mV, because of the pair's slope factor
    and DIBL, so the PTAT slope differs from the ideal law.
 :Fix: R2 was set from the whole circuit's box drift at tt. Scans at 160, 163 and 166
-   units gave 21, 9 and 37 ppm/C on the 0.6 V tap, and 163 units was kept. R3 was then
+   units gave 21, 9 and 37 ppm/C on the 0.6 V tap (vref bench at tt, on the circuit as it
+   stood before the OTA and bias changes below), and 163 units was kept. R3 was then
    set to 109 units with the low tap at 93 units, which puts the taps at 0.603 V and
    0.707 V at tt.
 
@@ -100,3 +103,37 @@ Operating point lost in mismatch samples
 :Cause: The self-heating network of npn13G2 returned NaN in the first Newton steps.
 :Fix: Q1 runs with the kit's self-heating switch off (selft=0). The heating is about
    1 mK at the NTC branch's current. Sample 8 then converges through source stepping.
+
+Operating point lost with a fuller nodeset
+------------------------------------------
+
+:Case: With nodesets added on internal nodes (ns, d2, the start-up flag live and e) the
+   vref bench at tt, sel = 0, failed its operating point ("timestep too small"), and a
+   psrr run at tt was still in its operating point after 26 minutes. A nodeset on live
+   alone made the operating point fail at ff_hot (hand-run operating points, both taps,
+   every corner).
+:Cause: Not found in full. The start-up nodes are held only by leakage when live, so
+   forcing them gives Newton a poor start, and the failures were not repeatable run to
+   run while the bipolar's self-heating was on (see the next entry).
+:Fix: Every bench uses one nodeset of six nodes plus V(R2) (``benches/live_state.sp``).
+   It converged in hand-run operating points at every corner and both taps, and in
+   every run of the whole CI.
+
+Nodeset on a net that is not there
+----------------------------------
+
+:Case: After gn became a port of arete_ref_core, the psrr bench stopped with
+   ".nodeset syntax error" on ``v(xdut.xcore.gn)``, and the other benches dropped that
+   nodeset with only a warning.
+:Cause: arete_ref ties go and gn to one net of its own, so the net is ``xdut.gn``.
+:Fix: The nodesets name ``xdut.gn``.
+
+Tap read as text
+----------------
+
+:Case: ``signoff sim ... wake --at sel=0`` gave no value at any corner: the post refused
+   SIGNOFF_SEL='0.0'.
+:Cause: The post compared the setting with the strings 0 and 1, while an ``--at`` value
+   reaches it as a number written 0.0.
+:Fix: The post reads the setting as a number and accepts exactly 0 or 1. Tests cover 1.0
+   (accepted) and 0.5, nan, 2, an empty string and a word (refused).

@@ -55,7 +55,8 @@ exceed the typical budgets, which bind at tt only, and both stand in `signoff/pe
 The Python model and the drawn PTAT core do not exist yet, so the model row is open and
 every figure that names the extracted core is met on the schematic only.
 
-The blocks draw 0.76 uA at tt. In the operating point at tt, the PTAT core takes 202 nA
+The blocks draw 0.76 uA at tt (idd bench, CI run). In a hand-run operating point at tt
+of the same netlist, the PTAT core takes 202 nA
 and its cascode bias 94 nA, the NTC generator two branches of 117 nA and an OTA of 10 nA,
 the output mirrors 218 nA and the start-up 4 nA.
 
