@@ -27,8 +27,9 @@ Every figure below is from the schematic (kit models, junction areas from the de
 estimated wire loads), not from an extracted layout. All come from the whole CI run,
 `.ci/run` in a clean clone of revision 007582c with an empty HOME, which ended SIGNOFF
 OPEN with 14 of 15 specification items met, `model_error` open and the planted fault
-caught. That run took 4.2 minutes of wall time, and an earlier whole run on revision
-65cee02, with the same circuit and benches, took 11.5 minutes and gave the same figures.
+caught. That run took 4.2 minutes of wall time. Whole runs on revision 65cee02 (same
+circuit and benches) and on 3ead936 (the benches' nodesets moved into one file) gave the
+same figures, in 11.5 and 9 minutes while other simulations shared the cores.
 Two figures per cell are the 0.6 V and 0.7 V taps.
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
