@@ -29,7 +29,7 @@ estimated wire loads), not from an extracted layout. All come from the whole CI 
 OPEN with 14 of 15 specification items met, `model_error` open and the planted fault
 caught. That run took 4.2 minutes of wall time. Whole runs on revision 65cee02 (same
 circuit and benches) and on 3ead936 (the benches' nodesets moved into one file) gave the
-same figures, in 11.5 and 9 minutes while other simulations shared the cores.
+same figures, in 11.5 minutes (while other simulations shared the cores) and 9 minutes.
 Two figures per cell are the 0.6 V and 0.7 V taps.
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
