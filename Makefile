@@ -1,33 +1,51 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := vref wake idd psrr loop
+CROSSING_BENCHES := vref wake loop idd
 
-.PHONY: test pytest signoff typical strings cases plots
+.PHONY: test pytest signoff typical strings cases plots crossings venv
 
 test: pytest signoff
 
-pytest:
+venv: $(VENV)/installed
+
+# every package the project imports, in its own environment, because the system
+# python refuses pip
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
+
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: venv
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-typical:
+typical: venv
 	@for bench in $(TYPICAL); do \
 		signoff sim signoff/arete_ref.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-strings:
+crossings: venv
+	@for bench in $(CROSSING_BENCHES); do \
+		signoff sim crossings/crossings.toml $$bench --samples 0 || exit 1; \
+	done
+	$(PYTHON) crossings/table.py > build/crossings.rst
+
+strings: venv
 	$(PYTHON) cells/rhigh_strings.py
 
-cases:
-	cd tests/cases && $(PYTHON) make_cases.py
+cases: venv
+	cd tests/cases && ../../$(PYTHON) make_cases.py
 
-plots:
+plots: venv
 	signoff sim signoff/arete_ref.toml vref --corner tt --samples 0
 	signoff sim signoff/arete_ref.toml wake --corner tt --samples 0
 	$(PYTHON) doc/plots.py

@@ -13,8 +13,8 @@ cload vref 0 1p
 vprobe gn go dc 0 ac 1
 iprobe 0 gn dc 0 ac 0
 
-.nodeset v(xdut.pg)={vdd-0.45} v(gn)={vdd-0.45} v(go)={vdd-0.45} v(xdut.ng)=0.2
-.nodeset v(xdut.vbe)=0.65 v(xdut.pcas)={vdd-0.75} v(xdut.ncas)=0.75 v(xdut.vr2)=0.62
+.nodeset v(xdut.pg)={vdd-0.45} v(gn)={vdd-0.45} v(go)={vdd-0.45} v(xdut.ng)=0.15
+.nodeset v(xdut.vbe)=0.65 v(xdut.pcas)={vdd-0.75} v(xdut.ncas)=0.35 v(xdut.vr2)=0.62
 
 .control
 set wr_singlescale

@@ -4,7 +4,7 @@
 
 * ota tail
 * an eighth-width copy of a pair unit keeps the crossover below the r2 pole
-xmnt tail ng vss vss sg13_lv_nmos w=0.625u l=10u
+xmnt tail ng vss vss sg13_lv_nmos w=1.06u l=5.8u
 
 * input pair, v(r2) on the diode side is the + input
 * 16 um2 each for about 1 mV offset sigma
@@ -17,12 +17,14 @@ xmpoa oa oa vdd vdd sg13_lv_pmos w=1u l=4u
 xmpob go oa vdd vdd sg13_lv_pmos w=1u l=4u
 
 * i_ntc source into r2, same unit and cascode as the ptat mirror
-xmp3 p3 gn vdd vdd sg13_lv_pmos w=4u l=16u
+xmp3a p3a gn vdd vdd sg13_lv_pmos w=4u l=8u
+xmp3b p3 gn p3a vdd sg13_lv_pmos w=4u l=8u
 xmpc3 vr2 pcas p3 vdd sg13_lv_pmos w=4u l=2u
 xr2 vr2 vss vss r2_string
 
 * v_be branch keeps a simple mirror, a cascode does not fit at 1.08 v and 0 c
-xmp4 vbe gn vdd vdd sg13_lv_pmos w=4u l=16u
+xmp4a p4a gn vdd vdd sg13_lv_pmos w=4u l=8u
+xmp4b vbe gn p4a vdd sg13_lv_pmos w=4u l=8u
 
 * q1, four instances for the kit's per-instance area mismatch
 * self-heating is off: it is about 1 mK at this current, and its thermal node

@@ -1,47 +1,59 @@
 .include rhigh_strings.sp
 
-.subckt ptat_gen vdd vss pg pcas ncas ng
+.subckt ptat_gen vdd vss pg pcas ncas ng dc2 sb1
 
 * pmos mirror
-* 64 um2 for a 1 % copy at 3 sigma; long to stay near weak-moderate inversion at 100 nA
-xmp1 pa pg vdd vdd sg13_lv_pmos w=4u l=16u
-xmp2 pb pg vdd vdd sg13_lv_pmos w=4u l=16u
+* 64 um2 for a 1 % copy at 3 sigma; 16 um long as two 8 um devices, the models' range ends at 10 um
+xmp1a pa1 pg vdd vdd sg13_lv_pmos w=4u l=8u
+xmp1b pa pg pa1 vdd sg13_lv_pmos w=4u l=8u
+xmp2a pb1 pg vdd vdd sg13_lv_pmos w=4u l=8u
+xmp2b pb pg pb1 vdd sg13_lv_pmos w=4u l=8u
 
 * low-voltage pmos cascodes
 * short and as wide as the mirror, so their vsg sits well below the bias diode's
 xmpc1 pg pcas pa vdd sg13_lv_pmos w=4u l=2u
-xmpc2 ng pcas pb vdd sg13_lv_pmos w=4u l=2u
+xmpc2 ncas pcas pb vdd sg13_lv_pmos w=4u l=2u
 
-* mn1 is a plain diode, so a cascode above it has no room in weak inversion
-* mnc2 holds mn2's drain one r1 drop above ng, so both pair devices see the same vds
-xmnc2 pg ncas d2 vss sg13_lv_nmos w=4u l=1u
+* nmos cascodes, a scaled copy of the pair at its own inversion level
+* mnx is a diode on mn1 and mnc2 is eight mnx units with the same gate, so mn2's drain
+* sits u_t ln 8 above mn1's and both pair devices see one vds at every corner
+xmnx ncas ncas ng vss sg13_lv_nmos w=4.25u l=2.9u
+xmnc2a dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=2.9u
+xmnc2b dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=2.9u
+xmnc2c dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=2.9u
+xmnc2d dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=2.9u
+xmnc2e dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=2.9u
+xmnc2f dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=2.9u
+xmnc2g dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=2.9u
+xmnc2h dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=2.9u
 
 * pair, N = 8
-* 50 um2 units keep the pair offset near 0.55 mV sigma; l=10u limits dibl
-xmn1 ng ng vss vss sg13_lv_nmos w=5u l=10u
-xmn2a d2 ng ns vss sg13_lv_nmos w=5u l=10u
-xmn2b d2 ng ns vss sg13_lv_nmos w=5u l=10u
-xmn2c d2 ng ns vss sg13_lv_nmos w=5u l=10u
-xmn2d d2 ng ns vss sg13_lv_nmos w=5u l=10u
-xmn2e d2 ng ns vss sg13_lv_nmos w=5u l=10u
-xmn2f d2 ng ns vss sg13_lv_nmos w=5u l=10u
-xmn2g d2 ng ns vss sg13_lv_nmos w=5u l=10u
-xmn2h d2 ng ns vss sg13_lv_nmos w=5u l=10u
+* 49 um2 units keep the pair offset near 0.55 mv sigma; w/l of 1.5 keeps mn1 near
+* ic 0.1 at ff_hot while its vgs, which is also its vds, stays above 2 u_t
+xmn1 ng ng vss vss sg13_lv_nmos w=8.5u l=5.8u
+xmn2a d2 ng ns vss sg13_lv_nmos w=8.5u l=5.8u
+xmn2b d2 ng ns vss sg13_lv_nmos w=8.5u l=5.8u
+xmn2c d2 ng ns vss sg13_lv_nmos w=8.5u l=5.8u
+xmn2d d2 ng ns vss sg13_lv_nmos w=8.5u l=5.8u
+xmn2e d2 ng ns vss sg13_lv_nmos w=8.5u l=5.8u
+xmn2f d2 ng ns vss sg13_lv_nmos w=8.5u l=5.8u
+xmn2g d2 ng ns vss sg13_lv_nmos w=8.5u l=5.8u
+xmn2h d2 ng ns vss sg13_lv_nmos w=8.5u l=5.8u
 
 * u_t ln 8 across r1
 xr1 ns vss vss r1_string
 
-* cascode bias, fed from ng so that start-up current also opens the cascodes
-* mnb1 is half a pair unit; the long diode mpb1 then sits 0.17 v above the cascodes'
-* vsg at ss_cold, which is the mirrors' vsd
-xmnb1 pcas ng vss vss sg13_lv_nmos w=2.5u l=10u
-xmpb1 pcas pcas vdd vdd sg13_lv_pmos w=1u l=60u
-xmpb2 ncas pcas vdd vdd sg13_lv_pmos w=1u l=60u
-
-* ncas replica of mnc2 over mn1, run at five times mnc2's density to put d2 near
-* ng + v(r1)
-xmnb2 ncas ncas nr vss sg13_lv_nmos w=2u l=1u
-xmnb3 nr nr vss vss sg13_lv_nmos w=1u l=20u
+* pcas bias, fed from ng so that start-up current also opens the pmos cascodes
+* mnb1 is half a pair unit, returned through pwrdn's footer switch; the long diode mpb1
+* then sits about 0.17 v above the cascodes' vsg at ss_cold, which is the mirrors' vsd;
+* 60 um as six 10 um devices
+xmnb1 pcas ng sb1 vss sg13_lv_nmos w=4.25u l=5.8u
+xmpb1a pb1a pcas vdd vdd sg13_lv_pmos w=1u l=10u
+xmpb1b pb1b pcas pb1a vdd sg13_lv_pmos w=1u l=10u
+xmpb1c pb1c pcas pb1b vdd sg13_lv_pmos w=1u l=10u
+xmpb1d pb1d pcas pb1c vdd sg13_lv_pmos w=1u l=10u
+xmpb1e pb1e pcas pb1d vdd sg13_lv_pmos w=1u l=10u
+xmpb1f pcas pcas pb1e vdd sg13_lv_pmos w=1u l=10u
 
 * wire load estimates
 xcpg pg vss cparasitic c=10f
@@ -49,6 +61,8 @@ xcng ng vss cparasitic c=10f
 xcpcas pcas vss cparasitic c=10f
 xcncas ncas vss cparasitic c=10f
 xcns ns vss cparasitic c=5f
-xcnr nr vss cparasitic c=5f
+xcd2 d2 vss cparasitic c=5f
+xcdc2 dc2 vss cparasitic c=5f
+xcsb1 sb1 vss cparasitic c=5f
 
 .ends ptat_gen

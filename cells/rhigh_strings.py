@@ -7,9 +7,9 @@ UNIT = "rhigh w=1u l=20u"
 
 # unit counts
 R1_UNITS = 21
-R2_UNITS = 163
-R3_UNITS = 109
-R3_TAP_LOW = 93
+R2_UNITS = 182
+R3_UNITS = 118
+R3_TAP_LOW = 101
 
 
 def string(name, units, taps=()):

@@ -18,7 +18,8 @@ No cascode on MN1
    on it has no headroom in weak inversion.
 :Fix: MN1 stays a plain diode and only MN2 is cascoded (MNC2). Its gate ncas comes from
    a replica (MNB2 over MNB3) that places MN2's drain near ng plus V(R1), so both pair
-   devices see nearly the same VDS (11 mV apart at ss_cold, 47 mV at ff_hot).
+   devices see nearly the same VDS (11 mV apart at ss_cold, 47 mV at ff_hot). The
+   replica was later replaced by a cascode pair, see "PTAT pair in moderate inversion".
 
 R2/R1 from the bipolar alone
 ----------------------------
@@ -137,3 +138,89 @@ Tap read as text
    reaches it as a number written 0.0.
 :Fix: The post reads the setting as a number and accepts exactly 0 or 1. Tests cover 1.0
    (accepted) and 0.5, nan, 2, an empty string and a word (refused).
+
+Power-down clamp on vref
+------------------------
+
+:Case: Crossing ff, 70 C, 1.32 V with res, cap and hbt wcs: box drift 240 ppm/C on the
+   0.6 V tap, with VREF bending down by about 5 mV between 30 and 70 C (vref bench,
+   ``signoff sim crossings/crossings.toml vref``, circuit as first landed).
+:Cause: The power-down clamp on vref, an off 0.5u/0.5u NMOS with 0.6 V across it,
+   leaked about 1.5 nA at ff and 70 C into the tap's 3.3 Mohm, and the leakage grows
+   exponentially with temperature. R2/R1 had been set at tt against that bend.
+   Without the clamp, the same netlist gave 45 ppm/C at that crossing and 42 ppm/C at
+   tt.
+:Fix: The clamp is removed. In power-down R3 pulls vref to vss through the tap switch
+   (2.7 Mohm with the 1 pF load, under 20 us), and the idd bench still finds vref
+   within 5 % of its tap of vss.
+
+PTAT pair in moderate inversion
+-------------------------------
+
+:Case: Resistor corner alone at tt: drift 95 ppm/C with res wcs and 162 ppm/C with res
+   bcs, against 8 ppm/C with every passive typical; drift 172 and 256 ppm/C at the two
+   crossings of transistors against passives (vref bench at the corners of
+   crossings/crossings.toml, circuit as first landed).
+:Cause: V(R1) stood 17 % above U_T ln 8 at tt, and its slope 31 % above, because MN1 ran
+   in moderate inversion. The excess grows with the current, which moves by -20 % and
+   +33 % with the resistor corner, so the PTAT slope moved by -4 % and +7 %. V_BE's own
+   current dependence adds about a fifth of that. Gate transconductance over drain
+   current from operating points of the vref netlist, MN1 against one MN2 unit:
+
+   ========= ============== ===============
+   corner    before (1/V)   after (1/V)
+   ========= ============== ===============
+   tt        26.3 / 31.2    29.7 / 31.8
+   ss_cold   30.3 / 34.5    33.3 / 35.0
+   ff_hot    20.9 / 26.7    24.5 / 27.6
+   ========= ============== ===============
+
+   Taking the MN2 unit as the weak-inversion reference, the ratio gives an inversion
+   coefficient for MN1 of about 0.22, 0.16 and 0.35 before and 0.08, 0.05 and 0.14
+   after.
+:Attempts: Each was run with the vref bench at tt, the locked corners and the resistor
+   and passive crossings, in a scratch copy of the project.
+
+   1. Units of 20u/2.5u (W/L 8, same area). MN1 reached weak inversion, but its gate
+      voltage, which is also its drain voltage, fell to 22 mV at ff, 70 C with passives
+      wcs. MN1 went into triode while the old replica held MN2's drain 150 mV higher,
+      and drift reached 1800 ppm/C there.
+   2. Units of 7u/7u and 10u/5u with the old replica. The resistor sensitivity halved,
+      but MN2's drain sat 45 to 70 mV above MN1's, and the pair's current rises about
+      0.7 % for each 10 mV of drain voltage in weak inversion at every length from 3.5
+      to 10 um (dc sweep of single devices at tt). VREF turned up above 50 C at ff.
+   3. A replica with a copy of R1 and a half-unit diode, fed from the pcas bias. The
+      copy of ng at pcas's drain voltage carried 12 to 44 % more than intended, and the
+      diode-connected cascode copy sat 23 mV off its partner through drain-induced
+      barrier lowering, so the drains were still 10 to 47 mV apart.
+   4. A source follower between MN1's drain and gate, to give MN1 a drain voltage above
+      its gate. The follower's gate-source voltage moved from 0.1 V at ff, 70 C to
+      0.3 V at ss, 0 C, which either starved MN1 at ff or left MNC2 without headroom at
+      ss, and the local loop needed about 1 pF on MN1's drain. Not kept.
+:Fix: MN1 gets a diode-connected unit MNX on top, and MN2's cascode MNC2 is eight such
+   units with their gates on MNX's (ncas). The cascode pair follows the same law as the
+   pair, so MN2's drain sits U_T ln 8 above MN1's and both pair devices see one drain
+   voltage, within 3 to 15 mV at every corner of the drift runs and over 0-70 C. The pair units are
+   8.5u/5.8u (49 um2, W/L 1.5). Deeper inversion levels were tried in attempt 1; with
+   MN1's drain at its gate voltage, W/L above about 1.5 puts that drain below 2 U_T at
+   ff and 70 C. The start-up now injects into ncas, which MNX carries into MN1. R2 was
+   reset to 182 units from the box drift at tt (176 and 182 units gave 69 and 29 ppm/C
+   on the 0.6 V tap), where the slope at ss_cold and at the resistor corners moves in
+   opposite directions. R3 was then set to 118 units with the low tap at 101, for
+   0.5975 V and 0.6979 V at tt (idd and wake benches). Drift is now at most 68
+   ppm/C over every corner of crossings/crossings.toml (doc/crossings.rst).
+
+Power-down current through MN2's branch
+---------------------------------------
+
+:Case: With the pair and cascode units of the entry above, power-down current at tt rose
+   from 4.0 to 8.8 nA against the 10 nA budget, and to 80 nA at ff, 70 C, 1.32 V with
+   passives wcs (idd bench, and a power-down operating point of the same netlist).
+:Cause: The clamp holds pg at vdd, and the eight cascode units and eight pair units, all
+   off with low thresholds and a W/L of 1.5 each, leaked 5.4 nA at tt and 37 nA at ff
+   from pg to vss. The gn clamp fed the same path through the start-up's gn-to-pg switch.
+   MNB1 leaked from the pcas clamp.
+:Fix: A PMOS switch in pwrdn (MPSW, gate on the inverted enable) joins MNC2's drains to
+   pg only while enabled, and MNB1 is a stack of two devices. The switch is 4u/0.5u and
+   drops 1.6 mV at ss, 0 C, 1.08 V with passives bcs, the largest current. Power-down current is 2.9 nA at tt and
+   38 nA at ff, 70 C, 1.32 V with passives wcs (same runs).
