@@ -37,7 +37,7 @@ crossings: venv
 	@for bench in $(CROSSING_BENCHES); do \
 		signoff sim crossings/crossings.toml $$bench --samples 0 || exit 1; \
 	done
-	$(PYTHON) crossings/table.py > build/crossings.rst
+	$(PYTHON) crossings/table.py > doc/crossings_table.rst
 
 strings: venv
 	$(PYTHON) cells/rhigh_strings.py

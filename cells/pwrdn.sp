@@ -12,9 +12,10 @@ xmpcpc pcas en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 xmpcgn gn en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 
 * nmos gates to vss
-* mncnc stays 0.5u/0.5u: its reverse conduction limits the ncas undershoot on wake
-xmncng ng enb vss vss sg13_lv_nmos w=0.5u l=0.5u
-xmncnc ncas enb vss vss sg13_lv_nmos w=0.5u l=0.5u
+* minimum length: while live, their leakage leaves mn1's branch, and at 0.5u/0.5u it
+* set part of the drift at ff_hot
+xmncng ng enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmncnc ncas enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * mn2's branch cut from pg, which the clamp holds at vdd, so the pair's leakage has no
 * source in power-down; 1.6 mv across it at ss_cold

@@ -28,10 +28,10 @@ Findings on the plan
        below.
      - wake_enable, wake_supply, function_typical and function_corners at ss_cold, and
        wake_mismatch: met. With the NTC sense removed (MNE's gate at vdd, in a copy of the
-       project) the wake, ramp and restart benches at ss_cold give 30.5 us, 45.8 us and
-       168 us. The wake settles because the gn precharge alone starts the NTC
-       branch, and the restart stays inside its limit. No row catches that fault
-       yet, so it is listed as pending and not entered.
+       project) the wake, ramp and restart benches at ss_cold give 25.0 us, 33.4 us and
+       83.0 us, and the restart at tt 108.7 us. The wake settles because the gn
+       precharge alone starts the NTC branch, and the restart stays inside its limit. No
+       row catches that fault, so it is listed as pending and not entered.
    * - DR-2
      - high
      - A settling measure against its own last sample lets a reference stuck at 0.23 V
@@ -46,8 +46,9 @@ Findings on the plan
      - medium
      - Power-down leaves pcas at vdd as a third zero state, injection into pg never reaches
        ng, and a precharge driven by the level of en has no edge on the ramp.
-     - Injection goes into ng, MNB1 feeds pcas from ng so the injected current also opens
-       the cascodes, and gn is tied to pg by the start-up flag, never by en.
+     - Injection goes into ncas, which MNX carries into MN1 and which opens MN2's
+       cascodes. MNB1 feeds pcas from ng, so the injected current also opens the PMOS
+       cascodes. gn is tied to pg by the start-up flag, never by en.
      - wake_supply at every corner: met. The idd bench prints the start-up's live current
        (row istart_live at tt): met.
    * - DR-4
@@ -61,14 +62,15 @@ Findings on the plan
        pass.
      - The idd bench prints idd_off_na. Row idd_off holds 10 nA at tt, and the stretch row
        idd_off_corners prints it at every corner.
-     - idd_off at tt: met. ff_hot reads 52 nA (stretch, printed, and pending). The
-       planted fault no_en_gating (MPJ2's gate at vss) gives 1031 nA at tt (idd bench on a
-       patched copy) and fails idd_off (faults check of the CI run: pass).
+     - idd_off at tt: met. idd_off_corners (stretch) prints every corner, also under
+       10 nA since the changes of CR-1 and the leakage notes in the design failures. The
+       planted fault no_en_gating (MPJ2's gate at vss) gives 1351 nA at tt (idd bench on
+       a patched copy) and fails idd_off (faults check of the CI run).
    * - DR-6
      - medium
      - R2 sized for 140 nA from the ideal law gives about 154 ppm/C at tt.
-     - R2/R1 set from the whole circuit's box drift at tt: 163 and 21 units (7.76),
-       see the design failures note.
+     - R2/R1 set from the whole circuit's box drift at tt: 182 and 21 units (8.67),
+       see the design failures notes.
      - drift at every corner: met. The model's optimum R2/R1 is not built yet (model
        pending).
    * - DR-7
@@ -80,7 +82,8 @@ Findings on the plan
      - medium
      - With PMOS cascodes only, MN2's drain moves with vdd, giving about 34 dB PSRR and
        0.8 % line.
-     - MN2 is cascoded (MNC2 with its ncas replica). MN1 stays a plain diode, see A-1.
+     - MN2 is cascoded by MNC2, eight units of the diode MNX that sits on MN1, so both
+       pair drains follow one law (A-4).
      - psrr at every corner and both taps: met. line_regulation (stretch): met.
    * - DR-9
      - high
@@ -94,7 +97,8 @@ Findings on the plan
        takes much of the wake time.
      - Cc is 2.4 pF with the OTA tail at an eighth of a pair unit, sized on the loop
        bench. gn is precharged from pg by the start-up, so it barely slews.
-     - phase_margin at every corner: met, 65.5 degrees at ff_hot at the worst.
+     - phase_margin at every corner and at both crossed corners: met, status in the
+       README.
    * - DR-11
      - medium
      - A wake transient in every mismatch sample breaks the CI time on 2 cores.
@@ -120,6 +124,67 @@ Findings on the plan
        and no value is given when the end of the transient differs from it by more than
        0.1 %.
      - pytest case wake_slow_tail gives no value: pass.
+
+Findings on the whole circuit as first landed
+---------------------------------------------
+
+The landed circuit was reviewed again at corners that cross transistors and passives.
+Its crossings are recorded in the crossings document, and the two passives-against-
+transistors corners are rows of CI in ``signoff/arete_ref_crossed.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - CR-1
+     - high
+     - Drift 172 and 256 ppm/C at ss, 0 C, 1.08 V with passives bcs and at ff, 70 C,
+       1.32 V with passives wcs. MN1 ran in moderate inversion and V(R1) stood 14.5 to
+       23 % above U_T ln 8.
+     - Pair units of 8.5u/5.8u, a cascode pair (MNX on MN1, eight units as MNC2) that
+       holds both pair drains at one voltage, the vref clamp removed, R2 reset to 182
+       units and R3 to 118 with the tap at 101. See the design failures notes "PTAT pair
+       in moderate inversion" and "Power-down clamp on vref", with the four attempts.
+     - drift of signoff/arete_ref_crossed.toml at both crossed corners, both taps: status
+       in the README; make crossings: at most 77 ppm/C over 12 corners.
+   * - CR-2
+     - high
+     - VREF at mean + 3 sigma 0.6322 V at ss, 0 C, 1.08 V with passives bcs.
+     - The same as CR-1. The resistor corner alone now moves the least VREF at tt by
+       -0.9 % and +1.3 %, against -1.9 % and +1.7 % before (make crossings).
+     - vref_low and vref_high of signoff/arete_ref_crossed.toml, 100 samples at both
+       crossed corners: status in the README.
+   * - CR-3
+     - medium
+     - With the system python3 first on PATH, .ci/run stopped at pip's
+       externally-managed-environment refusal, and make typical needed packages that
+       nothing installed.
+     - The Makefile builds build/venv from requirements.txt (numpy, scipy, pytest,
+       matplotlib) before any test, bench or plot, and every post runs from it. .ci/run
+       installs python3-venv where the venv module is missing and calls make test.
+     - .ci/run in a clean clone with an empty HOME and /usr/bin first on PATH: status in
+       the README.
+   * - CR-4
+     - medium
+     - Devices of 16 to 60 um length lay outside the models' 10 um range.
+     - Every such device is a series stack of repeated instances of 10 um or less: the
+       16 um mirrors as two 8 um devices, MPB1 and MPE as six 10 um devices, MPU as two
+       8 um devices. MNB3 and MPB2 are gone with the old ncas replica.
+     - Every row again: status in the README. LVS of the drawn core is not built yet
+       (ptat_gen_layout in the pending list).
+   * - CR-5
+     - low
+     - The planted fault without the NTC sense is caught by no row.
+     - Kept as a listed miss. A second circuit fault, Cc returned to vss instead of vdd
+       (cc_to_vss), gives 21, 15 and 28 dB of PSRR at tt, ss_cold and ff_hot (psrr bench
+       on a patched copy), under the 30 dB of the psrr row at every corner.
+     - faults check of the CI run: status in the README. fault_no_ntc_sense stays in the
+       pending list.
 
 Review of the architecture changes
 ----------------------------------
@@ -170,9 +235,11 @@ short ngspice runs at one corner at a time.
      - low
      - The start-up draws 22 nA when live at ff_hot against a budget of 5 nA, mostly
        off-state leakage of short devices on the flag.
-     - MND and MNC were lengthened to 4 um and the keeper MNK removed. The start-up now
-       draws 12.2 nA at ff_hot (idd bench, ff_hot). MPE is not lengthened yet.
-     - istart_live at tt: met. The ff_hot figure stays open and is listed as pending.
+     - MND and MNC were lengthened to 4 um and the keeper MNK removed, which left 12.2 nA
+       at ff_hot. Minimum-length MND, MNC and MNE, which have the kit's highest
+       threshold, and MPE as six 0.15u/10u devices then brought it to 3.6 nA (idd bench,
+       ff_hot).
+     - istart_live at tt: met. The ff_hot figure is under the budget too (README).
    * - R-3
      - low
      - The OTA tail is an eighth of a pair unit, about 10 nA at ss_cold, while its comment
@@ -185,6 +252,6 @@ short ngspice runs at one corner at a time.
      - The kit's MOS models are stated for L up to 10 um. MNB3 (20 um), MPB1 and MPB2
        (60 um), MPE (40 um) and the 16 um mirror devices are longer, so their bias is an
        extrapolation.
-     - Not fixed yet. Each long device is to become a series stack of devices of 10 um or
-       less with a common gate.
-     - Listed as pending (long_channel_stacks).
+     - Each long device is a series stack of devices of 10 um or less with a common gate
+       (CR-4).
+     - Every row again: status in the README.
