@@ -151,12 +151,12 @@ transistors corners are rows of CI in ``signoff/arete_ref_crossed.toml``.
        units and R3 to 118 with the tap at 101. See the design failures notes "PTAT pair
        in moderate inversion" and "Power-down clamp on vref", with the four attempts.
      - drift of signoff/arete_ref_crossed.toml at both crossed corners, both taps: status
-       in the README; make crossings: at most 77 ppm/C over 12 corners.
+       in the README; make crossings: at most 82 ppm/C over 12 corners.
    * - CR-2
      - high
      - VREF at mean + 3 sigma 0.6322 V at ss, 0 C, 1.08 V with passives bcs.
      - The same as CR-1. The resistor corner alone now moves the least VREF at tt by
-       -0.9 % and +1.3 %, against -1.9 % and +1.7 % before (make crossings).
+       -1.0 % and +1.4 %, against -1.9 % and +1.7 % before (make crossings).
      - vref_low and vref_high of signoff/arete_ref_crossed.toml, 100 samples at both
        crossed corners: status in the README.
    * - CR-3
@@ -189,9 +189,11 @@ transistors corners are rows of CI in ``signoff/arete_ref_crossed.toml``.
 Review of the architecture changes
 ----------------------------------
 
-Three changes against the plan were reviewed by one further reviewer who had no part in
-them, working from the specification, the plan and the circuit, by hand calculation and
-short ngspice runs at one corner at a time.
+Changes against the plan were reviewed by a further reviewer who had no part in them,
+working from the specification, the plan and the circuit, by hand calculation and short
+ngspice runs at one corner at a time. A-1 to A-3 were reviewed as first landed, and A-4
+to A-8 by another reviewer of the same kind when the crossings were closed (findings
+R-5 and R-6).
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +215,28 @@ short ngspice runs at one corner at a time.
      - startup: the flag carries a 150 fF MIM capacitor to vss. The NTC sense is gated
        by V(R2).
      - Holds the flag low on the supply ramp (design failures note) and fixes R-1.
+   * - A-4
+     - ptat_gen: pair units of 8.5u/5.8u. MN1 carries a diode-connected unit MNX (gate
+       and drain on ncas), and MN2's cascode MNC2 is six such units on ncas, fed by MP2
+       through its cascode. The ncas replica (MPB2, MNB2, MNB3) is gone. A-1's plain
+       diode stays.
+     - Brings MN1 near weak inversion while both pair drains follow one law (CR-1 and
+       the design failures notes).
+   * - A-5
+     - startup: the injection goes into ncas, through the port of that name.
+     - ncas reaches MN1 through MNX and opens MN2's cascodes, which injection into ng no
+       longer does.
+   * - A-6
+     - pwrdn: the clamp of vref to vss is removed.
+     - Its leakage bent VREF at ff and 70 C. R3 discharges vref in power-down.
+   * - A-7
+     - pwrdn: MPSW joins MNC2's drains (port dc2) to pg and MNSW returns MNB1 (port sb1)
+       to vss, both only while enabled. ptat_gen gained the ports dc2 and sb1.
+     - Power-down leakage of the wider pair and of MNB1 (design failures note).
+   * - A-8
+     - Every MOS over 10 um long is a series stack; inverters and the NMOS that must stay
+       off are minimum length.
+     - The models' valid range (CR-4); the kit's minimum-length NMOS leaks least.
 
 .. list-table::
    :header-rows: 1
@@ -255,3 +279,31 @@ short ngspice runs at one corner at a time.
      - Each long device is a series stack of devices of 10 um or less with a common gate
        (CR-4).
      - Every row again: status in the README.
+   * - R-5
+     - medium
+     - ff, 70 C: the off clamps on ng and ncas (0.5u/0.5u) leaked 3.7 nA out of MN1's
+       branch, which hid a rising slope. Without them drift was 144 ppm/C at ff_hot and
+       185 ppm/C at ff, 70 C, 1.32 V with passives wcs, over the 150 ppm/C limit.
+     - Both clamps are minimum length, and the slope itself is removed (R-6). Drift is
+       80 and 88 ppm/C at those corners with the clamps removed, and 75 and 80 ppm/C
+       with them (vref bench).
+     - drift at ff_hot and at the crossed corner ff_hot_passives_wcs in CI: status in
+       the README.
+   * - R-6
+     - medium
+     - MNX and eight MNC2 units put MN2's drain 79.4 mV above MN1's at ff, 70 C, against
+       V(R1) of 69.1 mV, so MN2 saw 10 mV more drain voltage while MN1 sat at 2.6 U_T.
+       With an ideal 10.4 mV shift on MNC2's gate the drift at ff_hot fell from 144 to
+       84 ppm/C.
+     - MNC2 is six units: the drains are now -4 to +7 mV apart at every corner of the
+       drift runs (vref netlist, dc temperature sweep).
+     - drift rows at every corner and both crossed corners: status in the README.
+
+The same review found no failing row in headroom at ss, 0 C, 1.08 V with passives bcs
+(MNC2 0.35 V, MPC2 0.46 V, the switches 1.6 mV and 35 uV), in wake, ramp and brown-out
+restarts at ss_cold and the crossed corners, in the loop's phase margin (67.5 degrees at
+the least), or in power-down current. It noted two figures that fail no row: at ff,
+70 C, 1.08 V with passives bcs, MPC1, MPC5 and MPC6 sit at 88 to 98 mV of VSD against a
+saturation voltage of 125 mV, with 37 dB of PSRR there; and the OTA has a systematic
+offset of about 5 mV, which the setting of R2 absorbs. Its mismatch estimate by hand
+was 2.2 % of VREF at 3 sigma; the 100-sample rows measure it.

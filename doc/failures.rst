@@ -197,18 +197,19 @@ PTAT pair in moderate inversion
       its gate. The follower's gate-source voltage moved from 0.1 V at ff, 70 C to
       0.3 V at ss, 0 C, which either starved MN1 at ff or left MNC2 without headroom at
       ss, and the local loop needed about 1 pF on MN1's drain. Not kept.
-:Fix: MN1 gets a diode-connected unit MNX on top, and MN2's cascode MNC2 is eight such
-   units with their gates on MNX's (ncas). The cascode pair follows the same law as the
-   pair, so MN2's drain sits U_T ln 8 above MN1's and both pair devices see one drain
-   voltage, within 3 to 15 mV at every corner of the drift runs and over 0-70 C. The pair units are
+:Fix: MN1 gets a diode-connected unit MNX on top, and MN2's cascode MNC2 is a set of
+   such units with their gates on MNX's (ncas). The cascode pair follows the same law as
+   the pair, so MN2's drain sits about one V(R1) above MN1's and both pair devices see
+   one drain voltage. With eight units the drains were 3 to 15 mV apart; six units are
+   kept, see "Drift at ff_hot held by clamp leakage". The pair units are
    8.5u/5.8u (49 um2, W/L 1.5). Deeper inversion levels were tried in attempt 1; with
    MN1's drain at its gate voltage, W/L above about 1.5 puts that drain below 2 U_T at
    ff and 70 C. The start-up now injects into ncas, which MNX carries into MN1. R2 was
    reset to 182 units from the box drift at tt (176 and 182 units gave 69 and 29 ppm/C
    on the 0.6 V tap), where the slope at ss_cold and at the resistor corners moves in
-   opposite directions. R3 was then set to 118 units with the low tap at 101, for
-   0.5975 V and 0.6979 V at tt (idd and wake benches). Drift is now at most 68
-   ppm/C over every corner of crossings/crossings.toml (doc/crossings.rst).
+   opposite directions. R3 was then set to 118 units with the low tap at 101. The
+   resulting drift over every corner of crossings/crossings.toml is in the crossings
+   document.
 
 Power-down current through MN2's branch
 ---------------------------------------
@@ -221,6 +222,70 @@ Power-down current through MN2's branch
    from pg to vss. The gn clamp fed the same path through the start-up's gn-to-pg switch.
    MNB1 leaked from the pcas clamp.
 :Fix: A PMOS switch in pwrdn (MPSW, gate on the inverted enable) joins MNC2's drains to
-   pg only while enabled, and MNB1 is a stack of two devices. The switch is 4u/0.5u and
-   drops 1.6 mV at ss, 0 C, 1.08 V with passives bcs, the largest current. Power-down current is 2.9 nA at tt and
-   38 nA at ff, 70 C, 1.32 V with passives wcs (same runs).
+   pg only while enabled, and an NMOS footer (MNSW, gate on en) returns MNB1 to vss only
+   while enabled. MPSW is 4u/0.5u and drops 1.6 mV at ss, 0 C, 1.08 V with passives
+   bcs, the largest current. With the start-up and inverter changes below, power-down
+   current is 0.5 nA at tt and 6.1 nA at ff_hot (idd bench).
+
+Drift at ff_hot held by clamp leakage
+-------------------------------------
+
+:Case: Found in the review of the changes above. At ff and 70 C the off clamps on ng
+   and ncas (0.5u/0.5u) leaked 1.65 and 2.01 nA out of MN1's branch, which lowered
+   V(R1) by 0.76 mV at 70 C and by 0.05 mV at 0 C. Without them, drift was 144 ppm/C at
+   ff_hot and 185 ppm/C at ff, 70 C, 1.32 V with passives wcs, against 66 and 77 ppm/C
+   with them (vref bench on copies without the two clamps).
+:Cause: The leakage hid a rising slope. MNX and eight MNC2 units placed MN2's drain
+   about 10 mV too high at ff and 70 C (d2 - ng 79.4 mV against V(R1) 69.1 mV), through
+   MNC2's larger drain voltage, while MN1's drain sat at only 2.6 U_T.
+:Fix: MNC2 is six units, which puts the pair's drains -4 to +7 mV apart over every
+   corner of the drift runs, and both clamps are minimum length, which leak about a
+   tenth as much. Drift with the clamps is 75 ppm/C at ff_hot and 80 ppm/C at ff, 70 C,
+   1.32 V with passives wcs, and without them 80 and 88 ppm/C (vref bench, R2 at 182
+   units). R2 at 185 and 188 units gave 102 and 127 ppm/C at the second corner.
+
+Start-up current when live at ff_hot
+------------------------------------
+
+:Case: 12.2 nA at ff_hot against the 5 nA budget (idd bench).
+:Cause: MPE carried 8.1 nA, 4.5 % of MP1 against the 3 % its size gives, and MND and MNC
+   (0.5u/4u) leaked 2 nA each into MPU. In the kit's models a longer NMOS has a lower
+   threshold: at ff and 70 C with 1.32 V across it, a 0.15u/0.13u device leaks 0.29 nA,
+   a 0.5u/0.5u one 4.3 nA and a 0.5u/4u one 2.0 nA (operating points of single devices).
+:Fix: MPE as six 0.15u/10u devices, and MND, MNC and MNE at minimum length. The
+   start-up draws 1.2 nA at tt and 3.6 nA at ff_hot (idd bench).
+
+NTC sense blind at ff_hot
+-------------------------
+
+:Case: In a dc sweep of V(R2) at ff_hot, the sense node e crossed vdd/2 at 0.015 V, so
+   the sense never held the start-up.
+:Cause: MNE (1u/1u) leaked about 7 nA, as much as MPE supplies.
+:Fix: MNE is 0.3u/0.13u. The trip point is 0.12, 0.22 and 0.32 V of V(R2) at ff_hot, tt
+   and ss_cold, against a live V(R2) of 0.49 to 0.62 V.
+
+Power-down current in gates and inverters
+-----------------------------------------
+
+:Case: 50.3 nA at ff_hot in power-down, of which the start-up's enable inverter took
+   13.5 nA and pwrdn's 6.8 nA (power-down operating point of the idd bench's netlist).
+:Cause: MNC's gate (2 um2, on in power-down) drew 9.1 nA of tunnelling current, each
+   0.5u/0.5u inverter NMOS leaked 4.3 nA, and MPJ1's gate drew 1.0 nA from the flag.
+:Fix: Inverters of 0.15u/0.5u PMOS and 0.15u/0.13u NMOS in startup, pwrdn and sum_out,
+   and MPJ1 at 0.15u/4u. Moving the en switch of the injection to the supply side was
+   tried and dropped: the charging of j1 on the en edge lifted the flag by 70 mV through
+   MPJ1's gate and slowed the wake at ss_cold from 23.4 to 37.0 us.
+
+Undershoot of ncas on wake
+--------------------------
+
+:Case: ncas fell to -0.26 V for about 1.5 us on the en edge at ss_cold, -0.13 V at
+   ff_hot, and -0.24 V for 6.4 us at the end of the supply ramp at ss_cold (wake and
+   ramp benches with ncas saved, circuit as first landed).
+:Cause: MPB2, the only device between pcas and ncas, turned on while pcas fell at about
+   1 V/us just after the clamp released ncas.
+:Fix: None was needed then: at ff_hot every n+ junction on ncas and nr was forward
+   biased, but with peak currents of 0.05 pA and less than one electron of charge per
+   event, and MNCNC's reverse conduction pulled ncas back within 1.5 us. MPB2 is gone
+   with the cascode pair, and ncas now stays above -0.1 mV on the en edge and the ramp
+   at tt, ss_cold and ff_hot; the lowest node is dc2 at -8 mV at ss_cold.
