@@ -19,11 +19,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* 1e14 ohm from every node to ground lets the operating points of mismatch samples
-* converge; without it a few fell back to a transient op that ran for tens of minutes.
-* the shunts move vref by under 2 uv
-option rshunt=1e14
-
 * settled value from the live dc point of the same circuit
 op
 let vr1 = v(xdut.xcore.xptat.ns)
