@@ -289,3 +289,12 @@ Undershoot of ncas on wake
    event, and MNCNC's reverse conduction pulled ncas back within 1.5 us. MPB2 is gone
    with the cascode pair, and ncas now stays above -0.1 mV on the en edge and the ramp
    at tt, ss_cold and ff_hot; the lowest node is dc2 at -8 mV at ss_cold.
+
+Mismatch rows at one crossed corner only
+----------------------------------------
+
+:Case: The first CI run of ``signoff/arete_ref_crossed.toml`` reported vref_low and
+   vref_high at ss, 0 C, 1.08 V with passives bcs only.
+:Cause: A row with samples and no corner list runs its mismatch at one corner, and the
+   configuration has no tt.
+:Fix: Both rows name the two crossed corners.
