@@ -32,9 +32,9 @@ inversion while its drain, which is also its gate, stays above 2 U_T at ff and 7
 Every figure below is from the schematic (kit models, junction areas from the devices and
 estimated wire loads), not from an extracted layout. All come from the whole CI run,
 `.ci/run` in a clean clone with an empty HOME and `/usr/bin` first on PATH, on revision
-REVISION, which ended SIGNOFF OPEN on `signoff/arete_ref.toml` with 14 of 15
+19f7353, which ended SIGNOFF OPEN on `signoff/arete_ref.toml` with 14 of 15
 specification items met (`model_error` open), both planted faults caught, and SIGNOFF
-PASS on `signoff/arete_ref_crossed.toml`. That run took WALLTIME minutes of wall time on
+PASS on `signoff/arete_ref_crossed.toml`. That run took 19.6 minutes of wall time on
 8 cores. Two figures per cell are the 0.6 V and 0.7 V taps. The last two columns are the
 corners where transistors and passives are crossed: ss, 0 C, 1.08 V with res, cap and hbt
 bcs, and ff, 70 C, 1.32 V with res, cap and hbt wcs.
@@ -99,7 +99,9 @@ rewrites `doc/crossings_table.rst`.
 The project needs the `signoff` tool, which judges every bench against the
 specification's limits at the corners tt, ss_cold and ff_hot. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
-stands in `signoff/pending` with its reason.
+stands in `signoff/pending` with its reason. `signoff/arete_ref_crossed.toml` holds drift, the accuracy
+rows with 100 samples, wake at both taps and phase margin, at the specification's
+limits, at the two corners where transistors and passives are crossed.
 
 ## Layout of the project
 
@@ -109,7 +111,7 @@ stands in `signoff/pending` with its reason.
 | `cells/rhigh_strings.py` | types out `rhigh_strings.sp`, the unit-segment strings of R1, R2 and R3 |
 | `crossings/` | the configuration of the crossing corners, run outside CI, and the script that tables its run |
 | `benches/` | ngspice decks, one a bench |
-| `arete_ref/` | the measurements called after each bench (`python3 -m arete_ref.post BENCH`) |
+| `arete_ref/` | the measurements called after each bench (`build/venv/bin/python -m arete_ref.post BENCH`) |
 | `tests/` | pytest tests of the measurements, on waveforms generated in `tests/cases/` |
 | `signoff/` | the configuration, the crossed-corner configuration, the copy of the locked limits and the pending list |
 | `doc/` | design review findings, design failures, crossing corners, plots and their script |
