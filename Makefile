@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := vref wake idd psrr loop
-CROSSING_BENCHES := vref wake loop idd
+CROSSING_BENCHES := vref wake ramp restart psrr loop idd
 
 .PHONY: test pytest signoff typical strings cases plots crossings venv
 

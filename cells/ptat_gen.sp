@@ -28,8 +28,8 @@ xmnc2e dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=2.9u
 xmnc2f dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=2.9u
 
 * pair, N = 8
-* 49 um2 units keep the pair offset near 0.55 mv sigma; w/l of 1.5 keeps mn1 near
-* ic 0.1 at ff_hot while its vgs, which is also its vds, stays above 2 u_t
+* 49 um2 units keep the pair offset near 0.55 mv sigma; w/l of 1.5 keeps mn1 at ic 0.14
+* or less at ff_hot while its vgs, which is also its vds, stays above 2 u_t
 xmn1 ng ng vss vss sg13_lv_nmos w=8.5u l=5.8u
 xmn2a d2 ng ns vss sg13_lv_nmos w=8.5u l=5.8u
 xmn2b d2 ng ns vss sg13_lv_nmos w=8.5u l=5.8u

@@ -18,7 +18,7 @@ xmncng ng enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmncnc ncas enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * mn2's branch cut from pg, which the clamp holds at vdd, so the pair's leakage has no
-* source in power-down; 1.6 mv across it at ss_cold
+* source in power-down; under 2 mv across it at ss_cold with bcs passives, the most current
 xmpsw dc2 enb pg vdd sg13_lv_pmos w=4u l=0.5u
 
 * footer under mnb1, which leaks from the pcas clamp otherwise; minimum length for the

@@ -24,12 +24,15 @@ COLUMNS = [
     ("wake 0.7 V (us)", "wake_enable", 1, "{:.1f}"),
     ("error 0.6 V (%)", "function", 0, "{:.2f}"),
     ("error 0.7 V (%)", "function", 1, "{:.2f}"),
+    ("ramp 0.6 V (us)", "wake_supply", None, "{:.1f}"),
+    ("restart 0.6 V (us)", "wake_restart", None, "{:.1f}"),
+    ("PSRR 0.6 V (dB)", "psrr", None, "{:.1f}"),
     ("phase margin (deg)", "phase_margin", None, "{:.1f}"),
     ("supply (uA)", "idd", None, "{:.2f}"),
     ("power-down (nA)", "idd_off", None, "{:.1f}"),
     ("start-up live (nA)", "istart_live", None, "{:.1f}"),
 ]
-BENCHES = ("vref", "wake", "loop", "idd")
+BENCHES = ("vref", "wake", "ramp", "restart", "psrr", "loop", "idd")
 
 
 class TableError(ValueError):

@@ -2,10 +2,10 @@ Crossing corners
 ================
 
 The three locked corners move transistors and passives together. The corners below
-also cross them, run each block's shortest bench once (vref and wake at both taps, loop
-and idd, no mismatch), and are kept out of CI. ``make crossings`` runs them from
-``crossings/crossings.toml`` and rewrites the table, which names the revision it was
-run on. Every figure is from the schematic with estimated wire loads.
+also cross them, run each block's shortest bench once (vref and wake at both taps, ramp,
+restart, psrr, loop and idd, no mismatch), and are kept out of CI. ``make crossings``
+runs them from ``crossings/crossings.toml`` and rewrites the table, which names the
+revision it was run on. Every figure is from the schematic with estimated wire loads.
 
 The two passives-against-transistors corners are also rows of CI, with 100 mismatch
 samples for the accuracy rows, in ``signoff/arete_ref_crossed.toml``.

@@ -28,8 +28,8 @@ Findings on the plan
        below.
      - wake_enable, wake_supply, function_typical and function_corners at ss_cold, and
        wake_mismatch: met. With the NTC sense removed (MNE's gate at vdd, in a copy of the
-       project) the wake, ramp and restart benches at ss_cold give 25.0 us, 33.4 us and
-       83.0 us, and the restart at tt 108.7 us. The wake settles because the gn
+       project) the wake, ramp and restart benches at ss_cold give 25.1 us, 33.6 us and
+       83.9 us, and the restart at tt 112.6 us. The wake settles because the gn
        precharge alone starts the NTC branch, and the restart stays inside its limit. No
        row catches that fault, so it is listed as pending and not entered.
    * - DR-2

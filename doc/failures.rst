@@ -171,7 +171,7 @@ PTAT pair in moderate inversion
    corner    before (1/V)   after (1/V)
    ========= ============== ===============
    tt        26.3 / 31.2    29.7 / 31.8
-   ss_cold   30.3 / 34.5    33.3 / 35.0
+   ss_cold   30.3 / 34.5    33.4 / 35.0
    ff_hot    20.9 / 26.7    24.5 / 27.6
    ========= ============== ===============
 
@@ -298,3 +298,38 @@ Mismatch rows at one crossed corner only
 :Cause: A row with samples and no corner list runs its mismatch at one corner, and the
    configuration has no tt.
 :Fix: Both rows name the two crossed corners.
+
+Mismatch samples stuck in the transient operating point
+-------------------------------------------------------
+
+:Case: The first whole CI run on the circuit above was stopped after 24 minutes: two
+   of the 100 vref samples at tt (97 and 100) had run for 16 minutes each. The other
+   rows were met.
+:Cause: At the start of the second temperature sweep (vdd set to 1.08 V), gmin and
+   source stepping both failed, with singular-matrix warnings on inner nodes of the
+   rhigh strings, and ngspice fell back to a transient operating point that did not end.
+:Fix: The vref bench sets ``option rshunt=1e14``. Sample 97 then ran in 6 s, and its
+   VREF moved by 1.4 uV. 100 samples at tt took 2.5 minutes.
+
+Node shunts in the wake bench
+-----------------------------
+
+:Case: With the same option in the wake bench, the next CI run gave no value for the
+   wake at ss_cold on the 0.7 V tap and for 3 of the 90 mismatch wakes ("timestep too
+   small" at about 32 us, at Q1 and at en).
+:Cause: Not found. The wake bench's operating point had never stalled without the
+   shunts.
+:Fix: The wake bench has no shunts. Its transients and operating points then completed
+   in every CI run.
+
+A planted fault that a dead circuit hides
+-----------------------------------------
+
+:Case: A first second circuit fault, the OTA's inputs swapped, made the reference latch
+   at 0.87 to 1.08 V. The loop bench's post refused the dead reference, so the phase
+   margin row got no value, and signoff counted that as no catch (a run of the fault
+   check on a trimmed configuration).
+:Cause: Every post refuses to give a value for a dead circuit, by design, so a fault
+   must move a figure of a live one.
+:Fix: The planted fault returns Cc to vss instead (cc_to_vss), which leaves the
+   reference live and gives 21, 15 and 28 dB of PSRR at tt, ss_cold and ff_hot.
