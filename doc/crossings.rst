@@ -17,11 +17,12 @@ and the error is that of the settled VREF after wake against its tap. Supply,
 power-down and start-up currents bind at tt only and are printed here for the record.
 
 Every corner meets every limit that the specification states for it. The drift is
-largest at ss, 0 C, 1.08 V with wcs passives, where VREF falls by about 3.4 mV over 0-70 C,
-and at ff, 70 C, 1.32 V with wcs passives, where the 0.6 V tap bends up by about 2.4 mV
-between 50 and 70 C. The resistor corner
-alone still moves the least VREF at tt by -1.0 % and +1.4 %, through V_BE's and the
-pair's dependence on the current that the resistors set.
+largest at ss, 0 C, 1.08 V with wcs passives, where VREF falls by about 3.4 mV over 0-70
+C, and at ff, 70 C, 1.32 V with wcs passives, where the 0.6 V tap bends up by about 2.4
+mV between 50 and 70 C. PSRR is lowest there too, 34.6 dB, and the slowest settling is
+the wake at ss, 0 C, 1.32 V (41.8 us). The resistor corner alone still moves the least
+VREF at tt by -1.0 % and +1.4 %, through V_BE's and the pair's dependence on the current
+that the resistors set.
 
 Before the changes of the design failures note "PTAT pair in moderate inversion", the
 vref bench at the same corners on revision c36fc4e gave 172 and 256 ppm/C at the two

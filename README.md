@@ -73,7 +73,7 @@ start-up 1.2 nA.
 
 ![wake from enable at tt](doc/wake_enable.png)
 
-The plots are drawn by `doc/plots.py` from the tt runs of `make plots`.
+The plots are drawn by `doc/plots.py` from the tt runs of `make plots` on revision f9ecd10.
 
 ## Commands
 
