@@ -32,9 +32,9 @@ inversion while its drain, which is also its gate, stays above 2 U_T at ff and 7
 Every figure below is from the schematic (kit models, junction areas from the devices and
 estimated wire loads), not from an extracted layout. All come from the whole CI run,
 `.ci/run` in a clean clone with an empty HOME and `/usr/bin` first on PATH, on revision
-19f7353, which ended SIGNOFF OPEN on `signoff/arete_ref.toml` with 14 of 15
+da07755, which ended SIGNOFF OPEN on `signoff/arete_ref.toml` with 14 of 15
 specification items met (`model_error` open), both planted faults caught, and SIGNOFF
-PASS on `signoff/arete_ref_crossed.toml`. That run took 19.6 minutes of wall time on
+PASS on `signoff/arete_ref_crossed.toml`. That run took 17.3 minutes of wall time on
 8 cores. Two figures per cell are the 0.6 V and 0.7 V taps. The last two columns are the
 corners where transistors and passives are crossed: ss, 0 C, 1.08 V with res, cap and hbt
 bcs, and ff, 70 C, 1.32 V with res, cap and hbt wcs.
