@@ -3,10 +3,13 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := vref wake idd psrr loop
 CROSSING_BENCHES := vref wake ramp restart psrr loop idd
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONDONTWRITEBYTECODE=1 klayout -zz
+GDS := build/layout/ptat_gen.gds
 
-.PHONY: test pytest signoff typical strings cases plots crossings venv
+.PHONY: test pytest layout rules signoff typical strings cases plots crossings venv
 
-test: pytest signoff
+test: pytest layout rules signoff
 
 venv: $(VENV)/installed
 
@@ -21,19 +24,27 @@ $(VENV)/installed: requirements.txt
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+# redrawn on every call, so that a patched script is never judged by an older drawing
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/ptat_gen.py -rd output=$(GDS)
+
+rules: venv layout
+	$(PYTHON) -m arete_ref.kit_rules $(GDS)
+
+signoff: venv layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-typical: venv
+typical: venv layout
 	@for bench in $(TYPICAL); do \
 		signoff sim signoff/arete_ref.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-crossings: venv
+crossings: venv layout
 	@for bench in $(CROSSING_BENCHES); do \
 		signoff sim crossings/crossings.toml $$bench --samples 0 || exit 1; \
 	done
@@ -45,7 +56,8 @@ strings: venv
 cases: venv
 	cd tests/cases && ../../$(PYTHON) make_cases.py
 
-plots: venv
+plots: venv layout
 	signoff sim signoff/arete_ref.toml vref --corner tt --samples 0
 	signoff sim signoff/arete_ref.toml wake --corner tt --samples 0
 	$(PYTHON) doc/plots.py
+	$(KLAYOUT) -r layout/png.py -rd input=$(GDS) -rd output=doc/ptat_gen_layout.png

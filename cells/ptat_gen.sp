@@ -54,15 +54,4 @@ xmpb1c pb1c pcas pb1b vdd sg13_lv_pmos w=1u l=10u
 xmpb1d pb1d pcas pb1c vdd sg13_lv_pmos w=1u l=10u
 xmpb1e pb1e pcas pb1d vdd sg13_lv_pmos w=1u l=10u
 xmpb1f pcas pcas pb1e vdd sg13_lv_pmos w=1u l=10u
-
-* wire load estimates
-xcpg pg vss cparasitic c=10f
-xcng ng vss cparasitic c=10f
-xcpcas pcas vss cparasitic c=10f
-xcncas ncas vss cparasitic c=10f
-xcns ns vss cparasitic c=5f
-xcd2 d2 vss cparasitic c=5f
-xcdc2 dc2 vss cparasitic c=5f
-xcsb1 sb1 vss cparasitic c=5f
-
 .ends ptat_gen

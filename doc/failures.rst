@@ -333,3 +333,27 @@ A planted fault that a dead circuit hides
    must move a figure of a live one.
 :Fix: The planted fault returns Cc to vss instead (cc_to_vss), which leaves the
    reference live and gives 21, 15 and 28 dB of PSRR at tt, ss_cold and ff_hot.
+
+Wire-load estimates in the drawn core's schematic
+-------------------------------------------------
+
+:Case: The first LVS of the drawn PTAT core failed before matching, because the
+   schematic held the eight ``cparasitic`` wire-load estimates, which no layout draws.
+:Cause: The estimates stood in for wiring that did not exist yet.
+:Fix: The estimates were removed from ``ptat_gen``. Its wiring now comes from the
+   extracted netlist, which every configuration simulates (ng 91 fF, d2 53 fF, pcas
+   45 fF, ncas 39 fF and pg 33 fF, against the 5 to 10 fF estimated).
+
+DRC of the first drawn core
+---------------------------
+
+:Case: The first drawing of the PTAT core had 25 DRC errors in the kit's deck: 13 of
+   pSD.b, 8 of M1.d, one of M2.d, two of M3.d and one of V1.a.
+:Cause: The pmos cells draw their own pSD 0.18 um past the active, so neighbours 0.6 um
+   apart left 0.24 um notches. Lone 0.29 um pads (port labels and the via stacks at R1)
+   are under the minimum area of Metal1 (0.09 um2) and of Metal2 and Metal3
+   (0.144 um2). Two stubs of vss 0.19 um apart on one track gave two overlapping vias,
+   which merge into a via of the wrong size.
+:Fix: One pSD rectangle bridges neighbouring pmos devices. Metal1 pads are 0.31 um and
+   stack pads 0.4 um square. Stubs of one net closer than 0.6 um on a track share one
+   pad and one via. The second drawing had no DRC error and matched in LVS.

@@ -1,0 +1,24 @@
+# run in klayout -zz -r layout/png.py -rd input=FILE.gds -rd output=FILE.png
+import pya
+
+layers = {
+    (1, 0): 0x40c040, (5, 0): 0xd04040, (31, 0): 0xa0a0ff, (8, 0): 0x4060ff,
+    (10, 0): 0xe0a000, (30, 0): 0xc040c0, (50, 0): 0x20a0a0, (128, 0): 0x808080,
+}
+
+view = pya.LayoutView()
+view.load_layout(input, False)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.clear_layers()
+for (layer, datatype), color in layers.items():
+    props = pya.LayerPropertiesNode()
+    props.source = f"{layer}/{datatype}@1"
+    props.fill_color = color
+    props.frame_color = color
+    props.dither_pattern = 5 if layer == 31 else 2
+    view.insert_layer(view.end_layers(), props)
+view.max_hier()
+view.zoom_fit()
+view.save_image(output, 900, 700)
