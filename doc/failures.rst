@@ -309,7 +309,9 @@ Mismatch samples stuck in the transient operating point
    source stepping both failed, with singular-matrix warnings on inner nodes of the
    rhigh strings, and ngspice fell back to a transient operating point that did not end.
 :Fix: The vref bench sets ``option rshunt=1e14``. Sample 97 then ran in 6 s, and its
-   VREF moved by 1.4 uV. 100 samples at tt took 2.5 minutes.
+   VREF moved by 1.4 uV. 100 samples at tt took 2.5 minutes. The shunts were later
+   replaced by a fresh start of every sweep (see the false state of one mismatch sample
+   below).
 
 Node shunts in the wake bench
 -----------------------------
@@ -357,3 +359,23 @@ DRC of the first drawn core
 :Fix: One pSD rectangle bridges neighbouring pmos devices. Metal1 pads are 0.31 um and
    stack pads 0.4 um square. Stubs of one net closer than 0.6 um on a track share one
    pad and one via. The second drawing had no DRC error and matched in LVS.
+
+False state of one mismatch sample with the extracted core
+----------------------------------------------------------
+
+:Case: In the first whole CI run with the extracted PTAT core (revision 5dfe8b2),
+   vref_low at tt was 0.5486 V against at least 0.57 V. Sample 70 of 100 gave 0.548 V
+   at 1.32 V and 0 C and 0.452 V at 1.12 V in the supply sweep. The other 99 lay
+   between 0.579 and 0.607 V.
+:Cause: Each sweep of the vref bench started from the last point of the one before
+   (70 C and another supply). There gmin and source stepping failed, and ngspice's
+   transient operating point settled in a false state with V_BE at 0.12 to 0.30 V,
+   which the next points carried along. It is no state of the circuit: a fresh
+   operating point of the same sample at 1.32 V and 0 C gives 0.5995 V, and so does
+   a 1 ms transient from a 10 us supply ramp. Restarting each sweep after a fresh
+   operating point with the node shunts still on gave the same false state, and
+   without them it did not.
+:Fix: Every sweep of the vref bench starts from ``reset``, the supply altered and a
+   fresh operating point, and the 1e14 ohm node shunts were removed. None of the 100
+   tt samples then fell back to a transient operating point, sample 70 gave 0.598 V
+   at least, and vref_low at tt was 0.5821 V (``signoff sim`` at tt with 100 samples).
