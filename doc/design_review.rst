@@ -3,8 +3,9 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in it. The table
 below holds each finding, how the design answers it and the test or run that covers it.
-Status is that of the last whole run of ``signoff run signoff/arete_ref.toml`` (on the
-schematic, the figures in the README) unless another run is named.
+Status is that of the last whole run of ``signoff run signoff/arete_ref.toml`` (the
+figures in the README) unless another run is named. Runs from revision 53e3d8e on
+simulate the PTAT core as extracted from its layout, earlier ones its schematic.
 
 Findings on the plan
 --------------------
@@ -82,7 +83,7 @@ Findings on the plan
      - medium
      - With PMOS cascodes only, MN2's drain moves with vdd, giving about 34 dB PSRR and
        0.8 % line.
-     - MN2 is cascoded by MNC2, eight units of the diode MNX that sits on MN1, so both
+     - MN2 is cascoded by MNC2, six units of the diode MNX that sits on MN1, so both
        pair drains follow one law (A-4).
      - psrr at every corner and both taps: met. line_regulation (stretch): met.
    * - DR-9
@@ -110,11 +111,16 @@ Findings on the plan
      - Drift and both wake rows name the extracted PTAT core, but no configuration of kind
        analog simulates the extracted ptat_gen inside the whole reference, so a layout
        that moves wake at ss_cold past 200 us would still pass on the schematic.
-     - A configuration of kind analog for ptat_gen, whose vref, wake and ramp benches
-       place the extracted netlist in the whole reference at every corner and both taps.
-       Not built yet, because the PTAT core is not drawn.
-     - Listed as pending (ptat_gen_extracted). Every drift and wake row is marked met on
-       the schematic only.
+     - ptat_gen is drawn by its layout script and signoff/ptat_gen.toml (kind analog)
+       holds it to DRC, LVS and a row of the extracted core alone. The cell's layout key
+       sits in the bench file that every configuration includes, so each row of the
+       locked and the crossed configuration simulates the extracted core inside the
+       whole reference, at every corner and both taps.
+     - Whole CI run on revision 53e3d8e: DRC zero errors, LVS matched, core_vr1 met
+       (53.3 to 69.5 mV), and every row of both configurations met on the extracted
+       core (drift at most 82.4 ppm/C, wake_enable at most 30.4 us, wake_supply at most
+       35.9 us, both at ss_cold or its crossing). The planted layout fault
+       mn1_source_on_ns is caught by LVS.
    * - DR-13
      - medium
      - A slow tail (2.5 % with a 1 ms time constant) moves less than 0.1 % over the last

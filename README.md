@@ -29,40 +29,45 @@ inversion while its drain, which is also its gate, stays above 2 U_T at ff and 7
 
 ## Results
 
-Every figure below is from the schematic (kit models, junction areas from the devices and
-estimated wire loads), not from an extracted layout. All come from the whole CI run,
-`.ci/run` in a clean clone with an empty HOME and `/usr/bin` first on PATH, on revision
-da07755, which ended SIGNOFF OPEN on `signoff/arete_ref.toml` with 14 of 15
-specification items met (`model_error` open), both planted faults caught, and SIGNOFF
-PASS on `signoff/arete_ref_crossed.toml`. That run took 17.3 minutes of wall time on
-8 cores. Two figures per cell are the 0.6 V and 0.7 V taps. The last two columns are the
-corners where transistors and passives are crossed: ss, 0 C, 1.08 V with res, cap and hbt
-bcs, and ff, 70 C, 1.32 V with res, cap and hbt wcs.
+The PTAT core in every figure below is the netlist extracted from its drawn layout
+(devices with their drawn junction areas and the wiring capacitance from Magic). The
+other blocks are schematics with junction areas and estimated wire loads. signoff labels
+such a mixed run "schematic". All figures come from the whole CI run, `.ci/run` in a
+clean clone with an empty HOME and `/usr/bin` first on PATH, on revision 53e3d8e, which
+ended SIGNOFF OPEN on `signoff/arete_ref.toml` with 14 of 15 specification items met
+(`model_error` open), both planted circuit faults caught, SIGNOFF PASS on
+`signoff/arete_ref_crossed.toml`, and SIGNOFF PASS on `signoff/ptat_gen.toml` (DRC, LVS,
+the core's own row and the planted layout fault). That run took 28.9 minutes of wall time
+on 8 cores. Two figures per cell are the 0.6 V and 0.7 V taps. The last two columns are
+the corners where transistors and passives are crossed: ss, 0 C, 1.08 V with res, cap and
+hbt bcs, and ff, 70 C, 1.32 V with res, cap and hbt wcs.
 
 | figure | tt | ss_cold | ff_hot | ss, passives bcs | ff, passives wcs | limit | bench |
 |---|---|---|---|---|---|---|---|
-| VREF error after wake (%) | -0.55 / -0.41 | -0.65 / -0.51 | 0.76 / 0.90 | -0.09 / 0.05 | 0.32 / 0.45 | -5 to 5 | wake |
+| VREF error after wake (%) | -0.55 / -0.41 | -0.65 / -0.51 | 0.76 / 0.90 | -0.09 / 0.05 | 0.31 / 0.44 | -5 to 5 | wake |
 | VREF error at tt over 0-70 C and 1.08-1.32 V (%) | -0.83 to -0.16 | | | | | -5 to 5 | wake |
-| least VREF at mean - 3 sigma, 0.6 V tap, 100 samples (V) | 0.5830 | 0.5803 | 0.5873 | 0.5868 | 0.5831 | at least 0.57 | vref |
-| greatest VREF at mean + 3 sigma, 0.6 V tap, 100 samples (V) | 0.6100 | 0.6097 | 0.6146 | 0.6118 | 0.6124 | at most 0.63 | vref |
-| drift, box 0-70 C (ppm/C) | 35.2 / 35.3 | 82.4 / 82.4 | 74.5 / 74.2 | 11.3 / 11.3 | 80.2 / 79.8 | 150 | vref |
-| wake from en (us) | 24.3 / 24.4 | 25.5 / 29.1 | 13.8 / 13.2 | 29.5 / 30.3 | 20.8 / 20.1 | 200 | wake |
-| wake from en, worst of 30 mismatch samples, 0.6 V tap (us) | 27.4 | 43.7 | 15.9 | | | 200 (own) | wake |
-| wake from the supply ramp (us) | 20.2 / 19.0 | 33.7 / 35.8 | 5.3 / 7.6 | | | 200 | ramp |
-| restart after a 2 us supply drop, 0.6 V tap (us) | 19.8 | 38.2 | 6.2 | | | 200 (own) | restart |
-| PSRR at 1 kHz (dB) | 43.9 / 42.6 | 44.9 / 43.6 | 37.7 / 36.5 | | | 30 | psrr |
+| least VREF at mean - 3 sigma, 0.6 V tap, 100 samples (V) | 0.5821 | 0.5795 | 0.5866 | 0.5860 | 0.5826 | at least 0.57 | vref |
+| greatest VREF at mean + 3 sigma, 0.6 V tap, 100 samples (V) | 0.6116 | 0.6111 | 0.6164 | 0.6135 | 0.6142 | at most 0.63 | vref |
+| drift, box 0-70 C (ppm/C) | 35.2 / 35.3 | 82.4 / 82.4 | 74.1 / 73.8 | 11.3 / 11.3 | 79.3 / 78.9 | 150 | vref |
+| wake from en (us) | 24.3 / 24.2 | 25.5 / 29.1 | 13.7 / 13.0 | 29.7 / 30.4 | 20.6 / 19.7 | 200 | wake |
+| wake from en, worst of 30 mismatch samples, 0.6 V tap (us) | 26.4 | 39.7 | 15.0 | | | 200 (own) | wake |
+| wake from the supply ramp (us) | 20.0 / 18.7 | 33.8 / 35.9 | 5.4 / 7.6 | | | 200 | ramp |
+| restart after a 2 us supply drop, 0.6 V tap (us) | 19.6 | 38.1 | 6.3 | | | 200 (own) | restart |
+| PSRR at 1 kHz (dB) | 43.9 / 42.6 | 44.8 / 43.5 | 37.8 / 36.6 | | | 30 | psrr |
 | OTA loop phase margin (deg) | 71.4 | 74.1 | 68.9 | 74.8 | 67.0 | 45 | loop |
 | supply current (uA) | 0.65 | | | | | 1.8 at tt | idd |
 | power-down current (nA) | 0.49 | 0.07 | 6.1 | | | 10 at tt (own) | idd |
 | start-up current when live (nA) | 1.18 | | | | | 5 at tt (own) | idd |
 | line regulation 1.08-1.32 V, 0.6 V tap (%) | 0.24 | 0.20 | 0.53 | | | 1 (stretch) | vref |
+| V(R1) of the extracted core alone (mV) | 59.0 | 53.3 | 69.5 | | | 45 to 80 (own) | core |
+| LU.b, farthest N+ from a substrate tie (um) | 19.31 | | | | | 20 (own check) | make rules |
 
 The accuracy rows take the mean and 3 sigma of 100 samples at each corner, and the wake
-row under mismatch takes the worst of 30 samples at each corner. The Python model and the
-drawn PTAT core do not exist yet, so the model row is open and every figure that names
-the extracted core is met on the schematic only. Supply and start-up current at the other
+row under mismatch takes the worst of 30 samples at each corner. The Python model does not
+exist yet, so the model row is open. Supply and start-up current at the other
 corners, and each block's shortest bench at twelve corners that cross process, supply,
-temperature and passives, are in `doc/crossings.rst` (from `make crossings`, outside CI).
+temperature and passives, are in `doc/crossings.rst` (from `make crossings` on the
+schematic core, outside CI).
 
 The blocks draw 0.65 uA at tt (idd bench). In a hand-run operating point at tt of the
 same netlist, the PTAT core takes two branches of 95 nA and its pcas bias 42 nA, the NTC
@@ -73,7 +78,39 @@ start-up 1.2 nA.
 
 ![wake from enable at tt](doc/wake_enable.png)
 
-The plots are drawn by `doc/plots.py` from the tt runs of `make plots` on revision f9ecd10.
+The plots are drawn by `doc/plots.py` from the tt runs of `make plots` on revision 53e3d8e,
+with the extracted PTAT core.
+
+## Layout of the PTAT core
+
+The PTAT core (`ptat_gen`) is drawn by `layout/ptat_gen.py` from the kit's device cells
+(nmos, pmos, rhigh, ptap1 and ntap1 of SG13_dev) and is rebuilt from source by `make
+layout` into `build/layout/ptat_gen.gds`. Every configuration simulates its extracted
+netlist in place of the schematic. The other blocks are simulated as schematics.
+
+| group | arrangement |
+|---|---|
+| MN1, MN2 (8.5u/5.8u) | 3 x 3 common centroid with MN1 in the middle, one orientation, a ring of 16 dummy units |
+| MNX, MNC2 (4.25u/2.9u) | one row, MNX between three MNC2 units on each side, a dummy at each end |
+| MP1, MP2 (2 x 4u/8u stacks) | two rows crossed (D MP1a MP2a D over D MP2b MP1b D) |
+| MPC1, MPC2 (4u/2u) | the row above the mirror, a dummy at each end |
+| R1 (21 rhigh units, 1u x 20u) | side by side at one orientation, a dummy unit shorted to vss at each end |
+| MNB1, MPB1 | beside the cascodes and above the mirror, without matching |
+
+Each device row has a routing channel below it. Sources and drains drop to Metal2 tracks
+in the channel below, gates rise to the channel above, and the tracks of one net meet on
+a vertical Metal3 bus to the right. Substrate and well ties end every row. Ports are
+labelled on Metal1 in the top cell.
+
+![drawn PTAT core](doc/ptat_gen_layout.png)
+
+`signoff/ptat_gen.toml` (kind analog) holds the drawn cell to zero DRC errors in the
+kit's deck and an LVS match, and checks V(R1) of the extracted core alone at tt,
+ss_cold and ff_hot. `make rules` runs the project's own check (`arete_ref/kit_rules.py`)
+of two kit rules on the built GDS: every N+ active outside an NWell lies within 20 um of
+a substrate tie (LU.b), and the space beside wide lines on Metal1 to Metal5 and
+TopMetal2 (M1.e/f, Mn.e/f, TM2.bR). The plot is drawn by `layout/png.py` under `make
+plots`.
 
 ## Commands
 
@@ -82,13 +119,13 @@ current, PSRR and phase margin):
 
     make typical
 
-Run the tests (the measurement tests, then `signoff run` on every configuration in
-`signoff/`):
+Run the tests (the measurement and layout-rule tests, the drawing of the PTAT core and
+its own rule check, then `signoff run` on every configuration in `signoff/`):
 
     make test
 
 Both commands first build a Python virtual environment in `build/venv` with the packages
-of `requirements.txt` (numpy, scipy, pytest, matplotlib), because the system python3
+of `requirements.txt` (numpy, scipy, pytest, matplotlib, klayout), because the system python3
 refuses pip; every bench post runs from it. `.ci/run` installs the `python3-venv`
 package where the venv module is missing and runs `make test`. `make plots` redraws the
 plots, and `make crossings` runs the corners of `crossings/crossings.toml` once and
@@ -111,8 +148,9 @@ limits, at the two corners where transistors and passives are crossed.
 | `cells/rhigh_strings.py` | types out `rhigh_strings.sp`, the unit-segment strings of R1, R2 and R3 |
 | `crossings/` | the configuration of the crossing corners, run outside CI, and the script that tables its run |
 | `benches/` | ngspice decks, one a bench |
-| `arete_ref/` | the measurements called after each bench (`build/venv/bin/python -m arete_ref.post BENCH`) |
-| `tests/` | pytest tests of the measurements, on waveforms generated in `tests/cases/` |
-| `signoff/` | the configuration, the crossed-corner configuration, the copy of the locked limits and the pending list |
+| `layout/` | the script that draws the PTAT core, and the one that plots it |
+| `arete_ref/` | the measurements called after each bench (`build/venv/bin/python -m arete_ref.post BENCH`), and the own layout-rule check |
+| `tests/` | pytest tests of the measurements and of the layout-rule check, on waveforms and GDS cells generated in `tests/cases/`, and the planted faults |
+| `signoff/` | the configuration, the crossed-corner configuration, the drawn core's configuration, the copy of the locked limits and the pending list |
 | `doc/` | design review findings, design failures, crossing corners, plots and their script |
 | `requirements.txt` | the Python packages that the project imports |
