@@ -132,6 +132,26 @@ def settling_time(time, vref, t_event, vref_dc, tap):
     return max(t_settled - t_event, 0.0)
 
 
+def settled_end(time, vref, vref_dc):
+    """The end of the record, once it matches the DC point and no longer moves."""
+    time, vref = _arrays(time, vref)
+    if not abs(vref[-1] - vref_dc) <= END_MATCH * vref_dc:
+        raise MeasureError(
+            f"final vref {vref[-1]:.6g} V is not within 0.1 % of vref_dc {vref_dc:.6g} V")
+    window_start = time[-1] - QUIET_WINDOW
+    tail = np.concatenate(([np.interp(window_start, time, vref)],
+                           vref[time > window_start]))
+    movement = tail.max() - tail.min()
+    if not movement < QUIET_FRACTION * vref_dc:
+        raise MeasureError(
+            f"vref still moves {movement * 1e3:.4g} mV over the last 50 us")
+    return float(vref[-1])
+
+
+def near_tap(vref_dc, tap):
+    return abs(vref_dc - tap) <= SETTLED_TAP_FRACTION * tap
+
+
 def vref_error_pct(vref_end, tap):
     return (vref_end - tap) / tap * 100.0
 

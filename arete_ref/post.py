@@ -10,10 +10,12 @@ from .measure import (
     check_live,
     check_live_sweep,
     line_regulation_pct,
+    near_tap,
     phase_margin,
     psrr_db,
     supply_current,
     rising_crossing,
+    settled_end,
     settling_time,
     tap_voltage,
     vref_error_pct,
@@ -106,11 +108,15 @@ def _settle_figures(table, operating_point, t_event):
     _check_live_point(operating_point)
     print(f"event at {t_event * 1e6:.6g} us, vref_dc {vref_dc:.6g} V", file=sys.stderr)
 
+    # a settled vref far from its tap still gets its error, but no settling time
+    end = settled_end(table["time"], table["vref"], vref_dc)
+    figures = [("vref_error_pct", vref_error_pct(end, tap))]
+    if not near_tap(vref_dc, tap):
+        print(f"no settling time: vref_dc {vref_dc:.6g} V is not within 5 % of the {tap} V tap",
+              file=sys.stderr)
+        return figures
     t_settle = settling_time(table["time"], table["vref"], t_event, vref_dc, tap)
-    return [
-        ("t_settle_us", t_settle * 1e6),
-        ("vref_error_pct", vref_error_pct(table["vref"][-1], tap)),
-    ]
+    return [("t_settle_us", t_settle * 1e6)] + figures
 
 
 def wake_figures():

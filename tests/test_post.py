@@ -72,7 +72,12 @@ def test_wake_upper_tap_as_float(run_post):
 
 
 def test_wake_tap_defaults_to_lower(run_post):
-    assert_no_value(run_post("wake", "wake_sel1", SIGNOFF_SEL=None), "5 %")
+    # read against the 0.6 V tap, the 0.7 V record is 16.6 % high and has no settling time
+    result = run_post("wake", "wake_sel1", SIGNOFF_SEL=None)
+    values = figures(result)
+    assert "t_settle_us" not in values
+    assert values["vref_error_pct"] == pytest.approx((0.6995 / 0.6 - 1) * 100, abs=1e-3)
+    assert "5 %" in result.stderr
 
 
 @pytest.mark.parametrize("setting", ["2", "", "one", "0.5", "nan"])

@@ -1,0 +1,326 @@
+import math
+import os
+import re
+import runpy
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model
+from .waveform import DataError, read_table
+
+TEMPS = "0 70 5"
+I_REF = 100e-9
+R2_TEST = 100e-9
+R3_TEST = 200e-9
+UNIT = (1.0, 20.0)  # rhigh unit segment, um
+
+DECKS = {
+    "core": """model: ptat core alone
+vsup vdd 0 dc {vdd}
+* mn2's branch through an ammeter, as pwrdn returns it to pg when enabled
+vam pg dc2 dc 0
+xcore vdd 0 pg pcas ncas ng dc2 0 ptat_gen
+.nodeset v(ng)=0.15 v(ncas)=0.35
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+op
+dc temp TEMPS
+let vr1 = v(xcore.ns)
+let ipt = i(vam)
+wrdata core.dat vr1 ipt
+.endc
+.end
+""",
+    "bipolar": """model: q1, four npn13g2, at two currents
+ia 0 va dc IREF
+ib 0 vb dc IREF2
+xqa1 va va 0 0 npn13G2 selft=0
+xqa2 va va 0 0 npn13G2 selft=0
+xqa3 va va 0 0 npn13G2 selft=0
+xqa4 va va 0 0 npn13G2 selft=0
+xqb1 vb vb 0 0 npn13G2 selft=0
+xqb2 vb vb 0 0 npn13G2 selft=0
+xqb3 vb vb 0 0 npn13G2 selft=0
+xqb4 vb vb 0 0 npn13G2 selft=0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+op
+dc temp TEMPS
+let vbea = v(va)
+let vbeb = v(vb)
+wrdata bipolar.dat vbea vbeb
+.endc
+.end
+""",
+    "resistors": """model: r2 and r3 strings at their currents
+i2 0 a2 dc R2TEST
+xr2 a2 0 0 r2_string
+i3 0 a3 dc R3TEST
+xr3 a3 0 t3 0 r3_string
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+op
+dc temp TEMPS
+let v2 = v(a2)
+let v3 = v(a3)
+let vt3 = v(t3)
+wrdata resistors.dat v2 v3 vt3
+.endc
+.end
+""",
+    "loop": """model: ntc generator on the core, and each output copy alone
+vsup vdd 0 dc {vdd}
+vam pg dc2 dc 0
+xcore vdd 0 pg pcas ncas ng dc2 0 ptat_gen
+xntc vdd 0 pg pcas ng gn gn vbe vr2 ntc_gen
+* one r3 fed by the ptat copy only, one by the ntc copy only
+xsp vdd 0 pg pcas vdd 0 vsp sum_out
+xsn vdd 0 vdd pcas gn 0 vsn sum_out
+.nodeset v(pg)={vdd-0.45} v(gn)={vdd-0.45} v(ng)=0.15 v(ncas)=0.35
+.nodeset v(pcas)={vdd-0.75} v(vbe)=0.65 v(vr2)=0.62
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+op
+dc temp TEMPS
+let ipt = i(vam)
+let vbe = v(vbe)
+let vr2 = v(vr2)
+let topp = v(xsp.top)
+let topn = v(xsn.top)
+wrdata loop.dat ipt vbe vr2 topp topn
+.endc
+.end
+""",
+    "whole": """model: whole reference at both taps
+vsup vdd 0 dc {vdd}
+xa vdd 0 vdd 0 vra arete_ref
+xb vdd 0 vdd vdd vrb arete_ref
+NODESETS
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+op
+dc temp TEMPS
+let vra = v(vra)
+let vrb = v(vrb)
+wrdata whole.dat vra vrb
+.endc
+.end
+""",
+}
+
+LIVE = [("xcore.pg", "{vdd-0.45}"), ("gn", "{vdd-0.45}"), ("xcore.ng", "0.15"),
+        ("xcore.vbe", "0.65"), ("xcore.pcas", "{vdd-0.75}"), ("xcore.ncas", "0.35"),
+        ("xcore.vr2", "0.62")]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def _env(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def _nodesets():
+    lines = []
+    for instance in ("xa", "xb"):
+        pairs = " ".join(f"v({instance}.{node})={value}" for node, value in LIVE)
+        lines.append(f".nodeset {pairs}")
+    return "\n".join(lines)
+
+
+def write_decks(folder, header, netlist, root):
+    paths = {}
+    for name, body in DECKS.items():
+        title, rest = body.split("\n", 1)
+        rest = (rest.replace("TEMPS", TEMPS).replace("IREF2", f"{2 * I_REF:g}")
+                .replace("IREF", f"{I_REF:g}").replace("R2TEST", f"{R2_TEST:g}")
+                .replace("R3TEST", f"{R3_TEST:g}").replace("NODESETS", _nodesets()))
+        includes = [f".include {header}", f".include {netlist}"]
+        if name == "whole":
+            includes.append(f".include {root / 'cells' / 'arete_ref.sp'}")
+        text = "\n".join([title] + includes + [rest])
+        path = folder / f"{name}.sp"
+        path.write_text(text)
+        paths[name] = path
+    return paths
+
+
+def run(deck):
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log}")
+    # singular-matrix warnings on the extracted rhigh bodies, which float at dc, are
+    # recovered by gmin stepping and pass
+    for pattern in ("Error:", "error:", "Timestep too small"):
+        if pattern in text:
+            raise BenchError(f"{deck.name}: '{pattern}' in {log}")
+    return text
+
+
+def kit_mismatch(pdk_root):
+    path = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / \
+        "resistors_mod_mismatch.lib"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"kit resistor mismatch file: {error}") from None
+    block = re.search(r"\.subckt rhigh\b(.*?)\.ends rhigh", text, re.S | re.I)
+    if not block:
+        raise BenchError(f"{path}: no rhigh subcircuit")
+    values = {}
+    for name in ("smm_rsh", "smm_w", "smm_l"):
+        match = re.search(rf"\+{name}\s*=\s*([0-9.eE+-]+)", block.group(1))
+        if not match:
+            raise BenchError(f"{path}: rhigh has no {name}")
+        values[name] = float(match.group(1))
+    return values
+
+
+def parameters(folder):
+    core = read_table(folder / "core.dat", "temp-sweep", ["vr1", "ipt"])
+    bipolar = read_table(folder / "bipolar.dat", "temp-sweep", ["vbea", "vbeb"])
+    resistors = read_table(folder / "resistors.dat", "temp-sweep", ["v2", "v3", "vt3"])
+    loop = read_table(folder / "loop.dat", "temp-sweep", ["ipt", "vbe", "vr2", "topp", "topn"])
+    temps = core["temp-sweep"]
+    for table in (bipolar, resistors, loop):
+        if not np.allclose(table["temp-sweep"], temps):
+            raise BenchError("block sweeps disagree on temperature")
+
+    # liveness of the blocks
+    if np.any(core["vr1"] < 0.03) or np.any(np.abs(core["ipt"]) < 30e-9):
+        raise BenchError("ptat core dead: V(R1) under 30 mV or I_PTAT under 30 nA")
+    if np.any(loop["vbe"] < 0.4) or np.any(loop["vr2"] < 0.4):
+        raise BenchError("ntc branch dead: V_BE or V(R2) under 0.4 V")
+
+    r1 = core["vr1"] / np.abs(core["ipt"])
+    r2 = resistors["v2"] / R2_TEST
+    r3 = resistors["v3"] / R3_TEST
+    slope = (bipolar["vbeb"] - bipolar["vbea"]) / math.log(2)
+    i_ntc = loop["vr2"] / r2
+    i_q1 = I_REF * np.exp((loop["vbe"] - bipolar["vbea"]) / slope)
+    i_ptat_loop = np.abs(loop["ipt"])
+    return model.Parameters(
+        temps=temps,
+        v_r1=core["vr1"],
+        r1=r1,
+        r2=r2,
+        r3=r3,
+        v_be_ref=bipolar["vbea"],
+        i_ref=I_REF,
+        v_be_slope=slope,
+        v_os=loop["vr2"] - loop["vbe"],
+        k4=i_q1 / i_ntc,
+        k_ptat=loop["topp"] / r3 / i_ptat_loop,
+        k_ntc=loop["topn"] / r3 / i_ntc,
+        tap_share=resistors["vt3"] / resistors["v3"],
+    ).check()
+
+
+def main():
+    folder = Path(_env("SIGNOFF_DIR"))
+    header = _env("SIGNOFF_HEADER")
+    netlist = _env("SIGNOFF_NETLIST")
+    vdd = float(_env("SIGNOFF_VDD"))
+    corner_temp = float(_env("SIGNOFF_TEMP"))
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = Path.cwd()
+
+    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise BenchError(f"{spiceinit} not found")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+
+    for deck in write_decks(folder, header, netlist, root).values():
+        run(deck)
+    p = parameters(folder)
+
+    whole = read_table(folder / "whole.dat", "temp-sweep", ["vra", "vrb"])
+    if not np.allclose(whole["temp-sweep"], p.temps):
+        raise BenchError("whole-circuit sweep disagrees on temperature")
+    transistors = {0: whole["vra"], 1: whole["vrb"]}
+    for tap, target in ((0, 0.6), (1, 0.7)):
+        if np.any(np.abs(transistors[tap] / target - 1) > 0.2):
+            raise BenchError(f"whole reference dead at the {target} V tap")
+
+    # figures at the corner temperature, and the worst over 0-70 c
+    if not p.temps[0] <= corner_temp <= p.temps[-1]:
+        raise BenchError(f"corner temperature {corner_temp} C is off the sweep")
+
+    def at(values):
+        return float(np.interp(corner_temp, p.temps, values))
+
+    figures = []
+    for tap in (0, 1):
+        predicted = model.vref(p, tap)
+        error = np.abs(predicted / transistors[tap] - 1) * 100
+        figures.append(("err_pct", float(error.max())))
+        figures.append((f"vref{tap}_model_v", at(predicted)))
+        figures.append((f"vref{tap}_transistors_v", at(transistors[tap])))
+        figures.append((f"drift{tap}_model_ppm_c", model.box_drift_ppm(p.temps, predicted)))
+        figures.append((f"drift{tap}_transistors_ppm_c",
+                        model.box_drift_ppm(p.temps, transistors[tap])))
+
+    terms = model.error_terms(p, 0)
+    for name in ("pair_excess", "mirror_ptat", "mirror_ntc", "ota_offset", "v_be_mirror"):
+        figures.append((f"term_{name}_pct", at(terms[name])))
+    figures.append(("ota_offset_mv", at(p.v_os * 1e3)))
+
+    ratio, least = model.optimum_r2_r1(p, 0)
+    figures.append(("r2_r1_optimum", ratio))
+    figures.append(("drift_at_optimum_ppm_c", least))
+    figures.append(("r2_r1_netlist", at(p.r2 / p.r1)))
+
+    counts = runpy.run_path(str(root / "cells" / "rhigh_strings.py"))
+    kit = kit_mismatch(pdk_root)
+    unit = model.unit_sigma_pct(*UNIT, kit["smm_rsh"], kit["smm_w"], kit["smm_l"])
+    i_p = p.k_ptat * model.i_ptat(p)
+    i_n = p.k_ntc * model.i_ntc(p)
+    share_ptat = at(i_p / (i_p + i_n))
+    figures.append(("unit_sigma_pct", unit))
+    figures.append(("resistor_sigma0_pct",
+                    model.resistor_sigma_pct(unit, share_ptat, counts["R3_TAP_LOW"],
+                                             counts["R1_UNITS"], counts["R2_UNITS"])))
+    figures.append(("resistor_sigma1_pct",
+                    model.resistor_sigma_pct(unit, share_ptat, counts["R3_UNITS"],
+                                             counts["R1_UNITS"], counts["R2_UNITS"])))
+    figures.append(("ptat_share", share_ptat))
+
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, DataError, model.ModelError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,159 @@
+import math
+
+import numpy as np
+import pytest
+
+from arete_ref import model, model_bench
+from arete_ref.waveform import DataError
+
+TEMPS = np.arange(0.0, 75.0, 5.0)
+R_UNIT = 27e3
+
+
+def params(**changes):
+    values = dict(
+        temps=TEMPS,
+        v_r1=model.thermal_voltage(TEMPS) * math.log(8),
+        r1=np.full(TEMPS.shape, 21 * R_UNIT),
+        r2=np.full(TEMPS.shape, 182 * R_UNIT),
+        r3=np.full(TEMPS.shape, 118 * R_UNIT),
+        v_be_ref=np.full(TEMPS.shape, 0.6),
+        i_ref=100e-9,
+        v_be_slope=np.zeros(TEMPS.shape) + 1e-12,
+        v_os=np.zeros(TEMPS.shape),
+        k4=np.ones(TEMPS.shape),
+        k_ptat=np.ones(TEMPS.shape),
+        k_ntc=np.ones(TEMPS.shape),
+        tap_share=np.full(TEMPS.shape, 101 / 118),
+    )
+    values.update(changes)
+    return model.Parameters(**values).check()
+
+
+# known answers
+def test_pure_ptat_term():
+    p = params(k_ntc=np.full(TEMPS.shape, 1e-12))
+    expected = (101 / 118) * 118 / 21 * model.thermal_voltage(TEMPS) * math.log(8)
+    assert np.allclose(model.vref(p, 0), expected, rtol=1e-9)
+
+
+def test_pure_v_be_term():
+    p = params(k_ptat=np.full(TEMPS.shape, 1e-12))
+    expected = 118 / 182 * 0.6
+    assert np.allclose(model.vref(p, 1), expected, rtol=1e-9)
+
+
+def test_ota_offset_adds_to_v_be():
+    p = params(k_ptat=np.full(TEMPS.shape, 1e-12), v_os=np.full(TEMPS.shape, 6e-3))
+    assert np.allclose(model.vref(p, 1), 118 / 182 * 0.606, rtol=1e-9)
+
+
+def test_mirror_ratio_error_of_known_size():
+    base = params()
+    shifted = params(k_ptat=np.full(TEMPS.shape, 1.01))
+    share = model.i_ptat(base) / (model.i_ptat(base) + model.i_ntc(base))
+    assert np.allclose(model.vref(shifted, 0) / model.vref(base, 0) - 1, 0.01 * share, rtol=1e-6)
+    assert np.allclose(model.error_terms(shifted, 0)["mirror_ptat"],
+                       100 * 0.01 * model.i_ptat(shifted) / (
+                           1.01 * model.i_ptat(shifted) + model.i_ntc(shifted)), rtol=1e-9)
+
+
+def test_v_be_follows_its_own_current():
+    slope = np.full(TEMPS.shape, 0.026)
+    p = params(k_ptat=np.full(TEMPS.shape, 1e-12), v_be_slope=slope,
+               k4=np.full(TEMPS.shape, 2.0))
+    current = model.i_ntc(p)
+    v_be = 0.6 + 0.026 * np.log(2 * current / 100e-9)
+    assert np.allclose(current * 182 * R_UNIT, v_be, rtol=1e-9)
+
+
+def test_taps_share_one_current():
+    p = params()
+    assert np.allclose(model.vref(p, 0) / model.vref(p, 1), 101 / 118)
+
+
+# worst picks, both orders
+@pytest.mark.parametrize("values", [np.linspace(0.6, 0.6021, TEMPS.size),
+                                    np.linspace(0.6021, 0.6, TEMPS.size)])
+def test_box_drift_either_slope(values):
+    expected = 0.0021 / (np.mean(values) * 70) * 1e6
+    assert model.box_drift_ppm(TEMPS, values) == pytest.approx(expected, rel=1e-12)
+
+
+def test_box_drift_of_a_bow():
+    values = 0.6 + 1e-3 * np.sin(np.pi * TEMPS / 70)
+    assert model.box_drift_ppm(TEMPS, values) == pytest.approx(
+        1e-3 / (np.mean(values) * 70) * 1e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("slope_ptat, slope_ntc", [(0.18e-3, -1.6e-3), (0.25e-3, -1.2e-3)])
+def test_optimum_r2_r1_of_linear_terms(slope_ptat, slope_ntc):
+    p = params(v_r1=0.05 + slope_ptat * TEMPS, v_be_ref=0.65 + slope_ntc * TEMPS,
+               v_be_slope=np.full(TEMPS.shape, 1e-12))
+    ratio, drift = model.optimum_r2_r1(p, 0)
+    assert ratio == pytest.approx(-slope_ntc / slope_ptat, rel=2e-3)
+    assert drift < 0.5
+
+
+def test_optimum_at_the_bound_fails():
+    p = params(v_r1=0.05 + 1e-3 * TEMPS, v_be_ref=0.65 - 0.1e-3 * TEMPS)
+    with pytest.raises(model.ModelError):
+        model.optimum_r2_r1(p, 0)
+
+
+# resistor budget
+def test_unit_sigma_of_sheet_term_alone():
+    assert model.unit_sigma_pct(1.0, 20.0, 5.0, 0.0, 0.0) == pytest.approx(5 / math.sqrt(20))
+
+
+def test_unit_sigma_of_width_term_alone():
+    assert model.unit_sigma_pct(1.0, 20.0, 0.0, 0.01, 0.0) == pytest.approx(
+        0.01 / math.sqrt(20) * 100)
+
+
+def test_resistor_sigma_of_ntc_only():
+    assert model.resistor_sigma_pct(1.0, 0.0, 101, 21, 182) == pytest.approx(
+        math.sqrt(1 / 101 + 1 / 182))
+
+
+# missing or garbled inputs
+@pytest.mark.parametrize("changes", [
+    {"v_r1": np.full(TEMPS.shape, np.nan)},
+    {"r2": np.full(TEMPS.shape, -1.0)},
+    {"temps": TEMPS[::-1]},
+    {"temps": TEMPS[:1], "v_r1": [0.05]},
+    {"tap_share": np.full(TEMPS.shape, 1.2)},
+    {"i_ref": 0.0},
+])
+def test_bad_parameters_fail(changes):
+    with pytest.raises(model.ModelError):
+        params(**changes)
+
+
+def test_wrong_tap_fails():
+    with pytest.raises(model.ModelError):
+        model.vref(params(), 2)
+
+
+def test_missing_block_file_fails(tmp_path):
+    with pytest.raises(DataError):
+        model_bench.parameters(tmp_path)
+
+
+def test_garbled_block_file_fails(tmp_path):
+    (tmp_path / "core.dat").write_text(" temp-sweep vr1 ipt\n 0 0.05 abc\n")
+    with pytest.raises(DataError):
+        model_bench.parameters(tmp_path)
+
+
+def test_kit_without_rhigh_mismatch_fails(tmp_path):
+    folder = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    folder.mkdir(parents=True)
+    (folder / "resistors_mod_mismatch.lib").write_text(".subckt rhigh 1 2 bn\n+smm_w=0.01\n.ends rhigh\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.kit_mismatch(tmp_path)
+
+
+def test_missing_kit_fails(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.kit_mismatch(tmp_path / "nokit")
