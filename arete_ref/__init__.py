@@ -1,6 +1,7 @@
 from .measure import (
     LoopResult,
     MeasureError,
+    band_rms,
     box_drift_ppm,
     check_live,
     check_live_sweep,
@@ -8,6 +9,7 @@ from .measure import (
     phase_margin,
     rising_crossing,
     settling_time,
+    spot_density,
     tap_voltage,
     thermal_voltage,
     vr1_floor,

@@ -27,6 +27,8 @@ LINE_SUPPLY_TOLERANCE = 1e-3
 
 LOOP_SIGN_LIMIT = 45.0
 
+BAND_EDGE_SLACK = 1e-6
+
 
 class LoopResult(NamedTuple):
     pm_deg: float
@@ -247,3 +249,56 @@ def supply_current(ammeter_a, allow_zero=False):
     if drawn < 0 or (drawn == 0 and not allow_zero):
         raise MeasureError(f"supply reads {ammeter_a:.6g} A, it must deliver current")
     return drawn
+
+
+def _noise_arrays(freq, density):
+    freq, density = _arrays(freq, density)
+    if not np.all(freq > 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must be positive and strictly increasing")
+    if not np.all(density > 0):
+        raise MeasureError("noise density must be positive")
+    return freq, density
+
+
+def _check_cover(freq, low, high):
+    # slack for the rounding of the written frequency scale
+    if freq[0] > low * (1 + BAND_EDGE_SLACK) or freq[-1] < high * (1 - BAND_EDGE_SLACK):
+        raise MeasureError(
+            f"noise sweep runs {freq[0]:.6g} to {freq[-1]:.6g} Hz, "
+            f"does not cover {low:g} to {high:g} Hz")
+    return max(low, freq[0]), min(high, freq[-1])
+
+
+def _log_interp(at, freq, density):
+    return np.exp(np.interp(np.log(at), np.log(freq), np.log(density)))
+
+
+def spot_density(freq, density, at):
+    """Noise density at one frequency, interpolated in log-log."""
+    freq, density = _noise_arrays(freq, density)
+    at, _ = _check_cover(freq, at, at)
+    return float(_log_interp(at, freq, density))
+
+
+def band_rms(freq, density, low, high):
+    """rms over exactly low to high of a density in V/sqrt(Hz).
+
+    The squared density is taken as a power law between points, which integrates a flat
+    or 1/f density exactly, and is interpolated in log-log at the band edges.
+    """
+    if not 0 < low < high:
+        raise MeasureError(f"band {low!r} to {high!r} Hz is not ascending and positive")
+    freq, density = _noise_arrays(freq, density)
+    low, high = _check_cover(freq, low, high)
+
+    inside = (freq > low) & (freq < high)
+    edges = np.concatenate(([low], freq[inside], [high]))
+    power = _log_interp(edges, freq, density) ** 2
+
+    # segment integral of s1 (f / f1)^slope, a logarithm where slope = -1
+    span = np.log(edges[1:] / edges[:-1])
+    exponent = np.log(power[1:] / power[:-1]) / span + 1.0
+    flat = exponent == 0.0
+    growth = np.where(flat, span, np.expm1(exponent * span) / np.where(flat, 1.0, exponent))
+    area = power[:-1] * edges[:-1] * growth
+    return float(math.sqrt(area.sum()))

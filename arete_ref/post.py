@@ -6,6 +6,7 @@ from pathlib import Path
 
 from .measure import (
     MeasureError,
+    band_rms,
     box_drift_ppm,
     check_live,
     check_live_sweep,
@@ -17,6 +18,7 @@ from .measure import (
     rising_crossing,
     settled_end,
     settling_time,
+    spot_density,
     tap_voltage,
     vref_error_pct,
     vref_range,
@@ -25,6 +27,11 @@ from .waveform import DataError, read_scalars, read_table
 
 RAMP_EVENT_V = 1.08 - 0.5e-3
 POWER_DOWN_FRACTION = 0.05
+NOISE_SPOT_HZ = 1e3
+NOISE_BANDS = {
+    "int_01_10_uv": (0.1, 10.0),
+    "int_10_100k_uv": (10.0, 100e3),
+}
 
 
 class SetupError(ValueError):
@@ -188,6 +195,19 @@ def idd_figures():
     ]
 
 
+def noise_figures():
+    folder = _run_dir()
+    _check_live_point(read_scalars(folder / "noise_op.txt", ["vref_dc", "vr1_dc"]))
+    table = read_table(folder / "noise.dat", "frequency", ["onoise_spectrum"])
+    freq = table["frequency"]
+    density = table["onoise_spectrum"]
+
+    figures = [("spot_1khz_nv", spot_density(freq, density, NOISE_SPOT_HZ) * 1e9)]
+    for name, (low, high) in NOISE_BANDS.items():
+        figures.append((name, band_rms(freq, density, low, high) * 1e6))
+    return figures
+
+
 BENCHES = {
     "vref": vref_figures,
     "wake": wake_figures,
@@ -196,6 +216,7 @@ BENCHES = {
     "restart": restart_figures,
     "psrr": psrr_figures,
     "idd": idd_figures,
+    "noise": noise_figures,
 }
 
 

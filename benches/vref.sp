@@ -19,11 +19,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* each sweep starts from a reset circuit and a fresh operating point at its own supply.
-* started from the end of the sweep before (70 c, another supply), some mismatch
+* each sweep starts from a reset circuit at its own supply, and solves its first point
+* afresh. started from the end of the sweep before (70 c, another supply), some mismatch
 * samples fell back to a transient operating point, which hung or settled in a false
 * state with the ntc branch half off
-op
 
 * box at the corner supply and at both supply ends
 dc temp 0 70 5
@@ -32,14 +31,12 @@ wrdata temp_mid.dat vref vr1
 
 reset
 alter vsup dc = 1.08
-op
 dc temp 0 70 5
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata temp_lo.dat vref vr1
 
 reset
 alter vsup dc = 1.32
-op
 dc temp 0 70 5
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata temp_hi.dat vref vr1
@@ -47,7 +44,6 @@ wrdata temp_hi.dat vref vr1
 * line at the corner temperature
 reset
 alter vsup dc = 1.08
-op
 dc vsup 1.08 1.32 0.04
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata supply.dat vref vr1

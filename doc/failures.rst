@@ -375,7 +375,10 @@ False state of one mismatch sample with the extracted core
    a 1 ms transient from a 10 us supply ramp. Restarting each sweep after a fresh
    operating point with the node shunts still on gave the same false state, and
    without them it did not.
-:Fix: Every sweep of the vref bench starts from ``reset``, the supply altered and a
-   fresh operating point, and the 1e14 ohm node shunts were removed. None of the 100
-   tt samples then fell back to a transient operating point, sample 70 gave 0.598 V
-   at least, and vref_low at tt was 0.5821 V (``signoff sim`` at tt with 100 samples).
+:Fix: Every sweep of the vref bench starts from ``reset`` with the supply altered, so
+   its first point is solved afresh, and the 1e14 ohm node shunts were removed. None of
+   the 100 tt samples then fell back to a transient operating point, sample 70 gave
+   0.598 V at least, and vref_low at tt was 0.5821 V (``signoff sim`` at tt with 100
+   samples). A separate operating point before each sweep was tried first and dropped,
+   because the sweep solves its first point from scratch anyway. Without it, sample 70
+   ran in 12 s instead of 24 s with the same result.

@@ -5,6 +5,7 @@ import pytest
 
 from arete_ref.measure import (
     MeasureError,
+    band_rms,
     box_drift_ppm,
     check_live,
     check_live_sweep,
@@ -12,6 +13,7 @@ from arete_ref.measure import (
     phase_margin,
     rising_crossing,
     settling_time,
+    spot_density,
     tap_voltage,
     thermal_voltage,
     vr1_floor,
@@ -284,3 +286,47 @@ def test_loop_bad_frequency():
     freq = np.array([0.0, 1.0, 2.0])
     with pytest.raises(MeasureError, match="frequency"):
         phase_margin(freq, np.array([10.0, 1.0, 0.1]), np.zeros(3))
+
+
+# noise density and bands
+NOISE_FREQ = np.logspace(-1.0, 6.0, 71)
+
+
+def test_band_rms_flat():
+    density = np.full_like(NOISE_FREQ, 50e-9)
+    assert band_rms(NOISE_FREQ, density, 0.1, 10.0) == pytest.approx(50e-9 * math.sqrt(9.9))
+    assert band_rms(NOISE_FREQ, density, 0.37, 4.2e5) == pytest.approx(
+        50e-9 * math.sqrt(4.2e5 - 0.37))
+
+
+def test_band_rms_one_over_f():
+    density = 2e-6 / np.sqrt(NOISE_FREQ)
+    assert band_rms(NOISE_FREQ, density, 0.15, 15.0) == pytest.approx(
+        2e-6 * math.sqrt(math.log(100.0)))
+    assert spot_density(NOISE_FREQ, density, 1e3) == pytest.approx(2e-6 / math.sqrt(1e3))
+
+
+def test_band_rms_white_and_flicker():
+    freq = np.logspace(-1.0, 6.0, 351)
+    density = np.sqrt(1e-14 + 1e-12 / freq)
+    exact = math.sqrt(1e-14 * (1e5 - 10.0) + 1e-12 * math.log(1e4))
+    assert band_rms(freq, density, 10.0, 1e5) == pytest.approx(exact, rel=2e-3)
+
+
+def test_band_rms_needs_the_band():
+    density = np.full_like(NOISE_FREQ, 50e-9)
+    with pytest.raises(MeasureError, match="does not cover"):
+        band_rms(NOISE_FREQ[10:], density[10:], 0.1, 10.0)
+    with pytest.raises(MeasureError, match="does not cover"):
+        band_rms(NOISE_FREQ, density, 10.0, 2e6)
+    with pytest.raises(MeasureError, match="does not cover"):
+        spot_density(NOISE_FREQ[:30], density[:30], 1e3)
+    with pytest.raises(MeasureError, match="ascending"):
+        band_rms(NOISE_FREQ, density, 10.0, 1.0)
+
+
+def test_band_rms_rejects_zero_density():
+    density = np.full_like(NOISE_FREQ, 50e-9)
+    density[5] = 0.0
+    with pytest.raises(MeasureError, match="positive"):
+        band_rms(NOISE_FREQ, density, 0.1, 10.0)

@@ -210,3 +210,29 @@ def test_unknown_bench(run_post):
     result = run_post("trim")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# noise bench
+@pytest.mark.parametrize("case, spot_nv, low_uv, high_uv", [
+    ("noise_flat", 100.0, 0.1 * math.sqrt(9.9), 0.1 * math.sqrt(99990.0)),
+    ("noise_one_over_f", 1e3 / math.sqrt(1e3), math.sqrt(math.log(100.0)),
+     math.sqrt(math.log(1e4))),
+])
+def test_noise(run_post, case, spot_nv, low_uv, high_uv):
+    values = figures(run_post("noise", case))
+    assert list(values) == ["spot_1khz_nv", "int_01_10_uv", "int_10_100k_uv"]
+    assert values["spot_1khz_nv"] == pytest.approx(spot_nv, rel=1e-5)
+    assert values["int_01_10_uv"] == pytest.approx(low_uv, rel=1e-5)
+    assert values["int_10_100k_uv"] == pytest.approx(high_uv, rel=1e-5)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("noise_short_sweep", "does not cover 0.1 to 10 Hz"),
+    ("noise_dead", "dead reference"),
+])
+def test_noise_guards(run_post, case, message):
+    assert_no_value(run_post("noise", case), message)
+
+
+def test_noise_missing_file(run_post):
+    assert_no_value(run_post("noise", "noise_flat", remove=["noise.dat"]), "not found")

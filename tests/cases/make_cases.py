@@ -174,6 +174,22 @@ def idd_folder(name, idd_on=-0.82e-6, istart=-4.5e-9, idd_off=-3.5e-9, vref_on=V
     })
 
 
+# output noise
+def noise_folder(name, density, start=0.1, stop=1e6, per_decade=10, vref_dc=VREF_DC):
+    count = round(math.log10(stop / start) * per_decade) + 1
+    freq = start * 10 ** (np.arange(count) / per_decade)
+    write_table(HERE / name / "noise.dat", {"frequency": freq, "onoise_spectrum": density(freq)})
+    write_scalars(HERE / name / "noise_op.txt", {"vref_dc": vref_dc, "vr1_dc": VR1_27C})
+
+
+def flat_noise(freq):
+    return np.full_like(freq, 100e-9)
+
+
+def one_over_f_noise(freq):
+    return 1e-6 / np.sqrt(freq)
+
+
 def piecewise_gain(magnitude_knots, phase_knots):
     log_freq = np.round(np.arange(0.0, 5.0 + 1e-9, 0.05), 10)
     log_magnitude = np.interp(log_freq, *zip(*magnitude_knots))
@@ -273,6 +289,12 @@ def main():
     idd_folder("idd_dead", idd_on=-0.05e-6, vref_on=0.01)
     idd_folder("idd_wrong_sign", idd_on=0.82e-6)
     idd_folder("idd_not_clamped", vref_off=0.59)
+
+    noise_folder("noise_flat", flat_noise)
+    noise_folder("noise_one_over_f", one_over_f_noise, start=0.07, stop=0.07 * 10 ** 7.5,
+                 per_decade=7)
+    noise_folder("noise_short_sweep", flat_noise, start=1.0)
+    noise_folder("noise_dead", flat_noise, vref_dc=0.02)
 
     garbled_folder()
 
