@@ -1,13 +1,16 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL := vref wake idd psrr loop
+TYPICAL := vref wake idd psrr loop model
 CROSSING_BENCHES := vref wake ramp restart psrr loop idd
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONDONTWRITEBYTECODE=1 klayout -zz
 GDS := build/layout/ptat_gen.gds
+PLOTS := build/plots
+PLOT_CORNERS := tt ss_cold ff_hot
+PLOT_BENCHES := vref wake ramp psrr
 
-.PHONY: test pytest layout rules signoff typical strings cases plots crossings venv
+.PHONY: test pytest layout rules signoff typical noise strings cases plots crossings venv
 
 test: pytest layout rules signoff
 
@@ -43,6 +46,7 @@ typical: venv layout
 	@for bench in $(TYPICAL); do \
 		signoff sim signoff/arete_ref.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
+	@$(PYTHON) -m arete_ref.typical
 
 crossings: venv layout
 	@for bench in $(CROSSING_BENCHES); do \
@@ -50,14 +54,27 @@ crossings: venv layout
 	done
 	$(PYTHON) crossings/table.py > doc/crossings_table.rst
 
+# .noise of the whole reference at tt beside the hand estimate, outside CI
+noise: venv layout
+	signoff sim signoff/arete_ref.toml noise --corner tt --samples 0 --at sel=0,1 --out build/noise
+	@for sel in 0 1; do echo "== estimate, sel = $$sel"; $(PYTHON) -m arete_ref.noise --sel $$sel || exit 1; done
+
 strings: venv
 	$(PYTHON) cells/rhigh_strings.py
 
 cases: venv
 	cd tests/cases && ../../$(PYTHON) make_cases.py
 
+# one bench at one corner a command, each into its own folder, so that no run
+# empties another's
 plots: venv layout
-	signoff sim signoff/arete_ref.toml vref --corner tt --samples 0
-	signoff sim signoff/arete_ref.toml wake --corner tt --samples 0
-	$(PYTHON) doc/plots.py
-	$(KLAYOUT) -r layout/png.py -rd input=$(GDS) -rd output=doc/ptat_gen_layout.png
+	@for corner in $(PLOT_CORNERS); do \
+		for bench in $(PLOT_BENCHES); do \
+			signoff sim signoff/arete_ref.toml $$bench --corner $$corner --samples 0 \
+				--out $(PLOTS)/$$bench.$$corner || exit 1; \
+		done; \
+	done
+	signoff sim signoff/arete_ref.toml noise --corner tt --samples 0 --at sel=0,1 \
+		--out $(PLOTS)/noise.tt
+	$(KLAYOUT) -r layout/png.py -rd input=$(GDS) -rd output=$(PLOTS)/ptat_gen_layout.png
+	$(PYTHON) doc/plots.py $(PLOTS)

@@ -20,5 +20,12 @@ echo "vr1_dc = $&vr1" >> psrr.txt
 ac lin 1 1k 1k
 let gain = mag(v(vref))
 echo "gain_1khz = $&gain" >> psrr.txt
+
+* the curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+ac dec 10 1 10meg
+let gain = mag(v(vref))
+wrdata psrr_sweep.dat gain
 .endc
 .end

@@ -76,10 +76,11 @@ start-up 1.2 nA.
 
 ![VREF over temperature at tt](doc/vref_temperature.png)
 
-![wake from enable at tt](doc/wake_enable.png)
+![wake from enable at each corner](doc/wake_enable.png)
 
-The plots are drawn by `doc/plots.py` from the tt runs of `make plots` on revision 53e3d8e,
-with the extracted PTAT core.
+The plots are drawn by `doc/plots.py` from the runs of `make plots` at tt, ss_cold and
+ff_hot, with the extracted PTAT core, and each names its revision in a footer. The
+datasheet (`doc/datasheet.rst`) shows them with the figures of the table above.
 
 ## Layout of the PTAT core
 
@@ -109,8 +110,8 @@ kit's deck and an LVS match, and checks V(R1) of the extracted core alone at tt,
 ss_cold and ff_hot. `make rules` runs the project's own check (`arete_ref/kit_rules.py`)
 of two kit rules on the built GDS: every N+ active outside an NWell lies within 20 um of
 a substrate tie (LU.b), and the space beside wide lines on Metal1 to Metal5 and
-TopMetal2 (M1.e/f, Mn.e/f, TM2.bR). The plot is drawn by `layout/png.py` under `make
-plots`.
+TopMetal2 (M1.e/f, Mn.e/f, TM2.bR). The plot is drawn by `layout/png.py` and framed by
+`doc/plots.py` under `make plots`.
 
 ## Commands
 
@@ -152,5 +153,5 @@ limits, at the two corners where transistors and passives are crossed.
 | `arete_ref/` | the measurements called after each bench (`build/venv/bin/python -m arete_ref.post BENCH`), and the own layout-rule check |
 | `tests/` | pytest tests of the measurements and of the layout-rule check, on waveforms and GDS cells generated in `tests/cases/`, and the planted faults |
 | `signoff/` | the configuration, the crossed-corner configuration, the drawn core's configuration, the copy of the locked limits and the pending list |
-| `doc/` | design review findings, design failures, crossing corners, plots and their script |
+| `doc/` | the datasheet, design review findings, design failures, crossing corners, plots and their script |
 | `requirements.txt` | the Python packages that the project imports |
