@@ -194,9 +194,12 @@ def noise_density(runs, commit):
     run = runs / "noise.tt"
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for sel, tap, style in TAPS:
-        folder = run / "spec" / "noise" / f"tt_sel_{sel}"
-        if not folder.is_dir():
-            raise PlotError(f"{folder}: no run, make plots runs it")
+        # --at names the folder by the value as given, 0 or 0.0
+        found = [run / "spec" / "noise" / f"tt_sel_{sel}{suffix}" for suffix in ("", ".0")]
+        found = [folder for folder in found if folder.is_dir()]
+        if len(found) != 1:
+            raise PlotError(f"{run}: no single noise run at sel {sel}, make plots runs it")
+        folder = found[0]
         table = read_table(folder / "noise.dat", "frequency", ["onoise_spectrum"])
         axes.loglog(table["frequency"], table["onoise_spectrum"] * 1e9, color="k",
                     linestyle=style, label=f"{tap} V tap")
