@@ -107,19 +107,9 @@ def settling_time(time, vref, t_event, vref_dc, tap):
         raise MeasureError(
             f"record ends {(time[-1] - t_event) * 1e6:.6g} us after the event, "
             f"need {MIN_RECORD * 1e6:.0f} us")
-    if not abs(vref_dc - tap) <= SETTLED_TAP_FRACTION * tap:
+    if not near_tap(vref_dc, tap):
         raise MeasureError(f"vref_dc {vref_dc:.6g} V is not within 5 % of the {tap} V tap")
-    if not abs(vref[-1] - vref_dc) <= END_MATCH * vref_dc:
-        raise MeasureError(
-            f"final vref {vref[-1]:.6g} V is not within 0.1 % of vref_dc {vref_dc:.6g} V")
-
-    window_start = time[-1] - QUIET_WINDOW
-    tail = np.concatenate(([np.interp(window_start, time, vref)],
-                           vref[time > window_start]))
-    movement = tail.max() - tail.min()
-    if not movement < QUIET_FRACTION * vref_dc:
-        raise MeasureError(
-            f"vref still moves {movement * 1e3:.4g} mV over the last 50 us")
+    settled_end(time, vref, vref_dc)
 
     band = SETTLE_BAND * vref_dc
     outside = np.abs(vref - vref_dc) > band

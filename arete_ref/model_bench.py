@@ -25,13 +25,7 @@ vsup vdd 0 dc {vdd}
 vam pg dc2 dc 0
 xcore vdd 0 pg pcas ncas ng dc2 0 ptat_gen
 .nodeset v(ng)=0.15 v(ncas)=0.35
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-op
-dc temp TEMPS
+CONTROL
 let vr1 = v(xcore.ns)
 let ipt = i(vam)
 wrdata core.dat vr1 ipt
@@ -49,13 +43,7 @@ xqb1 vb vb 0 0 npn13G2 selft=0
 xqb2 vb vb 0 0 npn13G2 selft=0
 xqb3 vb vb 0 0 npn13G2 selft=0
 xqb4 vb vb 0 0 npn13G2 selft=0
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-op
-dc temp TEMPS
+CONTROL
 let vbea = v(va)
 let vbeb = v(vb)
 wrdata bipolar.dat vbea vbeb
@@ -67,13 +55,7 @@ i2 0 a2 dc R2TEST
 xr2 a2 0 0 r2_string
 i3 0 a3 dc R3TEST
 xr3 a3 0 t3 0 r3_string
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-op
-dc temp TEMPS
+CONTROL
 let v2 = v(a2)
 let v3 = v(a3)
 let vt3 = v(t3)
@@ -91,13 +73,7 @@ xsp vdd 0 pg pcas vdd 0 vsp sum_out
 xsn vdd 0 vdd pcas gn 0 vsn sum_out
 .nodeset v(pg)={vdd-0.45} v(gn)={vdd-0.45} v(ng)=0.15 v(ncas)=0.35
 .nodeset v(pcas)={vdd-0.75} v(vbe)=0.65 v(vr2)=0.62
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-op
-dc temp TEMPS
+CONTROL
 let ipt = i(vam)
 let vbe = v(vbe)
 let vr2 = v(vr2)
@@ -112,13 +88,7 @@ vsup vdd 0 dc {vdd}
 xa vdd 0 vdd 0 vra arete_ref
 xb vdd 0 vdd vdd vrb arete_ref
 NODESETS
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-op
-dc temp TEMPS
+CONTROL
 let vra = v(vra)
 let vrb = v(vrb)
 wrdata whole.dat vra vrb
@@ -126,6 +96,15 @@ wrdata whole.dat vra vrb
 .end
 """,
 }
+
+# every block deck: the operating point, then the temperature sweep
+CONTROL = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+op
+dc temp TEMPS"""
 
 LIVE = [("xcore.pg", "{vdd-0.45}"), ("gn", "{vdd-0.45}"), ("xcore.ng", "0.15"),
         ("xcore.vbe", "0.65"), ("xcore.pcas", "{vdd-0.75}"), ("xcore.ncas", "0.35"),
@@ -155,9 +134,10 @@ def write_decks(folder, header, netlist, root):
     paths = {}
     for name, body in DECKS.items():
         title, rest = body.split("\n", 1)
-        rest = (rest.replace("TEMPS", TEMPS).replace("IREF2", f"{2 * I_REF:g}")
-                .replace("IREF", f"{I_REF:g}").replace("R2TEST", f"{R2_TEST:g}")
-                .replace("R3TEST", f"{R3_TEST:g}").replace("NODESETS", _nodesets()))
+        rest = (rest.replace("CONTROL", CONTROL).replace("TEMPS", TEMPS)
+                .replace("IREF2", f"{2 * I_REF:g}").replace("IREF", f"{I_REF:g}")
+                .replace("R2TEST", f"{R2_TEST:g}").replace("R3TEST", f"{R3_TEST:g}")
+                .replace("NODESETS", _nodesets()))
         includes = [f".include {header}", f".include {netlist}"]
         if name == "whole":
             includes.append(f".include {root / 'cells' / 'arete_ref.sp'}")

@@ -106,7 +106,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in the table below comes from the whole CI run (``.ci/run`` in a clean
-clone) on revision 53e3d8e. In that run the PTAT core ``ptat_gen`` is the netlist
+clone) on revision ebca3a4. In that run the PTAT core ``ptat_gen`` is the netlist
 extracted from its drawn layout, with drawn junction areas and wiring capacitance, and
 the other blocks are schematics with junction areas and estimated wire loads. signoff
 labels such a run "schematic". The corners are those of the specification (tt, 1.2 V,
@@ -117,7 +117,7 @@ Typical is tt, and two figures in one cell are the 0.6 V and 0.7 V taps. The cor
 gives the least or greatest value is in parentheses. vref is loaded by 1 pF in every
 bench.
 
-.. list-table:: Electrical characteristics, CI run on revision 53e3d8e, extracted PTAT
+.. list-table:: Electrical characteristics, CI run on revision ebca3a4, extracted PTAT
    core with the other blocks as schematics
    :header-rows: 1
    :widths: 27 8 15 10 15 6 10 9
@@ -259,6 +259,14 @@ bench.
      - deg
      - at least 45
      - loop
+   * - Python model against the transistors, worst over 0-70 C
+     - 5
+     - 0.038 (ss, passives bcs)
+     - 0.086 / 0.088
+     - 0.342 (ff, passives wcs)
+     - %
+     - at most 1
+     - model
 
 The accuracy rows take the mean and 3 sigma of 100 samples of transistor, resistor and
 bipolar mismatch at each corner, and the least or greatest VREF of each sample over the
@@ -274,7 +282,7 @@ Curves
 ------
 
 The curves are drawn by ``doc/plots.py`` from the runs of ``make plots``, which
-simulates the cells and benches of revision 53e3d8e at tt, ss_cold and ff_hot without
+simulates the cells and benches of revision b6059e7 at tt, ss_cold and ff_hot without
 mismatch, with the extracted PTAT core. The footer of each plot names the revision of
 its run and marks a tree with changes. The drift and settling times in the legends are
 those of the same run and agree with the table above.
@@ -302,7 +310,54 @@ those of the same run and agree with the table above.
 
    The drawn PTAT core, from ``make layout``.
 
-PSRR is measured at 1 kHz only, so no curve against frequency is given.
+.. figure:: psrr.png
+
+   PSRR against frequency at each corner and both taps. The row judges 1 kHz. Above
+   about 5 kHz the rejection falls to about 22 dB between 50 and 100 kHz and rises
+   again above 1 MHz. The mechanism of the dip was not analysed.
+
+.. figure:: noise.png
+
+   Output noise density at tt, both taps, from .noise of the whole circuit.
+
+Model and noise
+---------------
+
+The Python model sums the PTAT and NTC currents into R3, with each parameter taken
+from a block simulation at the same corner (the PTAT core alone for V(R1) and I_PTAT,
+Q1 for V_BE and its slope, the R2 and R3 strings, the NTC generator on the core for the
+OTA offset and MP4's copy, and each output mirror alone). Its VREF agrees with the whole
+circuit within 0.09 % at tt and ss_cold and 0.25 % at ff_hot over 0-70 C (model bench,
+CI run on revision ebca3a4). Its error terms, as shares of VREF at tt, are 4.2 % for the
+pair's excess over U_T ln 8, -0.45 % for the OTA's systematic offset of -4.8 mV, and
+under 0.03 % for each mirror ratio. Its optimum R2/R1 is 8.80 at tt, 9.13 at ss_cold and
+8.12 at ff_hot, against the netlist's 8.67. The rhigh units alone give VREF a sigma of
+0.17 % at tt, about a fifth of the sigma in the 100-sample rows.
+
+.. list-table:: Output noise at tt (``make noise`` on revision ebca3a4; the estimate
+   from the devices' thermal and flicker terms)
+   :header-rows: 1
+
+   * - Figure
+     - .noise, 0.6 / 0.7 V tap
+     - Estimate, 0.6 / 0.7 V tap
+     - Unit
+   * - Density at 1 kHz
+     - 1953 / 2279
+     - 2406 / 2808
+     - nV/sqrt(Hz)
+   * - rms, 0.1 to 10 Hz
+     - 80.6 / 94.2
+     - 127 / 149
+     - uV
+   * - rms, 10 Hz to 100 kHz
+     - 344 / 387
+     - 399 / 446
+     - uV
+
+The flicker noise of the PMOS mirrors makes most of it (78 % of the power at 1 kHz and
+87 % at 1 Hz in a per-device summary of .noise at tt). A user who needs less low-frequency
+noise must filter vref, for example with a larger capacitor on a buffered copy.
 
 Output
 ------
@@ -479,7 +534,12 @@ What is not verified
   power-down current, ramp, restart and PSRR are judged in CI at the three locked
   corners only. The crossing runs outside CI give ramp, restart, PSRR and power-down
   current once at the other corners, and line regulation at none.
-- PSRR is known at 1 kHz only.
+- PSRR is judged at 1 kHz only. The curve against frequency is from the runs of
+  ``make plots`` without mismatch.
+- Output noise was simulated at tt only and is judged by no row. The hand estimate
+  reads 58 % high from 0.1 to 10 Hz, because it treats the mirrors as weakly inverted.
+- The model's error terms are systematic. Its resistor budget covers rhigh mismatch
+  only, and the model is compared with the transistors without mismatch.
 - Only a 1 pF load on vref was simulated.
 - Only a 10 us supply ramp from 0 V and a 2 us drop to 0 V were simulated. Slower ramps,
   partial drops and en edges slower than 1 us were not.

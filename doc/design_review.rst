@@ -72,8 +72,10 @@ Findings on the plan
      - R2 sized for 140 nA from the ideal law gives about 154 ppm/C at tt.
      - R2/R1 set from the whole circuit's box drift at tt: 182 and 21 units (8.67),
        see the design failures notes.
-     - drift at every corner: met. The model's optimum R2/R1 is not built yet (model
-       pending).
+     - drift at every corner: met. The model bench prints its optimum R2/R1 (least box
+       drift with R1 and R3 kept) beside the netlist's 8.67: 8.80 at tt, 9.13 at
+       ss_cold and 8.12 at ff_hot (CI run on revision ebca3a4), so the netlist's ratio
+       lies between the corners' optima.
    * - DR-7
      - high
      - A simple MP6 at 0.7 V copies MP3 at V_BE, so the NTC copy drifts by 0.114 V / V_A.
@@ -90,8 +92,10 @@ Findings on the plan
      - high
      - The npn13G2 area term and a narrow rhigh unit push the 3 sigma sum to 4.89 % of 5 %.
      - Q1 is four instances. R1, R2 and R3 use one rhigh unit of 1 um x 20 um.
-     - vref_low and vref_high at 100 samples: status in the README. The model's budget is
-       not built yet.
+     - vref_low and vref_high at 100 samples: met. The model's budget, from the kit's
+       rhigh mismatch for the 1u x 20u unit (1.14 % a unit) and the unit counts, gives
+       VREF a sigma of 0.16 to 0.18 % from the resistors, against about 0.82 % in the
+       100-sample rows at tt (CI run on revision ebca3a4).
    * - DR-10
      - high
      - The R2 node's pole at 0.1-0.4 MHz needs several pF on gn, and slewing it from vdd

@@ -382,3 +382,18 @@ False state of one mismatch sample with the extracted core
    samples). A separate operating point before each sweep was tried first and dropped,
    because the sweep solves its first point from scratch anyway. Without it, sample 70
    ran in 12 s instead of 24 s with the same result.
+
+A function row that could only fail by giving no value
+------------------------------------------------------
+
+:Case: With R2 planted at 162 units in place of 182 (fault r2_units_162), VREF settled
+   6.2 to 6.8 % high at every corner, and function_corners gave no value rather than a
+   missed figure (wake at tt, ss_cold and ff_hot in a copy of the project).
+:Cause: The wake post withheld every figure once the live operating point lay more than
+   5 % from its tap, because the settling time is only measured inside that window. The
+   VREF error therefore never reached the ±5 % limit with a value, and signoff counts a
+   row without a value as no catch of a planted fault.
+:Fix: The post gives the VREF error of any settled record (its end within 0.1 % of the
+   live operating point, and still over the last 50 us), and withholds only the settling
+   time outside the 5 % window. The planted fault then misses function_corners with
+   6.3, 6.8 and 6.8 % at tt, ss_cold and ff_hot.

@@ -33,14 +33,14 @@ The PTAT core in every figure below is the netlist extracted from its drawn layo
 (devices with their drawn junction areas and the wiring capacitance from Magic). The
 other blocks are schematics with junction areas and estimated wire loads. signoff labels
 such a mixed run "schematic". All figures come from the whole CI run, `.ci/run` in a
-clean clone with an empty HOME and `/usr/bin` first on PATH, on revision 53e3d8e, which
-ended SIGNOFF OPEN on `signoff/arete_ref.toml` with 14 of 15 specification items met
-(`model_error` open), both planted circuit faults caught, SIGNOFF PASS on
-`signoff/arete_ref_crossed.toml`, and SIGNOFF PASS on `signoff/ptat_gen.toml` (DRC, LVS,
-the core's own row and the planted layout fault). That run took 28.9 minutes of wall time
-on 8 cores. Two figures per cell are the 0.6 V and 0.7 V taps. The last two columns are
-the corners where transistors and passives are crossed: ss, 0 C, 1.08 V with res, cap and
-hbt bcs, and ff, 70 C, 1.32 V with res, cap and hbt wcs.
+clean clone with an empty HOME and `/usr/bin` first on PATH, on revision ebca3a4, which
+ended SIGNOFF PASS on `signoff/arete_ref.toml` (15 of 15 specification items met, the
+three planted circuit faults caught), SIGNOFF PASS on `signoff/arete_ref_crossed.toml`,
+and SIGNOFF PASS on `signoff/ptat_gen.toml` (DRC, LVS, the core's own row and the
+planted layout fault). That run took 20.7 minutes of wall time on 8 cores. Two figures
+per cell are the 0.6 V and 0.7 V taps. The last two columns are the corners where
+transistors and passives are crossed: ss, 0 C, 1.08 V with res, cap and hbt bcs, and ff,
+70 C, 1.32 V with res, cap and hbt wcs.
 
 | figure | tt | ss_cold | ff_hot | ss, passives bcs | ff, passives wcs | limit | bench |
 |---|---|---|---|---|---|---|---|
@@ -59,12 +59,13 @@ hbt bcs, and ff, 70 C, 1.32 V with res, cap and hbt wcs.
 | power-down current (nA) | 0.49 | 0.07 | 6.1 | | | 10 at tt (own) | idd |
 | start-up current when live (nA) | 1.18 | | | | | 5 at tt (own) | idd |
 | line regulation 1.08-1.32 V, 0.6 V tap (%) | 0.24 | 0.20 | 0.53 | | | 1 (stretch) | vref |
+| model against transistors, worst over 0-70 C (%) | 0.086 / 0.088 | 0.047 / 0.047 | 0.241 / 0.251 | 0.038 / 0.038 | 0.326 / 0.342 | 1 | model |
 | V(R1) of the extracted core alone (mV) | 59.0 | 53.3 | 69.5 | | | 45 to 80 (own) | core |
 | LU.b, farthest N+ from a substrate tie (um) | 19.31 | | | | | 20 (own check) | make rules |
 
 The accuracy rows take the mean and 3 sigma of 100 samples at each corner, and the wake
-row under mismatch takes the worst of 30 samples at each corner. The Python model does not
-exist yet, so the model row is open. Supply and start-up current at the other
+row under mismatch takes the worst of 30 samples at each corner. Supply and start-up
+current at the other
 corners, and each block's shortest bench at twelve corners that cross process, supply,
 temperature and passives, are in `doc/crossings.rst` (from `make crossings` on the
 schematic core, outside CI).
@@ -81,6 +82,63 @@ start-up 1.2 nA.
 The plots are drawn by `doc/plots.py` from the runs of `make plots` at tt, ss_cold and
 ff_hot, with the extracted PTAT core, and each names its revision in a footer. The
 datasheet (`doc/datasheet.rst`) shows them with the figures of the table above.
+
+## Model
+
+The Python model (`arete_ref/model.py`) sums the two currents into R3:
+
+    VREF = s R3 (k_P V(R1) / R1 + k_N I_NTC),   I_NTC R2 = V_BE(k_4 I_NTC) + V_os
+
+Here s is the tap's share of R3 (about 101/118 at the 0.6 V tap, 1 at the 0.7 V tap).
+The model bench (`arete_ref/model_bench.py`, bench `model`) takes every parameter from
+block decks at the corner, through signoff's header and netlist: the PTAT core alone
+for V(R1) and I_PTAT over 0-70 C (so R1 = V(R1) / I_PTAT), Q1's four npn13G2 at 100 and
+200 nA for V_BE(T) and its slope, the R2 and R3 strings for their values and the tap
+share, the NTC generator on the core for the OTA offset V_os and MP4's current against
+MP3's (k_4), and each output copy alone for the mirror ratios k_P and k_N. Only then is
+the whole circuit simulated, and `err_pct` is the worst |model / transistors - 1| over
+0-70 C at the corner's supply, one figure for each tap. The model's error terms are
+printed as VREF shares: the pair's excess over U_T ln 8, the mirror ratios, the OTA
+offset and MP4's copy into Q1.
+
+| figure (CI run on ebca3a4) | tt | ss_cold | ff_hot | ss, passives bcs | ff, passives wcs |
+|---|---|---|---|---|---|
+| model against transistors, worst over 0-70 C (%) | 0.086 / 0.088 | 0.047 / 0.047 | 0.241 / 0.251 | 0.038 / 0.038 | 0.326 / 0.342 |
+| box drift, model / transistors, 0.6 V tap (ppm/C) | 30.6 / 35.2 | 77.9 / 82.4 | 101.0 / 74.1 | | |
+| pair's excess over U_T ln 8, share of VREF (%) | 4.21 | 3.48 | 6.33 | | |
+| OTA offset (mV) and its share of VREF (%) | -4.8, -0.45 | -5.2, -0.48 | -4.5, -0.41 | | |
+| optimum R2/R1 for least box drift (netlist 8.67) | 8.80 | 9.13 | 8.12 | | |
+| VREF sigma from the rhigh units, 0.6 V tap (%) | 0.170 | 0.163 | 0.182 | | |
+
+The limit of the model row is 1 % at every corner. At ff_hot the model reads up to
+0.25 % high and its box drift is 101 against 74 ppm/C; the cause was not found. The
+mirror-ratio and MP4 terms are under 0.12 % everywhere.
+
+The resistor-ratio budget takes the kit's local mismatch of rhigh (5 %um on the sheet
+resistance, 0.01 um^1.5 on width and length) for one 1u x 20u unit: 1.14 % a unit. With
+21, 182 and 101 independent units in R1, R2 and R3 below the 0.6 V tap, weighted by the
+PTAT and NTC shares of the current, VREF's sigma from the resistors is 0.16 to 0.18 %.
+The 100-sample accuracy rows spread about six times wider: (mean + 3 sigma of the
+greatest VREF - mean - 3 sigma of the least) / 6 is 4.9 mV (0.82 %) at tt and 5.2 mV at
+ss_cold, so the resistors are a small share and the pair, the mirrors, the OTA and Q1
+carry the rest.
+
+The output noise comes from .noise of the whole circuit at tt (`make noise`, bench
+`noise`), with the hand estimate of `arete_ref/noise.py` beside it:
+
+| figure at tt (`make noise` on ebca3a4) | .noise, 0.6 / 0.7 V tap | estimate, 0.6 / 0.7 V tap |
+|---|---|---|
+| output noise density at 1 kHz (nV/sqrt(Hz)) | 1953 / 2279 | 2406 / 2808 |
+| rms noise, 0.1 to 10 Hz (uV) | 80.6 / 94.2 | 127 / 149 |
+| rms noise, 10 Hz to 100 kHz (uV) | 344 / 387 | 399 / 446 |
+
+The PMOS mirrors make most of it. In a per-device summary of .noise at tt on the same
+cells (one run of a scratch deck outside the project), MP1/MP2/MP5 and MP3/MP4/MP6 gave 78 %
+of the output noise power at 1 kHz and 87 % at 1 Hz, nearly all flicker at 1 Hz. The
+rhigh strings do make noise: R1, R3 and R2 gave 6.7, 1.3 and 0.8 % at 1 kHz, each within
+5 % of its 4kT/R. The estimate takes the mirrors' flicker from the kit's PSP
+coefficients in the weak-inversion limit, which reads 1.65 times too high in amplitude
+for mirrors in moderate inversion, hence its 58 % excess from 0.1 to 10 Hz.
 
 ## Layout of the PTAT core
 
@@ -115,8 +173,8 @@ TopMetal2 (M1.e/f, Mn.e/f, TM2.bR). The plot is drawn by `layout/png.py` and fra
 
 ## Commands
 
-Run the reference at typical and print its main figures (VREF, drift, wake, supply
-current, PSRR and phase margin):
+Run the reference at typical and print a table of its main figures (VREF at both taps,
+drift, supply and power-down current, wake, PSRR, phase margin and the model's error):
 
     make typical
 
@@ -129,7 +187,8 @@ Both commands first build a Python virtual environment in `build/venv` with the 
 of `requirements.txt` (numpy, scipy, pytest, matplotlib, klayout), because the system python3
 refuses pip; every bench post runs from it. `.ci/run` installs the `python3-venv`
 package where the venv module is missing and runs `make test`. `make plots` redraws the
-plots, and `make crossings` runs the corners of `crossings/crossings.toml` once and
+plots of the datasheet, `make noise` runs .noise at tt beside the hand estimate, and
+`make crossings` runs the corners of `crossings/crossings.toml` once and
 rewrites `doc/crossings_table.rst`.
 
 ## Sign-off
@@ -150,7 +209,7 @@ limits, at the two corners where transistors and passives are crossed.
 | `crossings/` | the configuration of the crossing corners, run outside CI, and the script that tables its run |
 | `benches/` | ngspice decks, one a bench |
 | `layout/` | the script that draws the PTAT core, and the one that plots it |
-| `arete_ref/` | the measurements called after each bench (`build/venv/bin/python -m arete_ref.post BENCH`), and the own layout-rule check |
+| `arete_ref/` | the measurements called after each bench (`build/venv/bin/python -m arete_ref.post BENCH`), the model and its bench, the noise estimate, the table of `make typical`, and the own layout-rule check |
 | `tests/` | pytest tests of the measurements and of the layout-rule check, on waveforms and GDS cells generated in `tests/cases/`, and the planted faults |
 | `signoff/` | the configuration, the crossed-corner configuration, the drawn core's configuration, the copy of the locked limits and the pending list |
 | `doc/` | the datasheet, design review findings, design failures, crossing corners, plots and their script |
