@@ -1,22 +1,19 @@
 import math
+import runpy
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-KELVIN = 273.15
+from .measure import box_drift_ppm, thermal_voltage
 
 PAIR_RATIO = 8
+STRINGS = Path(__file__).resolve().parents[1] / "cells" / "rhigh_strings.py"
 
 
 class ModelError(ValueError):
     pass
-
-
-def thermal_voltage(temp_c):
-    return BOLTZMANN * (np.asarray(temp_c, dtype=float) + KELVIN) / CHARGE
 
 
 @dataclass
@@ -59,6 +56,12 @@ class Parameters:
         return self
 
 
+def string_units():
+    """Unit counts of R1, R2, R3 and R3's low tap, from the script that types out the strings."""
+    names = runpy.run_path(str(STRINGS))
+    return {key: names[key] for key in ("R1_UNITS", "R2_UNITS", "R3_UNITS", "R3_TAP_LOW")}
+
+
 # currents
 def i_ptat(p):
     return p.v_r1 / p.r1
@@ -91,17 +94,17 @@ def vref(p, tap):
     return share * p.r3 * (p.k_ptat * i_ptat(p) + p.k_ntc * i_ntc(p))
 
 
-def box_drift_ppm(temps, values):
-    temps = np.asarray(temps, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if temps.size < 2 or values.shape != temps.shape:
-        raise ModelError("box drift needs one value a temperature and two or more")
-    span = temps[-1] - temps[0]
-    return (values.max() - values.min()) / (np.mean(values) * span) * 1e6
+def worst_error_pct(predicted, transistors):
+    """The model's largest deviation from the transistors, in percent of the latter."""
+    predicted = np.asarray(predicted, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if predicted.shape != transistors.shape or not np.all(transistors > 0):
+        raise ModelError("the model and the transistors need one positive value a temperature")
+    return float(np.max(np.abs(predicted / transistors - 1)) * 100)
 
 
 # error terms, each as VREF's share in percent at every temperature
-def error_terms(p, tap=0):
+def error_terms(p):
     u_t = thermal_voltage(p.temps)
     current_ptat = i_ptat(p)
     current_ntc = i_ntc(p)
@@ -115,7 +118,6 @@ def error_terms(p, tap=0):
         "mirror_ntc": (p.k_ntc - 1) * current_ntc / total * 100,
         "ota_offset": share_ntc * p.v_os / (current_ntc * r2) * 100,
         "v_be_mirror": share_ntc * p.v_be_slope * np.log(p.k4) / (current_ntc * r2) * 100,
-        "vref": vref(p, tap),
     }
 
 

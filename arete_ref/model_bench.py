@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import runpy
 import shutil
 import subprocess
 import sys
@@ -10,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model
+from .measure import MeasureError, box_drift_ppm
 from .waveform import DataError, read_table
 
 TEMPS = "0 70 5"
@@ -71,8 +71,7 @@ xntc vdd 0 pg pcas ng gn gn vbe vr2 ntc_gen
 * one r3 fed by the ptat copy only, one by the ntc copy only
 xsp vdd 0 pg pcas vdd 0 vsp sum_out
 xsn vdd 0 vdd pcas gn 0 vsn sum_out
-.nodeset v(pg)={vdd-0.45} v(gn)={vdd-0.45} v(ng)=0.15 v(ncas)=0.35
-.nodeset v(pcas)={vdd-0.75} v(vbe)=0.65 v(vr2)=0.62
+LOOPSETS
 CONTROL
 let ipt = i(vam)
 let vbe = v(vbe)
@@ -106,11 +105,6 @@ option numdgt=7
 op
 dc temp TEMPS"""
 
-LIVE = [("xcore.pg", "{vdd-0.45}"), ("gn", "{vdd-0.45}"), ("xcore.ng", "0.15"),
-        ("xcore.vbe", "0.65"), ("xcore.pcas", "{vdd-0.75}"), ("xcore.ncas", "0.35"),
-        ("xcore.vr2", "0.62")]
-
-
 class BenchError(RuntimeError):
     pass
 
@@ -122,12 +116,16 @@ def _env(name):
     return value
 
 
-def _nodesets():
-    lines = []
-    for instance in ("xa", "xb"):
-        pairs = " ".join(f"v({instance}.{node})={value}" for node, value in LIVE)
-        lines.append(f".nodeset {pairs}")
-    return "\n".join(lines)
+def _live_state(root, instance):
+    """The live state of the benches, moved onto another instance or the top level."""
+    text = (root / "benches" / "live_state.sp").read_text()
+    lines = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    if not lines:
+        raise BenchError("benches/live_state.sp holds no nodeset")
+    text = "\n".join(lines)
+    if instance:
+        return text.replace("xdut.", f"{instance}.")
+    return text.replace("xdut.xcore.", "").replace("xdut.", "")
 
 
 def write_decks(folder, header, netlist, root):
@@ -137,7 +135,8 @@ def write_decks(folder, header, netlist, root):
         rest = (rest.replace("CONTROL", CONTROL).replace("TEMPS", TEMPS)
                 .replace("IREF2", f"{2 * I_REF:g}").replace("IREF", f"{I_REF:g}")
                 .replace("R2TEST", f"{R2_TEST:g}").replace("R3TEST", f"{R3_TEST:g}")
-                .replace("NODESETS", _nodesets()))
+                .replace("LOOPSETS", _live_state(root, ""))
+                .replace("NODESETS", _live_state(root, "xa") + "\n" + _live_state(root, "xb")))
         includes = [f".include {header}", f".include {netlist}"]
         if name == "whole":
             includes.append(f".include {root / 'cells' / 'arete_ref.sp'}")
@@ -227,7 +226,6 @@ def main():
     folder = Path(_env("SIGNOFF_DIR"))
     header = _env("SIGNOFF_HEADER")
     netlist = _env("SIGNOFF_NETLIST")
-    vdd = float(_env("SIGNOFF_VDD"))
     corner_temp = float(_env("SIGNOFF_TEMP"))
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     root = Path.cwd()
@@ -259,15 +257,14 @@ def main():
     figures = []
     for tap in (0, 1):
         predicted = model.vref(p, tap)
-        error = np.abs(predicted / transistors[tap] - 1) * 100
-        figures.append(("err_pct", float(error.max())))
+        figures.append(("err_pct", model.worst_error_pct(predicted, transistors[tap])))
         figures.append((f"vref{tap}_model_v", at(predicted)))
         figures.append((f"vref{tap}_transistors_v", at(transistors[tap])))
-        figures.append((f"drift{tap}_model_ppm_c", model.box_drift_ppm(p.temps, predicted)))
+        figures.append((f"drift{tap}_model_ppm_c", box_drift_ppm(p.temps, predicted)))
         figures.append((f"drift{tap}_transistors_ppm_c",
-                        model.box_drift_ppm(p.temps, transistors[tap])))
+                        box_drift_ppm(p.temps, transistors[tap])))
 
-    terms = model.error_terms(p, 0)
+    terms = model.error_terms(p)
     for name in ("pair_excess", "mirror_ptat", "mirror_ntc", "ota_offset", "v_be_mirror"):
         figures.append((f"term_{name}_pct", at(terms[name])))
     figures.append(("ota_offset_mv", at(p.v_os * 1e3)))
@@ -277,7 +274,7 @@ def main():
     figures.append(("drift_at_optimum_ppm_c", least))
     figures.append(("r2_r1_netlist", at(p.r2 / p.r1)))
 
-    counts = runpy.run_path(str(root / "cells" / "rhigh_strings.py"))
+    counts = model.string_units()
     kit = kit_mismatch(pdk_root)
     unit = model.unit_sigma_pct(*UNIT, kit["smm_rsh"], kit["smm_w"], kit["smm_l"])
     i_p = p.k_ptat * model.i_ptat(p)
@@ -301,6 +298,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, DataError, model.ModelError) as error:
+    except (BenchError, DataError, MeasureError, model.ModelError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

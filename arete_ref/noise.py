@@ -5,6 +5,7 @@ from typing import NamedTuple
 import numpy as np
 
 from .measure import band_rms, thermal_voltage
+from .model import PAIR_RATIO, string_units
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -21,10 +22,10 @@ RHIGH_AFN = 1.935
 RHIGH_BFN = 0.9086
 R_UNIT = RHIGH_SHEET * RHIGH_LENGTH / (RHIGH_WIDTH + RHIGH_WIDTH_OFFSET) + 2 * RHIGH_CONTACT
 
-R1_UNITS = 21
-R2_UNITS = 182
-R3_TAP_UNITS = {0: 101, 1: 118}
-PAIR_RATIO = 8
+UNITS = string_units()
+R1_UNITS = UNITS["R1_UNITS"]
+R2_UNITS = UNITS["R2_UNITS"]
+R3_TAP_UNITS = {0: UNITS["R3_TAP_LOW"], 1: UNITS["R3_UNITS"]}
 C_VREF = 1e-12 + 15e-15
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import matplotlib
 import numpy as np
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.lines import Line2D
@@ -93,6 +94,13 @@ def source(runs, benches):
     return labels.pop()
 
 
+def tap_handles(axes, prefix=""):
+    """The corners' legend entries, then one black line style a tap."""
+    handles, _ = axes.get_legend_handles_labels()
+    return handles + [Line2D([], [], color="k", linestyle=style, label=f"{prefix}{tap} V tap")
+                      for _, tap, style in TAPS]
+
+
 def footer(figure, text):
     figure.text(0.01, 0.012, text, fontsize=6, color="0.35", ha="left", va="bottom")
 
@@ -135,10 +143,7 @@ def vref_at_corners(runs, stamp):
     axes.set_ylabel("VREF error against tap (%)")
     axes.set_title("VREF over temperature at each corner's supply", fontsize=9)
     axes.grid(True, alpha=0.3)
-    handles, _ = axes.get_legend_handles_labels()
-    handles += [Line2D([], [], color="k", linestyle=style, label=f"{tap} V tap")
-                for _, tap, style in TAPS]
-    axes.legend(handles=handles, fontsize=6, ncol=2)
+    axes.legend(handles=tap_handles(axes), fontsize=6, ncol=2)
     finish(figure, "vref_corners.png", stamp(("vref",)))
 
 
@@ -160,9 +165,7 @@ def transient(runs, stamp, bench, row, trigger, title, name):
     axes.set_ylabel("voltage (V)")
     axes.set_title(f"{title}, 1 pF load", fontsize=9)
     axes.grid(True, alpha=0.3)
-    handles, _ = axes.get_legend_handles_labels()
-    handles += [Line2D([], [], color="k", linestyle=style, label=f"vref, {tap} V tap")
-                for _, tap, style in TAPS]
+    handles = tap_handles(axes, "vref, ")
     handles.append(Line2D([], [], color="k", linestyle=":", linewidth=0.8, label=trigger))
     axes.legend(handles=handles, fontsize=6, loc="lower right")
     finish(figure, name, stamp((bench,)))
@@ -183,10 +186,7 @@ def psrr_against_frequency(runs, stamp):
     axes.set_ylabel("PSRR (dB)")
     axes.set_title("Supply rejection, 1 pF load", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
-    handles, _ = axes.get_legend_handles_labels()
-    handles += [Line2D([], [], color="k", linestyle=style, label=f"{tap} V tap")
-                for _, tap, style in TAPS]
-    axes.legend(handles=handles, fontsize=6)
+    axes.legend(handles=tap_handles(axes), fontsize=6)
     finish(figure, "psrr.png", stamp(("psrr",)))
 
 

@@ -26,6 +26,7 @@ RES_PITCH = 2.0
 RES_LENGTH = 20.0
 
 PORTS = ["vdd", "vss", "pg", "pcas", "ncas", "ng", "dc2", "sb1"]
+TIES = {"ptap1", "ntap1"}
 
 
 def mos(name, kind, w, l, source, gate, drain):
@@ -136,18 +137,18 @@ class Drawing:
 
 
 def element_width(element):
-    if element["kind"] in ("ptap1", "ntap1"):
+    if element["kind"] in TIES:
         return element["w"]
     return element["l"] + 0.68
 
 
 def element_height(element):
-    return element["l"] if element["kind"] in ("ptap1", "ntap1") else element["w"]
+    return element["l"] if element["kind"] in TIES else element["w"]
 
 
 def terminals(element, x):
     """x of each terminal's stub and whether it leaves downwards."""
-    if element["kind"] in ("ptap1", "ntap1"):
+    if element["kind"] in TIES:
         return [("t", x + element["w"] / 2, "down")]
     width = element_width(element)
     return [("s", x + 0.15, "down"), ("d", x + width - 0.15, "down"),
@@ -176,7 +177,7 @@ def draw(layout, cell):
     y = 0.0
     below = None
     channels = []
-    for index, row in enumerate(ROWS + [None]):
+    for row in ROWS + [None]:
         up_nets, down_nets = set(), set()
         if below is not None:
             for element, x in below["elements"]:
@@ -203,14 +204,12 @@ def draw(layout, cell):
         for position, element in enumerate(row):
             if position:
                 previous = row[position - 1]
-                ties = {"ptap1", "ntap1"}
-                gap = TIE_GAP if ties & {previous["kind"], element["kind"]} else DEVICE_GAP
+                gap = TIE_GAP if TIES & {previous["kind"], element["kind"]} else DEVICE_GAP
                 x += gap
             elements.append((element, x))
             x += element_width(element)
         row_y = channel_top
-        below = {"elements": elements, "y": row_y, "top": row_y + height,
-                 "channel": len(channels) - 1}
+        below = {"elements": elements, "y": row_y, "top": row_y + height}
         placed.append(below)
         y = row_y + height
 
@@ -220,7 +219,7 @@ def draw(layout, cell):
         upper = channels[number + 1]
         for element, x in row["elements"]:
             kind = element["kind"]
-            if kind in ("ptap1", "ntap1"):
+            if kind in TIES:
                 draw.pcell(kind, {"w": "1u", "l": f"{element['l']:g}u"}, x, row["y"])
             else:
                 draw.pcell(kind, {"w": f"{element['w']:g}u", "l": f"{element['l']:g}u",
@@ -228,16 +227,15 @@ def draw(layout, cell):
                 gate_contacts(draw, element, x, row["y"])
             for term, sx, way in terminals(element, x):
                 net = element["nets"][term]
+                channel = lower if way == "down" else upper
+                ty = channel["tracks"][net]
                 if way == "down":
-                    ty = lower["tracks"][net]
                     draw.box("Metal1", sx - STUB / 2, ty, sx + STUB / 2, row["y"] + 0.3)
-                    lower["pads"][net].append(sx)
                 else:
-                    ty = upper["tracks"][net]
                     top = row["y"] + element["w"]
                     draw.box("Metal1", sx - STUB / 2, top + 0.3, sx + STUB / 2, ty)
-                    upper["pads"][net].append(sx)
-                pads = (lower if way == "down" else upper)["pads"][net]
+                pads = channel["pads"][net]
+                pads.append(sx)
                 near = [px for px in pads[:-1] if abs(px - sx) < 0.6]
                 if near:
                     # two stubs of one net side by side share one via

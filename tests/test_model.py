@@ -53,7 +53,7 @@ def test_mirror_ratio_error_of_known_size():
     shifted = params(k_ptat=np.full(TEMPS.shape, 1.01))
     share = model.i_ptat(base) / (model.i_ptat(base) + model.i_ntc(base))
     assert np.allclose(model.vref(shifted, 0) / model.vref(base, 0) - 1, 0.01 * share, rtol=1e-6)
-    assert np.allclose(model.error_terms(shifted, 0)["mirror_ptat"],
+    assert np.allclose(model.error_terms(shifted)["mirror_ptat"],
                        100 * 0.01 * model.i_ptat(shifted) / (
                            1.01 * model.i_ptat(shifted) + model.i_ntc(shifted)), rtol=1e-9)
 
@@ -73,17 +73,16 @@ def test_taps_share_one_current():
 
 
 # worst picks, both orders
-@pytest.mark.parametrize("values", [np.linspace(0.6, 0.6021, TEMPS.size),
-                                    np.linspace(0.6021, 0.6, TEMPS.size)])
-def test_box_drift_either_slope(values):
-    expected = 0.0021 / (np.mean(values) * 70) * 1e6
-    assert model.box_drift_ppm(TEMPS, values) == pytest.approx(expected, rel=1e-12)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_worst_error_either_side(sign):
+    transistors = np.full(TEMPS.shape, 0.6)
+    predicted = transistors * (1 + sign * 0.002 * TEMPS / 70)
+    assert model.worst_error_pct(predicted, transistors) == pytest.approx(0.2, rel=1e-9)
 
 
-def test_box_drift_of_a_bow():
-    values = 0.6 + 1e-3 * np.sin(np.pi * TEMPS / 70)
-    assert model.box_drift_ppm(TEMPS, values) == pytest.approx(
-        1e-3 / (np.mean(values) * 70) * 1e6, rel=1e-12)
+def test_worst_error_needs_matching_sweeps():
+    with pytest.raises(model.ModelError):
+        model.worst_error_pct(np.full(3, 0.6), np.full(4, 0.6))
 
 
 @pytest.mark.parametrize("slope_ptat, slope_ntc", [(0.18e-3, -1.6e-3), (0.25e-3, -1.2e-3)])

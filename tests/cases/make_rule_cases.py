@@ -5,17 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {
-    "Activ": (1, 0),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
-}
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from arete_ref.kit_rules import LAYERS  # noqa: E402
 
 # rule, layer, least space, width and run limits, width of the narrow neighbor
 SPACINGS = [
