@@ -40,8 +40,8 @@ Block diagram
             pwrdn:   en = 0 clamps pg, pcas, gn to vdd and ng, ncas to vss, and opens MN2's
                      branch (dc2) and MNB1's return (sb1)
 
-.. list-table:: Blocks and their current at tt (hand-run operating point of the vref
-   bench netlist)
+.. list-table:: Blocks and their current at tt (hand-run operating point with the
+   extracted core, cells of revision fbc1d55, outside CI)
    :header-rows: 1
    :widths: 14 56 30
 
@@ -275,8 +275,9 @@ Against 0.6 V, the least and greatest of these (0.5795 V and 0.6164 V) are -3.4 
 +2.7 %. Wake, ramp and restart times run to the last exit of VREF from a 1 % band
 around the live operating point of the same run. Limits marked own are the project's
 rows, and a stretch row gates nothing. Supply, power-down and start-up current at the
-other corners, and every block's shortest bench at twelve crossing corners, are given
-in the crossing corners document, from runs of the schematic core outside CI.
+other corners, and every block's shortest bench at thirteen crossing corners, are given
+in the crossing corners document, from one run with the extracted core on revision
+fbc1d55, outside CI.
 
 Curves
 ------
@@ -512,8 +513,8 @@ ms (section 2.1). arete-ref runs from 1.08 to 1.32 V and wakes within 200 us.
 
 Note that in the circuit as built the cascoded MP3, whose drain also sits near V_BE,
 has 0.15 V across its mirror device and 0.31 V across its cascode at ss_cold, and MP4
-has 0.46 V (hand-run operating point of the vref bench netlist of ``make plots``, 0.7 V
-tap, outside CI). The headroom at that corner would therefore take a cascode on MP4 as
+has 0.46 V (hand-run operating point at ss_cold with the extracted core, cells of
+revision fbc1d55, 0.7 V tap, outside CI). The headroom at that corner would therefore take a cascode on MP4 as
 well.
 
 What is not verified
@@ -525,15 +526,15 @@ What is not verified
   unknown.
 - The extraction of the drawn core gives wiring capacitance and no wiring resistance.
 - No silicon has been built or measured.
-- The twelve crossing corners of the crossing corners document other than the two in CI
-  were run once, outside CI, on the schematic core of an earlier revision, without
+- Nine of the thirteen corners of the crossing corners document are not run by CI.
+  They were run once, outside CI, on revision fbc1d55 with the extracted core, without
   mismatch.
 - Accuracy under mismatch and wake under mismatch were simulated on the 0.6 V tap only,
   with 100 and 30 samples. The 3 sigma figures assume a normal spread of those samples.
 - Supply and start-up current are held and reported at tt only. Line regulation,
   power-down current, ramp, restart and PSRR are judged in CI at the three locked
   corners only. The crossing runs outside CI give ramp, restart, PSRR and power-down
-  current once at the other corners, and line regulation at none.
+  current once at the other corners. Line regulation is not in its table.
 - PSRR is judged at 1 kHz only. The curve against frequency is from the runs of
   ``make plots`` without mismatch.
 - Output noise was simulated at tt only and is judged by no row. The hand estimate

@@ -65,15 +65,15 @@ transistors and passives are crossed: ss, 0 C, 1.08 V with res, cap and hbt bcs,
 
 The accuracy rows take the mean and 3 sigma of 100 samples at each corner, and the wake
 row under mismatch takes the worst of 30 samples at each corner. Supply and start-up
-current at the other
-corners, and each block's shortest bench at twelve corners that cross process, supply,
-temperature and passives, are in `doc/crossings.rst` (from `make crossings` on the
-schematic core, outside CI).
+current at the other corners, and each block's shortest bench at thirteen corners that
+cross process, supply, temperature and passives, are in `doc/crossings.rst` (from `make
+crossings` on revision fbc1d55 with the extracted core, outside CI).
 
-The blocks draw 0.65 uA at tt (idd bench). In a hand-run operating point at tt of the
-same netlist, the PTAT core takes two branches of 95 nA and its pcas bias 42 nA, the NTC
-generator two branches of 104 nA and an OTA of 6 nA, the output mirrors 199 nA and the
-start-up 1.2 nA.
+The blocks draw 0.65 uA at tt (idd bench). In a hand-run operating point at tt with the
+extracted core (cells of revision fbc1d55, a scratch deck outside CI), the PTAT core
+takes two branches of 94 nA and its pcas bias 42 nA, the NTC generator two branches of
+104 nA and an OTA of 6 nA, and the output mirrors 199 nA. The start-up draws 1.2 nA
+(idd bench).
 
 ![VREF over temperature at tt](doc/vref_temperature.png)
 
