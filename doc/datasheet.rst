@@ -106,7 +106,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in the table below comes from the whole CI run (``.ci/run`` in a clean
-clone) on revision 3be00c1. In that run the PTAT core ``ptat_gen`` is the netlist
+clone) on revision f348bc2. In that run the PTAT core ``ptat_gen`` is the netlist
 extracted from its drawn layout, with drawn junction areas and wiring capacitance, and
 the other blocks are schematics with junction areas and estimated wire loads. signoff
 labels such a run "schematic". The corners are those of the specification (tt, 1.2 V,
@@ -117,7 +117,7 @@ Typical is tt, and two figures in one cell are the 0.6 V and 0.7 V taps. The cor
 gives the least or greatest value is in parentheses. vref is loaded by 1 pF in every
 bench.
 
-.. list-table:: Electrical characteristics, CI run on revision 3be00c1, extracted PTAT
+.. list-table:: Electrical characteristics, CI run on revision f348bc2, extracted PTAT
    core with the other blocks as schematics
    :header-rows: 1
    :widths: 27 8 15 10 15 6 10 9
@@ -329,7 +329,7 @@ from a block simulation at the same corner (the PTAT core alone for V(R1) and I_
 Q1 for V_BE and its slope, the R2 and R3 strings, the NTC generator on the core for the
 OTA offset and MP4's copy, and each output mirror alone). Its VREF agrees with the whole
 circuit within 0.09 % at tt and ss_cold and 0.25 % at ff_hot over 0-70 C (model bench,
-CI run on revision 3be00c1). Its error terms, as shares of VREF at tt, are 4.2 % for the
+CI run on revision f348bc2). Its error terms, as shares of VREF at tt, are 4.2 % for the
 pair's excess over U_T ln 8, -0.45 % for the OTA's systematic offset of -4.8 mV, and
 under 0.03 % for each mirror ratio. Its optimum R2/R1 is 8.80 at tt, 9.13 at ss_cold and
 8.12 at ff_hot, against the netlist's 8.67. The rhigh units alone give VREF a sigma of

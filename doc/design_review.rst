@@ -75,7 +75,7 @@ Findings on the plan
        see the design failures notes.
      - drift at every corner: met. The model bench prints its optimum R2/R1 (least box
        drift with R1 and R3 kept) beside the netlist's 8.67: 8.80 at tt, 9.13 at
-       ss_cold and 8.12 at ff_hot (CI run on revision 3be00c1), so the netlist's ratio
+       ss_cold and 8.12 at ff_hot (CI run on revision f348bc2), so the netlist's ratio
        lies between the corners' optima.
    * - DR-7
      - high
@@ -96,7 +96,7 @@ Findings on the plan
      - vref_low and vref_high at 100 samples: met. The model's budget, from the kit's
        rhigh mismatch for the 1u x 20u unit (1.14 % a unit) and the unit counts, gives
        VREF a sigma of 0.16 to 0.18 % from the resistors, against about 0.82 % in the
-       100-sample rows at tt (CI run on revision 3be00c1).
+       100-sample rows at tt (CI run on revision f348bc2).
    * - DR-10
      - high
      - The R2 node's pole at 0.1-0.4 MHz needs several pF on gn, and slewing it from vdd

@@ -33,11 +33,11 @@ The PTAT core in every figure below is the netlist extracted from its drawn layo
 (devices with their drawn junction areas and the wiring capacitance from Magic). The
 other blocks are schematics with junction areas and estimated wire loads. signoff labels
 such a mixed run "schematic". All figures come from the whole CI run, `.ci/run` in a
-clean clone with an empty HOME and `/usr/bin` first on PATH, on revision 3be00c1, which
+clean clone with an empty HOME and `/usr/bin` first on PATH, on revision f348bc2, which
 ended SIGNOFF PASS on `signoff/arete_ref.toml` (15 of 15 specification items met, the
 three planted circuit faults caught), SIGNOFF PASS on `signoff/arete_ref_crossed.toml`,
 and SIGNOFF PASS on `signoff/ptat_gen.toml` (DRC, LVS, the core's own row and the
-planted layout fault). That run took 18.4 minutes of wall time on 8 cores. Two figures
+planted layout fault). That run took 19.7 minutes of wall time on 8 cores. Two figures
 per cell are the 0.6 V and 0.7 V taps. The last two columns are the corners where
 transistors and passives are crossed: ss, 0 C, 1.08 V with res, cap and hbt bcs, and ff,
 70 C, 1.32 V with res, cap and hbt wcs.
@@ -101,7 +101,7 @@ the whole circuit simulated, and `err_pct` is the worst |model / transistors - 1
 printed as VREF shares: the pair's excess over U_T ln 8, the mirror ratios, the OTA
 offset and MP4's copy into Q1.
 
-| figure (CI run on 3be00c1) | tt | ss_cold | ff_hot | ss, passives bcs | ff, passives wcs |
+| figure (CI run on f348bc2) | tt | ss_cold | ff_hot | ss, passives bcs | ff, passives wcs |
 |---|---|---|---|---|---|
 | model against transistors, worst over 0-70 C (%) | 0.086 / 0.088 | 0.047 / 0.047 | 0.241 / 0.251 | 0.038 / 0.038 | 0.326 / 0.342 |
 | box drift, model / transistors, 0.6 V tap (ppm/C) | 30.6 / 35.2 | 77.9 / 82.4 | 101.0 / 74.1 | | |
