@@ -10,7 +10,7 @@ PLOTS := build/plots
 PLOT_CORNERS := tt ss_cold ff_hot
 PLOT_BENCHES := vref wake ramp psrr
 
-.PHONY: test pytest layout rules signoff typical noise strings cases plots crossings venv
+.PHONY: test pytest layout rules signoff typical noise strings cases plots crossings venv rtl logic flow trim-tables
 
 test: pytest layout rules signoff
 
@@ -35,7 +35,7 @@ layout:
 rules: venv layout
 	$(PYTHON) -m arete_ref.kit_rules $(GDS)
 
-signoff: venv layout
+signoff: venv layout rtl
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -61,9 +61,29 @@ noise: venv layout
 
 strings: venv
 	$(PYTHON) cells/rhigh_strings.py
+	$(PYTHON) cells/trim_mux.py
 
 cases: venv
 	cd tests/cases && ../../$(PYTHON) make_cases.py
+	$(PYTHON) tests/cases/make_trim_cases.py
+
+# the trim logic elaborated as the logic bench (Icarus 13) and the flow (Yosys) read it
+rtl:
+	mkdir -p build/rtl
+	/usr/local/bin/iverilog -g2012 -o build/rtl/trim_ctrl.vvp rtl/trim_ctrl.sv
+	yosys -q -p "read_slang rtl/trim_ctrl.sv; hierarchy -check -top trim_ctrl; proc; check -assert"
+
+logic: venv
+	$(PYTHON) -m arete_ref.logic_bench
+
+flow: venv
+	$(PYTHON) -m arete_ref.flow_bench
+
+# the transistors' vref per code at tt, both taps, as tables for the logic bench
+trim-tables: venv layout
+	signoff sim signoff/arete_ref.toml trim_steps --corner tt --samples 0 --at sel=0,1 \
+		--out build/trim_tables
+	$(PYTHON) tests/cases/transistor_tables.py build/trim_tables/spec/trim_steps
 
 # one bench at one corner a command, each into its own folder, so that no run
 # empties another's

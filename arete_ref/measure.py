@@ -140,6 +140,40 @@ def settled_end(time, vref, vref_dc):
     return float(vref[-1])
 
 
+def step_settling_time(time, value, t_event, band):
+    """Time from the event until value stays within band (a fraction) of its settled end."""
+    time, value = _arrays(time, value)
+    if not time[0] < t_event < time[-1]:
+        raise MeasureError(f"event at {t_event:.6g} s lies outside the record")
+    final = value[-1]
+    window_start = time[-1] - QUIET_WINDOW
+    if window_start <= t_event:
+        raise MeasureError("record too short to judge its settled end")
+    tail = value[time > window_start]
+    if not tail.max() - tail.min() < 0.2 * band * abs(final):
+        raise MeasureError(f"value still moves {(tail.max() - tail.min()):.4g} over the last 50 us")
+    after = time > t_event
+    outside = after & (np.abs(value - final) > band * abs(final))
+    if not np.any(outside):
+        raise MeasureError("value never leaves the band after the event, no step in the record")
+
+    # last exit from the band
+    index = int(np.nonzero(outside)[0][-1])
+    edge = final + math.copysign(band * abs(final), value[index] - final)
+    fraction = (edge - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index]) - t_event
+
+
+def trim_steps_pct(vref, reset):
+    """Each step of a VREF-per-code table, in percent of VREF at the reset code."""
+    vref = np.asarray(vref, dtype=float)
+    if vref.ndim != 1 or vref.size < 2 or not np.all(np.isfinite(vref)):
+        raise MeasureError("a trim table needs two or more finite values")
+    if not 0 <= reset < vref.size or not vref[reset] > 0:
+        raise MeasureError(f"reset code {reset} has no positive VREF")
+    return np.diff(vref) / vref[reset] * 100.0
+
+
 def near_tap(vref_dc, tap):
     return abs(vref_dc - tap) <= SETTLED_TAP_FRACTION * tap
 

@@ -32,7 +32,7 @@ class Parameters:
     k4: np.ndarray            # I(Q1) / I(R2), MP4 against MP3
     k_ptat: np.ndarray        # I_PTAT copy into R3, MP5 against MN2's branch
     k_ntc: np.ndarray         # I_NTC copy into R3, MP6 against MP3
-    tap_share: np.ndarray     # V(tap) / V(top) of R3
+    tap_share: np.ndarray     # V(tap) / V(top) of R3 at the code in force, one row a tap
 
     def check(self):
         temps = np.asarray(self.temps, dtype=float)
@@ -40,7 +40,11 @@ class Parameters:
             raise ModelError("temps must rise and hold at least two points")
         for name in ("v_r1", "r1", "r2", "r3", "v_be_ref", "v_be_slope", "v_os", "k4",
                      "k_ptat", "k_ntc", "tap_share"):
-            value = np.broadcast_to(np.asarray(getattr(self, name), dtype=float), temps.shape)
+            shape = (2,) + temps.shape if name == "tap_share" else temps.shape
+            try:
+                value = np.broadcast_to(np.asarray(getattr(self, name), dtype=float), shape)
+            except ValueError:
+                raise ModelError(f"{name} does not fit {shape}") from None
             if not np.all(np.isfinite(value)):
                 raise ModelError(f"{name} is not finite")
             setattr(self, name, value)
@@ -57,9 +61,30 @@ class Parameters:
 
 
 def string_units():
-    """Unit counts of R1, R2, R3 and R3's low tap, from the script that types out the strings."""
+    """Unit counts of R1 and R2, R3's taps at the reset code and the trim windows, from the
+    script that types out the strings."""
     names = runpy.run_path(str(STRINGS))
-    return {key: names[key] for key in ("R1_UNITS", "R2_UNITS", "R3_UNITS", "R3_TAP_LOW")}
+    units = {key: names[key] for key in ("R1_UNITS", "R2_UNITS", "R3_TAP_LOW", "R3_TAP_HIGH",
+                                         "TRIM_POINTS", "TRIM_RESET", "QUARTER")}
+    units["positions"] = names["trim_positions"]()
+    return units
+
+
+def tap_units(units, tap, code):
+    """Independent units that give the trim point's height its variance. As the ladder is
+    built, each section between points is whole units, each counting one, then quarters of
+    parallel units, each counting 1 / QUARTER ** 3."""
+    quarter = units["QUARTER"]
+    points = sorted(units["positions"][0] + units["positions"][1])
+    target = units["positions"][tap][code]
+    variance, height = 0.0, 0
+    for position in points:
+        if position > target:
+            break
+        steps = position - height
+        variance += steps // quarter + (steps % quarter) / quarter ** 3
+        height = position
+    return (target / quarter) ** 2 / variance
 
 
 # currents
@@ -90,8 +115,7 @@ def vref(p, tap):
     """VREF at the 0.6 V tap (0) or the 0.7 V tap (1)."""
     if tap not in (0, 1):
         raise ModelError(f"tap must be 0 or 1, not {tap}")
-    share = p.tap_share if tap == 0 else 1.0
-    return share * p.r3 * (p.k_ptat * i_ptat(p) + p.k_ntc * i_ntc(p))
+    return p.tap_share[tap] * p.r3 * (p.k_ptat * i_ptat(p) + p.k_ntc * i_ntc(p))
 
 
 def worst_error_pct(predicted, transistors):

@@ -50,16 +50,15 @@ wrdata bipolar.dat vbea vbeb
 .endc
 .end
 """,
-    "resistors": """model: r2 and r3 strings at their currents
+    "resistors": """model: r2 string and r3 ladder at their currents
 i2 0 a2 dc R2TEST
 xr2 a2 0 0 r2_string
 i3 0 a3 dc R3TEST
-xr3 a3 0 t3 0 r3_string
+xr3 a3 0 LADDER 0 r3_ladder
 CONTROL
 let v2 = v(a2)
 let v3 = v(a3)
-let vt3 = v(t3)
-wrdata resistors.dat v2 v3 vt3
+wrdata resistors.dat v2 v3 LADDER
 .endc
 .end
 """,
@@ -69,28 +68,27 @@ vam pg dc2 dc 0
 xcore vdd 0 pg pcas ncas ng dc2 0 ptat_gen
 xntc vdd 0 pg pcas ng gn gn vbe vr2 ntc_gen
 * one r3 fed by the ptat copy only, one by the ntc copy only
-xsp vdd 0 pg pcas vdd 0 vsp sum_out
-xsn vdd 0 vdd pcas gn 0 vsn sum_out
+xsp vdd 0 pg pcas vdd topp sum_out
+xrp topp 0 LADDERP 0 r3_ladder
+xsn vdd 0 vdd pcas gn topn sum_out
+xrn topn 0 LADDERN 0 r3_ladder
 LOOPSETS
 CONTROL
 let ipt = i(vam)
 let vbe = v(vbe)
 let vr2 = v(vr2)
-let topp = v(xsp.top)
-let topn = v(xsn.top)
+let topp = v(topp)
+let topn = v(topn)
 wrdata loop.dat ipt vbe vr2 topp topn
 .endc
 .end
 """,
-    "whole": """model: whole reference at both taps
+    "whole": """model: whole reference at both taps, at the reset code and the end codes
 vsup vdd 0 dc {vdd}
-xa vdd 0 vdd 0 vra arete_ref
-xb vdd 0 vdd vdd vrb arete_ref
+WHOLE
 NODESETS
 CONTROL
-let vra = v(vra)
-let vrb = v(vrb)
-wrdata whole.dat vra vrb
+wrdata whole.dat VREFS
 .endc
 .end
 """,
@@ -104,6 +102,30 @@ set wr_vecnames
 option numdgt=7
 op
 dc temp TEMPS"""
+
+UNITS = model.string_units()
+POINTS = UNITS["TRIM_POINTS"]
+CODES = {"reset": UNITS["TRIM_RESET"], "lowest": 0, "highest": POINTS - 1}
+
+
+def ladder_nodes(prefix):
+    """The ladder's trim points as nodes of a deck, in the order of its ports."""
+    return [f"{prefix}{window}_{point}" for window in (0, 1) for point in range(POINTS)
+            if (window, point) != (1, POINTS - 1)]
+
+
+def whole_instances():
+    """One reference a tap and code, its select lines tied to the code."""
+    lines, names = [], []
+    for label, code in CODES.items():
+        taps = " ".join("vdd" if point == code else "0" for point in range(POINTS))
+        for tap in (0, 1):
+            name = f"x{label}{tap}"
+            lines.append(f"{name} vdd 0 vdd {'vdd' if tap else '0'} v{label}{tap}\n+ {taps}\n"
+                         "+ arete_ref")
+            names.append(name)
+    return "\n".join(lines), names
+
 
 class BenchError(RuntimeError):
     pass
@@ -130,13 +152,20 @@ def _live_state(root, instance):
 
 def write_decks(folder, header, netlist, root):
     paths = {}
+    whole, instances = whole_instances()
+    nodesets = "\n".join(_live_state(root, name) for name in instances)
+    vrefs = " ".join(f"v{label}{tap}" for label in CODES for tap in (0, 1))
     for name, body in DECKS.items():
         title, rest = body.split("\n", 1)
         rest = (rest.replace("CONTROL", CONTROL).replace("TEMPS", TEMPS)
+                .replace("LADDERP", " ".join(ladder_nodes("p")))
+                .replace("LADDERN", " ".join(ladder_nodes("n")))
+                .replace("LADDER", " ".join(ladder_nodes("w")))
+                .replace("WHOLE", whole).replace("VREFS", vrefs)
                 .replace("IREF2", f"{2 * I_REF:g}").replace("IREF", f"{I_REF:g}")
                 .replace("R2TEST", f"{R2_TEST:g}").replace("R3TEST", f"{R3_TEST:g}")
                 .replace("LOOPSETS", _live_state(root, ""))
-                .replace("NODESETS", _live_state(root, "xa") + "\n" + _live_state(root, "xb")))
+                .replace("NODESETS", nodesets))
         includes = [f".include {header}", f".include {netlist}"]
         if name == "whole":
             includes.append(f".include {root / 'cells' / 'arete_ref.sp'}")
@@ -182,10 +211,20 @@ def kit_mismatch(pdk_root):
     return values
 
 
-def parameters(folder):
+def tap_share(resistors, code):
+    """Each tap's trim point at the code over R3's top, from the ladder deck."""
+    rows = []
+    for window in (0, 1):
+        node = "v3" if (window, code) == (1, POINTS - 1) else f"w{window}_{code}"
+        rows.append(resistors[node] / resistors["v3"])
+    return np.array(rows)
+
+
+def parameters(folder, code=CODES["reset"]):
     core = read_table(folder / "core.dat", "temp-sweep", ["vr1", "ipt"])
     bipolar = read_table(folder / "bipolar.dat", "temp-sweep", ["vbea", "vbeb"])
-    resistors = read_table(folder / "resistors.dat", "temp-sweep", ["v2", "v3", "vt3"])
+    resistors = read_table(folder / "resistors.dat", "temp-sweep",
+                           ["v2", "v3"] + ladder_nodes("w"))
     loop = read_table(folder / "loop.dat", "temp-sweep", ["ipt", "vbe", "vr2", "topp", "topn"])
     temps = core["temp-sweep"]
     for table in (bipolar, resistors, loop):
@@ -218,7 +257,7 @@ def parameters(folder):
         k4=i_q1 / i_ntc,
         k_ptat=loop["topp"] / r3 / i_ptat_loop,
         k_ntc=loop["topn"] / r3 / i_ntc,
-        tap_share=resistors["vt3"] / resistors["v3"],
+        tap_share=tap_share(resistors, code),
     ).check()
 
 
@@ -239,13 +278,15 @@ def main():
         run(deck)
     p = parameters(folder)
 
-    whole = read_table(folder / "whole.dat", "temp-sweep", ["vra", "vrb"])
+    columns = [f"v{label}{tap}" for label in CODES for tap in (0, 1)]
+    whole = read_table(folder / "whole.dat", "temp-sweep", columns)
     if not np.allclose(whole["temp-sweep"], p.temps):
         raise BenchError("whole-circuit sweep disagrees on temperature")
-    transistors = {0: whole["vra"], 1: whole["vrb"]}
-    for tap, target in ((0, 0.6), (1, 0.7)):
-        if np.any(np.abs(transistors[tap] / target - 1) > 0.2):
-            raise BenchError(f"whole reference dead at the {target} V tap")
+    transistors = {0: whole["vreset0"], 1: whole["vreset1"]}
+    for column in columns:
+        target = 0.7 if column.endswith("1") else 0.6
+        if np.any(np.abs(whole[column] / target - 1) > 0.2):
+            raise BenchError(f"whole reference dead at the {target} V tap ({column})")
 
     # figures at the corner temperature, and the worst over 0-70 c
     if not p.temps[0] <= corner_temp <= p.temps[-1]:
@@ -264,6 +305,15 @@ def main():
         figures.append((f"drift{tap}_transistors_ppm_c",
                         box_drift_ppm(p.temps, transistors[tap])))
 
+    # the same model at the end codes of the trim
+    for label in ("lowest", "highest"):
+        at_code = parameters(folder, CODES[label])
+        for tap in (0, 1):
+            predicted = model.vref(at_code, tap)
+            figures.append((f"err{tap}_{label}_code_pct",
+                            model.worst_error_pct(predicted, whole[f"v{label}{tap}"])))
+            figures.append((f"vref{tap}_{label}_code_model_v", at(predicted)))
+
     terms = model.error_terms(p)
     for name in ("pair_excess", "mirror_ptat", "mirror_ntc", "ota_offset", "v_be_mirror"):
         figures.append((f"term_{name}_pct", at(terms[name])))
@@ -274,19 +324,17 @@ def main():
     figures.append(("drift_at_optimum_ppm_c", least))
     figures.append(("r2_r1_netlist", at(p.r2 / p.r1)))
 
-    counts = model.string_units()
     kit = kit_mismatch(pdk_root)
     unit = model.unit_sigma_pct(*UNIT, kit["smm_rsh"], kit["smm_w"], kit["smm_l"])
     i_p = p.k_ptat * model.i_ptat(p)
     i_n = p.k_ntc * model.i_ntc(p)
     share_ptat = at(i_p / (i_p + i_n))
     figures.append(("unit_sigma_pct", unit))
-    figures.append(("resistor_sigma0_pct",
-                    model.resistor_sigma_pct(unit, share_ptat, counts["R3_TAP_LOW"],
-                                             counts["R1_UNITS"], counts["R2_UNITS"])))
-    figures.append(("resistor_sigma1_pct",
-                    model.resistor_sigma_pct(unit, share_ptat, counts["R3_UNITS"],
-                                             counts["R1_UNITS"], counts["R2_UNITS"])))
+    for tap in (0, 1):
+        units = model.tap_units(UNITS, tap, CODES["reset"])
+        figures.append((f"resistor_sigma{tap}_pct",
+                        model.resistor_sigma_pct(unit, share_ptat, units, UNITS["R1_UNITS"],
+                                                 UNITS["R2_UNITS"])))
     figures.append(("ptat_share", share_ptat))
 
     for name, value in figures:

@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .measure import (
     MeasureError,
     band_rms,
@@ -19,13 +21,18 @@ from .measure import (
     settled_end,
     settling_time,
     spot_density,
+    step_settling_time,
     tap_voltage,
+    trim_steps_pct,
     vref_error_pct,
     vref_range,
 )
 from .waveform import DataError, read_scalars, read_table
 
 RAMP_EVENT_V = 1.08 - 0.5e-3
+STEP_SETTLE_BAND = 5e-4
+TRIM_POINTS = 32
+TRIM_RESET = 16
 POWER_DOWN_FRACTION = 0.05
 NOISE_SPOT_HZ = 1e3
 NOISE_BANDS = {
@@ -208,7 +215,51 @@ def noise_figures():
     return figures
 
 
+def trim_steps_figures():
+    folder = _run_dir()
+    table = read_table(folder / "steps.dat", "v-sweep", ["vref", "vr1"])
+    codes = table["v-sweep"]
+    if codes.size != TRIM_POINTS or np.any(np.abs(codes - np.arange(TRIM_POINTS)) > 1e-6):
+        raise MeasureError(f"code sweep {codes} is not 0 to {TRIM_POINTS - 1}")
+    tap = _tap()
+    temp_c = _env_float("SIGNOFF_TEMP")
+    for vref, vr1 in zip(table["vref"], table["vr1"]):
+        check_live(vref, vr1, tap, temp_c)
+    vref = table["vref"]
+    steps = trim_steps_pct(vref, TRIM_RESET)
+    return [
+        ("step_min_pct", float(steps.min())),
+        ("step_max_pct", float(steps.max())),
+        ("range_low_pct", (vref[0] / vref[TRIM_RESET] - 1) * 100),
+        ("range_high_pct", (vref[-1] / vref[TRIM_RESET] - 1) * 100),
+        ("vref_reset_v", float(vref[TRIM_RESET])),
+    ]
+
+
+def trim_settle_figures():
+    folder = _run_dir()
+    _check_live_point(read_scalars(folder / "settle_op.txt", ["vref_dc", "vr1_dc"]))
+    table = read_table(folder / "settle.dat", "time", ["vref", "tap8", "tap24"])
+
+    # the step counts from the new select line crossing half the supply
+    t_event = rising_crossing(table["time"], table["tap24"] - 0.5 * _env_float("SIGNOFF_VDD"),
+                              0.0)
+    return [("t_settle_us", step_settling_time(table["time"], table["vref"], t_event,
+                                                STEP_SETTLE_BAND) * 1e6)]
+
+
+def mux_leak_figures():
+    folder = _run_dir()
+    keys = [f"leak{window}_code{code}" for window in (0, 1) for code in (0, TRIM_POINTS - 1)]
+    point = read_scalars(folder / "leak.txt", keys)
+    return [("leak_na", max(abs(point[key]) for key in keys) * 1e9)] + [
+        (f"{key}_pa", point[key] * 1e12) for key in keys]
+
+
 BENCHES = {
+    "trim_steps": trim_steps_figures,
+    "trim_settle": trim_settle_figures,
+    "mux_leak": mux_leak_figures,
     "vref": vref_figures,
     "wake": wake_figures,
     "ramp": ramp_figures,

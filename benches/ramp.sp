@@ -7,7 +7,10 @@ vsup vdd 0 dc {vdd} pwl(0 0 5u 0 15u {vdd})
 ren vdd en 10k
 esel sel_src 0 vdd 0 {sel}
 rsel sel_src sel 10k
-xdut vdd 0 en sel vref arete_ref
+xdut vdd 0 en sel vref
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ arete_ref
+.include $ROOT/benches/trim_code.sp
 cload vref 0 1p
 
 .include $ROOT/benches/live_state.sp

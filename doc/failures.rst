@@ -397,3 +397,46 @@ A function row that could only fail by giving no value
    live operating point, and still over the last 50 us), and withholds only the settling
    time outside the 5 % window. The planted fault then misses function_corners with
    6.3, 6.8 and 6.8 % at tt, ss_cold and ff_hot.
+
+A trim code that selected no trim point
+---------------------------------------
+
+:Case: In the first 30-sample run of the trim bench at tt, samples 3, 4 and 9 gave VREF
+   4 to 12 % off its trim point at code 15 (``signoff sim`` of the trim bench at tt
+   with 30 samples, in a scratch configuration). Every select line read 0 V.
+:Cause: The bench's select sources compared the code parameter with each line's index
+   by ``code == 15``. A code given by ``alterparam`` was not exactly 15 after the reset,
+   so no line was driven and the mux output floated.
+:Fix: Each select source compares within half a step (``abs(code - 15) < 0.5``). The
+   trim bench also prints the offset of VREF through the mux from its trim point, which
+   an own row holds within 0.05 %.
+
+Select lines that followed the sweep variable
+---------------------------------------------
+
+:Case: With the select lines driven by behavioural sources that switch to a second code
+   at a time ``tstep`` of 1 s, VREF in every temperature sweep of the trim bench fell by
+   4 % (0.6 V tap) and 9 % (0.7 V tap) between 17.5 C and 35 C, while V(R1) went on
+   smoothly (trim bench at tt, 30 samples, scratch configuration).
+:Cause: In a dc sweep the ``time`` of a behavioural source does not stay at zero, so the
+   switch to the second code, which was never meant to happen in a dc analysis, took
+   place part way through the sweep and left the mux without a selected point.
+:Fix: Static codes come from ``benches/trim_code.sp``, whose sources follow the voltage
+   of ``vcode`` and never the time, so a dc sweep of ``vcode`` also steps the code. Only
+   the settling bench, a transient, uses ``benches/trim_step_code.sp`` with its switch
+   in time.
+
+Two decks of one sample that did not agree to 20 uV
+---------------------------------------------------
+
+:Case: The trim bench reads the trim points from one operating point, searches, and
+   then simulates the code found in a second deck. To prove that both decks drew the
+   same mismatch sample, it compared the trim point at the code found in both. At
+   ff_hot every sample failed that check on the 0.7 V tap by 37 to 47 uV (scratch
+   configuration, 30 samples).
+:Cause: With sel high the 0.7 V window carries vref's load and the select switches'
+   leakage, which moves its trim point by about 0.006 % at ff. The trim point is not a
+   quantity that stays fixed across the two decks.
+:Fix: The check compares V(R1), which no code or select changes and another mismatch
+   draw moves by about half a millivolt, within 2 uV. The trim point's shift is printed
+   as ``point_shift0_pct`` and ``point_shift1_pct``.

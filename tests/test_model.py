@@ -8,6 +8,7 @@ from arete_ref.waveform import DataError
 
 TEMPS = np.arange(0.0, 75.0, 5.0)
 R_UNIT = 27e3
+R3_TOP = 121.75
 
 
 def params(**changes):
@@ -16,7 +17,7 @@ def params(**changes):
         v_r1=model.thermal_voltage(TEMPS) * math.log(8),
         r1=np.full(TEMPS.shape, 21 * R_UNIT),
         r2=np.full(TEMPS.shape, 182 * R_UNIT),
-        r3=np.full(TEMPS.shape, 118 * R_UNIT),
+        r3=np.full(TEMPS.shape, R3_TOP * R_UNIT),
         v_be_ref=np.full(TEMPS.shape, 0.6),
         i_ref=100e-9,
         v_be_slope=np.zeros(TEMPS.shape) + 1e-12,
@@ -24,7 +25,7 @@ def params(**changes):
         k4=np.ones(TEMPS.shape),
         k_ptat=np.ones(TEMPS.shape),
         k_ntc=np.ones(TEMPS.shape),
-        tap_share=np.full(TEMPS.shape, 101 / 118),
+        tap_share=np.array([[101 / R3_TOP], [118 / R3_TOP]]),
     )
     values.update(changes)
     return model.Parameters(**values).check()
@@ -122,11 +123,32 @@ def test_resistor_sigma_of_ntc_only():
     {"temps": TEMPS[::-1]},
     {"temps": TEMPS[:1], "v_r1": [0.05]},
     {"tap_share": np.full(TEMPS.shape, 1.2)},
+    {"tap_share": np.full((3, TEMPS.size), 0.8)},
     {"i_ref": 0.0},
 ])
 def test_bad_parameters_fail(changes):
     with pytest.raises(model.ModelError):
         params(**changes)
+
+
+def test_tap_share_follows_the_code():
+    low = params(tap_share=np.array([[97 / R3_TOP], [114 / R3_TOP]]))
+    assert np.allclose(model.vref(low, 0) / model.vref(params(), 0), 97 / 101)
+    assert np.allclose(model.vref(low, 1) / model.vref(params(), 1), 114 / 118)
+
+
+# independent units under a trim point: whole units count one, a quarter of four
+# parallel units 1 / 64
+def test_tap_units_at_the_reset_code():
+    units = model.string_units()
+    assert model.tap_units(units, 0, 16) == pytest.approx(101 ** 2 / (97 + 16 / 64))
+    assert model.tap_units(units, 1, 16) == pytest.approx(118 ** 2 / (97 + 9 + 48 / 64))
+
+
+def test_tap_units_at_the_end_codes():
+    units = model.string_units()
+    assert model.tap_units(units, 0, 0) == pytest.approx(97.0)
+    assert model.tap_units(units, 1, 31) == pytest.approx(121.75 ** 2 / (106 + 63 / 64))
 
 
 def test_wrong_tap_fails():

@@ -78,7 +78,8 @@ def test_cases_regenerate_exactly(cases, tmp_path):
                        if path.is_file() and path.name != "make_cases.py")
     committed = sorted(path.relative_to(cases) for path in cases.rglob("*")
                        if path.is_file() and path.suffix != ".py" and path.name != "README.md"
-                       and "__pycache__" not in path.parts)
+                       and "__pycache__" not in path.parts
+                       and path.relative_to(cases).parts[0] != "trim")
     assert generated == committed
     for path in generated:
         assert filecmp.cmp(copy / path, cases / path, shallow=False), path

@@ -238,8 +238,9 @@ def garbled_folder():
 
 
 def main():
+    # trim/ has its own generator and tables from other benches
     for child in HERE.iterdir():
-        if child.is_dir() and child.name != "__pycache__":
+        if child.is_dir() and child.name not in ("__pycache__", "trim"):
             shutil.rmtree(child)
 
     vref_folder("vref_a", lo_offset=-2e-3, hi_offset=1e-3)

@@ -171,6 +171,92 @@ a substrate tie (LU.b), and the space beside wide lines on Metal1 to Metal5 and
 TopMetal2 (M1.e/f, Mn.e/f, TM2.bR). The plot is drawn by `layout/png.py` and framed by
 `doc/plots.py` under `make plots`.
 
+## Trim logic
+
+The radio's controller trims VREF once through the R3 ladder's one-hot mux of 2^W trim
+points a tap, stores the code in its own memory and restores it at every wake. The trim
+logic `trim_ctrl` (`rtl/trim_ctrl.sv`) drives that mux. It runs on the controller's
+clock, which is closed at 50 MHz.
+
+| port | direction | function |
+|---|---|---|
+| `clk`, `rst_n` | in | clock, and reset (asserted asynchronously, released on a clock edge) |
+| `load`, `code_in[W-1:0]` | in | writes a stored code |
+| `start` | in | starts a successive-approximation search |
+| `above` | in | the controller's comparison, 1 while VREF is above its target, asynchronous to `clk` |
+| `busy`, `done` | out | search running, and search ended (until the next `start` or `load`) |
+| `code[W-1:0]` | out | the code in force |
+| `tap[2^W-1:0]` | out | one-hot to the mux, from flops, equal to 1 << `code` on every cycle |
+
+| parameter | default | meaning |
+|---|---|---|
+| `W` | 5 | code width |
+| `RESET_CODE` | 16 | code after reset, where both taps are untrimmed |
+| `SETTLE` | 2000 | cycles from a tap change to the sample of `above` (40 us at 50 MHz) |
+
+A search begins on the edge that samples `start`, and `busy` is high from the next cycle.
+The first trial is the usual SAR start, 2^(W-1) (MSB set, lower bits clear). Each later
+trial sets the next bit down on top of the bits already decided. Every trial is held for
+SETTLE + 2 cycles. The first stage of the `above` synchroniser samples the comparison
+exactly SETTLE cycles after the tap moved, the second stage passes it on, and at the end
+of the step the trial bit is cleared if `above` was 1 and kept otherwise. After the LSB,
+`busy` falls and `done` rises, so a search takes W (SETTLE + 2) cycles (10010 cycles, or
+200.2 us, at the defaults). On a monotonic table the search ends on the highest code
+whose VREF is not above the target, within one step below it where the target lies
+inside the ladder's range.
+
+A `load` writes `code_in` and its tap on the next edge, clears `busy` and `done`, and
+aborts a search. It wins over a `start` in the same cycle. A `start` during a search
+restarts it from the first trial. Reset sets `code` to RESET_CODE with its tap and clears
+`busy` and `done` at once. Its release passes through two flops, so `load` and `start`
+are ignored on the first two edges after `rst_n` rises. The file carries `timescale
+1ns/1ps`, without which d_cosim runs of Icarus in ngspice freeze every output.
+
+The Python model (`arete_ref/trim.py`) runs the same search on a table of VREF a code.
+`search(table, target, settle=None, tau=0.0, width=5, start=None)` returns the final code
+and the trial codes. With a settling time constant tau (cycles), the VREF seen at the
+sample is V_new + (V_change - V_new) exp(-SETTLE / tau), where V_change is the VREF seen
+when the code changed. `start` is that value for the first trial, by default its settled
+VREF. Trim tables are text files: `#` comment lines, then one line each of `target`
+(volts), `settle` (cycles), `tau` (cycles, 0 for settled) and `width`, then one
+`code volts` row a code from 0 upward. `read_table` refuses a missing, repeated or
+unknown entry, a row out of order, a count that does not match the width and any value
+that is not a finite number.
+
+The logic bench (bench `logic`, `make logic`) runs every table in `tests/cases/trim`
+through the testbench `tests/rtl/trim_ctrl_tb.sv` in Icarus 13, which must be installed
+at `/usr/local/bin`. The testbench plays the comparison from the table with the same
+settling law in real arithmetic, and checks every cycle against the trials and final
+codes of the model: `busy`, `done`, `code`, `tap` and unknown outputs, through a search
+from reset, a load and a search from the loaded code, a restart during a search, a load
+during a search, and a load with a start. The reset test (`tests/rtl/trim_ctrl_reset_tb.sv`)
+checks that every output is known and at its reset value while `rst_n` is low, before
+any clock edge, and after release, with the other inputs driven, unknown and floating,
+at the default parameters and at W = 6. With driven inputs it also asserts `rst_n`
+between edges during a search.
+
+| figure (one run of the logic bench) | value |
+|---|---|
+| tables run | 12 |
+| mismatches against the model, in 1 363 787 cycle checks | 0 |
+| reset failures, in 108 checks | 0 |
+| wall time | 15 s |
+
+`flow/run.sh` (`make flow` runs it under the bench `flow`) takes `trim_ctrl` through the
+stock OpenROAD flow for ihp-sg13g2 into `build/flow`. It repairs at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, and its SDC sets a 20 ns clock
+and a 5 % derate (early 0.95, late 1.05). `above` and `rst_n` are bounded to one period
+and have no hold check, because both enter synchronisers.
+
+| figure (five runs of the flow bench, equal but for time; slack on the flow's extraction) | value |
+|---|---|
+| violations after detailed routing | 0 |
+| worst setup / hold slack, slow corner (ns) | 12.33 / 0.223 |
+| worst setup / hold slack, fast corner (ns) | 14.40 / 0.065 |
+| cells, without fill | 337 |
+| core area (um2) | 11685 |
+| wall time on 2 cores | 1.6 to 2.0 min |
+
 ## Commands
 
 Run the reference at typical and print a table of its main figures (VREF at both taps,
@@ -189,7 +275,9 @@ refuses pip; every bench post runs from it. `.ci/run` installs the `python3-venv
 package where the venv module is missing and runs `make test`. `make plots` redraws the
 plots of the datasheet, `make noise` runs .noise at tt beside the hand estimate, and
 `make crossings` runs the corners of `crossings/crossings.toml` once and
-rewrites `doc/crossings_table.rst`.
+rewrites `doc/crossings_table.rst`. `make rtl` elaborates the trim logic in Icarus and
+Yosys, `make logic` runs its testbench and reset test, and `make flow` takes it through
+the OpenROAD flow.
 
 ## Sign-off
 
@@ -200,7 +288,9 @@ stands in `signoff/pending` with its reason. `signoff/arete_ref_crossed.toml` ho
 the accuracy rows with 100 samples, wake at both taps, phase margin and the model's
 agreement, at the specification's limits, at the two corners where transistors and
 passives are crossed. `signoff/ptat_gen.toml` holds the drawn PTAT core to DRC, LVS and
-its own row. `signoff/pending` also lists the items that are open for another reason
+its own row. `signoff/trim_ctrl.toml` holds the trim logic to its testbench, its reset test and the
+flow's violations and slack. Its limits are its own, because no locked limits file names
+the trim logic yet. `signoff/pending` also lists the items that are open for another reason
 (a planted fault that no row catches, and a question on the specification's reasoning).
 
 ## Layout of the project
@@ -212,8 +302,10 @@ its own row. `signoff/pending` also lists the items that are open for another re
 | `crossings/` | the configuration of the crossing corners, run outside CI, and the script that tables its run |
 | `benches/` | ngspice decks, one a bench |
 | `layout/` | the script that draws the PTAT core, and the one that plots it |
-| `arete_ref/` | the measurements called after each bench (`build/venv/bin/python -m arete_ref.post BENCH`), the model and its bench, the noise estimate, the table of `make typical`, and the own layout-rule check |
-| `tests/` | pytest tests of the measurements and of the layout-rule check, on waveforms and GDS cells generated in `tests/cases/`, and the planted faults |
-| `signoff/` | the configuration, the crossed-corner configuration, the drawn core's configuration, the copy of the locked limits and the pending list |
+| `rtl/` | the trim logic in SystemVerilog |
+| `flow/` | the script, configuration, SDC and step scripts that take the trim logic through the OpenROAD flow |
+| `arete_ref/` | the measurements called after each bench (`build/venv/bin/python -m arete_ref.post BENCH`), the model and its bench, the noise estimate, the table of `make typical`, the own layout-rule check, the trim model and the logic and flow benches |
+| `tests/` | pytest tests of the measurements, the layout-rule check and the trim model, on waveforms, GDS cells and trim tables generated in `tests/cases/`, the trim logic's testbenches in `tests/rtl/`, and the planted faults |
+| `signoff/` | the configuration, the crossed-corner configuration, the drawn core's configuration, the trim logic's configuration, the copy of the locked limits and the pending list |
 | `doc/` | the datasheet, design review findings, design failures, crossing corners, plots and their script |
 | `requirements.txt` | the Python packages that the project imports |
