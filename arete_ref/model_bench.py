@@ -176,6 +176,24 @@ def write_decks(folder, header, netlist, root):
     return paths
 
 
+def print_figures(figures):
+    """Every figure as name = value, once all are known and finite."""
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
+def copy_spiceinit(folder):
+    """The kit's ngspice set-up beside the decks, which loads its compiled models."""
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise BenchError(f"{spiceinit} not found")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+
+
 def run(deck):
     log = deck.with_suffix(".log")
     with open(log, "w") as handle:
@@ -268,11 +286,7 @@ def main():
     corner_temp = float(_env("SIGNOFF_TEMP"))
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     root = Path.cwd()
-
-    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise BenchError(f"{spiceinit} not found")
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    copy_spiceinit(folder)
 
     for deck in write_decks(folder, header, netlist, root).values():
         run(deck)
@@ -337,10 +351,7 @@ def main():
                                                  UNITS["R2_UNITS"])))
     figures.append(("ptat_share", share_ptat))
 
-    for name, value in figures:
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

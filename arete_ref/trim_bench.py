@@ -1,13 +1,11 @@
-import math
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import model
+from .model_bench import BenchError, _env, copy_spiceinit, print_figures
+from .model_bench import run as run_deck
 from .measure import MeasureError, check_live, check_live_sweep, tap_voltage, vref_range
 from .trim import TrimError, search
 from .waveform import DataError, read_scalars, read_table
@@ -90,17 +88,6 @@ TAPS_FOUND
 """
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def _env(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def point_node(window, code):
     if (window, code) == (1, POINTS - 1):
         return "v(xdut.xcore.top)"
@@ -124,29 +111,15 @@ def deck(template, header, netlist, root, extra=()):
 def run(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {path.name} (exit {result.returncode}), see {log}")
-    for pattern in ("Error:", "error:", "Timestep too small"):
-        if pattern in output:
-            raise BenchError(f"{path.name}: '{pattern}' in {log}")
+    run_deck(path)
 
 
 def main():
     folder = Path(_env("SIGNOFF_DIR"))
     header = _env("SIGNOFF_HEADER")
     netlist = _env("SIGNOFF_NETLIST")
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     root = Path.cwd()
-
-    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise BenchError(f"{spiceinit} not found")
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    copy_spiceinit(folder)
 
     # vref of every code of both taps at 27 c and the corner's supply
     names = [f"p{window}_{code}" for window in (0, 1) for code in range(POINTS)]
@@ -198,10 +171,7 @@ def main():
             (f"point_shift{tap}_pct", (found[f"point{tap}"] - tables[tap][code]) / target * 100),
             (f"searched{tap}_pct", (tables[tap][code] / target - 1) * 100),
         ]
-    for name, value in figures:
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 # trim_ctrl in icarus through d_cosim drives the mux of the whole reference: wake with
@@ -310,18 +280,13 @@ def mixed_main():
     header = _env("SIGNOFF_HEADER")
     netlist = _env("SIGNOFF_NETLIST")
     vdd = float(_env("SIGNOFF_VDD"))
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     root = Path.cwd()
     tap = 0
     target = tap_voltage(tap)
     vvp = root / "build" / "rtl" / "trim_ctrl.vvp"
     if not vvp.is_file():
         raise BenchError(f"{vvp} not found: run make rtl")
-
-    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise BenchError(f"{spiceinit} not found")
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    copy_spiceinit(folder)
 
     # the dc search at the same corner
     names = [f"p{tap}_{code}" for code in range(POINTS)]
@@ -363,10 +328,7 @@ def mixed_main():
         ("final_error_pct", (end / target - 1) * 100),
         ("final_against_dc_pct", (end - vref_table[final]) / target * 100),
     ]
-    for name, value in figures:
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -16,10 +16,12 @@ across R2 for an NTC current.
 
     VREF = R3x (V(R1) / R1 + V_BE / R2),   V(R1) near U_T ln 8
 
-R3x is the part of R3 below the selected tap. R1, R2 and R3 are strings of one rhigh
-unit segment (1 um x 20 um) of 21, 182 and 118 units, with the 0.6 V tap 101 units above
-vss, so their spread and temperature coefficient cancel in the ratios. Cascoded PMOS
-mirrors copy both currents into R3. A start-up circuit and power-down switches
+R3x is the part of R3 below the selected tap. R1, R2 and R3 are built from one rhigh
+unit segment (1 um x 20 um), R1 and R2 as strings of 21 and 182 units, so their spread
+and temperature coefficient cancel in the ratios. R3 is a ladder of 358 units with a
+trim window of 32 points at each tap (see Trim). At the reset code the 0.6 V tap sits 101
+units above vss and the 0.7 V tap 118 units, and the ladder's top 121.75 units. Cascoded
+PMOS mirrors copy both currents into R3. A start-up circuit and power-down switches
 complete the cell.
 
 Block diagram
@@ -31,10 +33,10 @@ Block diagram
          │ ptat_gen         │ ntc_gen              │ sum_out            │
          │ MP1/MP2 + casc   │ OTA (5T), tail from  │ MP5 + casc (PTAT)  │
          │ MN1 x1, MN2 x8   │   a PTAT copy        │ MP6 + casc (NTC)   │
-         │ MNX on MN1,      │ MP3 + casc -> R2     │ R3: 0.6 / 0.7 V    │──► vref
-         │ MNC2 x6 on MN2   │ MP4 (simple) -> Q1   │ tap switch (sel)   │
-         │ R1, pcas bias    │ Q1: 4 x npn13G2      │                    │
-         │                  │ Cc on go, to vdd     │                    │
+         │ MNX on MN1,      │ MP3 + casc -> R2     ├── top ─────────────┤
+         │ MNC2 x6 on MN2   │ MP4 (simple) -> Q1   │ trim_ladder        │
+         │ R1, pcas bias    │ Q1: 4 x npn13G2      │ R3, 2 x 32 points  │──► vref
+         │                  │ Cc on go, to vdd     │ mux (tap0-31), sel │
          └─ pg pcas ncas ng ┴─ go/gn, vbe, vr2 ────┴────────────────────┘
             startup: senses pg and V(R2); injects into ncas, ties gn to pg until both are live
             pwrdn:   en = 0 clamps pg, pcas, gn to vdd and ng, ncas to vss, and opens MN2's
@@ -57,8 +59,12 @@ Block diagram
        2.4 pF from the OTA output to vdd
      - two branches of 104 nA, OTA 6 nA
    * - sum_out
-     - MP5 and MP6 with cascodes into R3, tap switch and its inverter
+     - MP5 and MP6 with cascodes into R3's top
      - 199 nA
+   * - trim_ladder
+     - R3 with both trim windows, the one-hot mux of the trim points, the tap switch and
+       its inverter
+     - leakage only
    * - startup
      - live flag, NTC sense on V(R2), injection into ncas, gn-to-pg switch
      - 1.2 nA when live
@@ -98,9 +104,16 @@ Pins
      - 0.6 or 0.7 V
      - Unbuffered tap of R3, 2.0 to 4.7 Mohm source impedance. Load of 1 pF to MOS gates
        only (see Output).
+   * - tap0 to tap31
+     - input
+     - vss or vdd
+     - One-hot trim code from ``trim_ctrl`` (see Trim). Exactly one line must be high
+       whenever vref is used. tap16 alone is the reset code, at which both taps are
+       untrimmed.
 
 Every testbench drives en and sel from vdd-level sources through 10 kohm, with 1 us
-edges where en switches.
+edges where en switches. The untrimmed benches hold the select lines at the reset code
+through 10 kohm.
 
 Electrical characteristics
 --------------------------
@@ -511,11 +524,15 @@ Power-down switches, the tap switch and the 0.6 V and 0.7 V taps are additions f
 duty-cycled radio. The original report asks for 0.9 to 1.8 V and a start-up time of 100
 ms (section 2.1). arete-ref runs from 1.08 to 1.32 V and wakes within 200 us.
 
-Note that in the circuit as built the cascoded MP3, whose drain also sits near V_BE,
-has 0.15 V across its mirror device and 0.31 V across its cascode at ss_cold, and MP4
-has 0.46 V (hand-run operating point at ss_cold with the extracted core, cells of
-revision fbc1d55, 0.7 V tap, outside CI). The headroom at that corner would therefore take a cascode on MP4 as
-well.
+The specification's reason for MP4's simple mirror is a headroom reason. In the circuit
+as built the cascoded MP3, whose drain also sits near V_BE, keeps 0.15 V across its
+mirror stack and 0.31 V across its cascode at ss_cold, and MP4 has 0.46 V (hand-run
+operating point at ss_cold with the extracted core, cells of revision fbc1d55, 0.7 V
+tap, outside CI). A cascode on MP4 would therefore fit only with its stack about
+0.15 V above V_BE, barely above the stack's saturation voltage. MP4 needs none, because
+the OTA holds V_BE at V(R2), and MP4's copy error reaches VREF only through U_T ln k4,
+where k4 is MP4's current against MP3's. The model gives that term as
+``term_v_be_mirror_pct``, under 0.12 % at every corner.
 
 What is not verified
 --------------------

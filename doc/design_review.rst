@@ -318,3 +318,81 @@ the least), or in power-down current. It noted two figures that fail no row: at 
 saturation voltage of 125 mV, with 37 dB of PSRR there; and the OTA has a systematic
 offset of about 5 mV, which the setting of R2 absorbs. Its mismatch estimate by hand
 was 2.2 % of VREF at 3 sigma; the 100-sample rows measure it.
+
+Review of the specification as built, and of the trim plan
+----------------------------------------------------------
+
+The circuit as built was run again from a clean clone by a reviewer who had no part in
+it, with further start-up, recovery and crossing cases of its own, and every case held
+its limit. The same review answered the open question on MP4's simple mirror (S-1). The
+plan of the trim of the R3 taps was then given, with the specification and the circuit,
+to one further reviewer, who worked by reading and hand calculation (TR-1 to TR-4). The
+trim as built follows that plan: one ladder of 358 rhigh units with a window of 32
+quarter-unit trim points at each tap, a one-hot mux of transmission gates in its own leaf
+(``trim_ladder``), the reset code 16 at today's taps, and the search of ``trim_ctrl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - S-1
+     - low
+     - The specification gives MP4's simple mirror the reason that a cascode above V_BE
+       does not fit at 1.08 V and 0 C, but MP3, whose drain also sits near V_BE, runs
+       cascoded there with 0.15 V on its mirror stack and 0.31 V on its cascode.
+     - The specification's text stands and is read as a headroom reason. A cascode on
+       MP4 would leave its mirror stack about 0.15 V, barely above the stack's
+       saturation voltage, and MP4 needs none, because the OTA holds V_BE and MP4's copy
+       error reaches VREF only as U_T ln k4. The datasheet states this with the figures.
+     - Datasheet, section Changes from the 0.18 um original; the model's MP4 term
+       (``term_v_be_mirror_pct``) in every CI run: under 0.12 %.
+   * - TR-1
+     - high
+     - With the 0.7 V window above today's top, the reset code leaves the 0.7 V tap at
+       118 of 121.75 units. A model that takes that tap's share of R3 as one reads 3.2
+       to 4 % high at every corner.
+     - The model takes both taps' shares of R3 from the ladder deck at the code in force
+       (``tap_share``, one row a tap).
+     - model_error at every corner and both crossed corners at the reset code; the model
+       bench also prints its error at codes 0 and 31 (``err0_lowest_code_pct`` and the
+       like): status in the README.
+   * - TR-2
+     - high
+     - ss_cold, 0.6 V tap, settling count from 20 us: the second trial is still 0.13 %
+       high when it is sampled and the search ends 1.4 steps low, because R3's own
+       capacitance moves with every node above the tap.
+     - A settling budget of 40 us to 0.05 % for a 16-code step at ss_cold on the 0.7 V
+       tap, and the logic's count of 2000 cycles at 50 MHz from it.
+     - trim_settle (own row, ss_cold, at most 40 us, printed at every corner);
+       mixed_search (trim_ctrl in d_cosim ends on the dc search's code at tt); the
+       trimmed accuracy rows: status in the README.
+   * - TR-3
+     - medium
+     - Quarter steps made of four parallel units need 124 units a window, so R3 has
+       about 358 units, with 1 pF more of its own capacitance and about 0.01 mm2 more
+       area.
+     - Budgets restated. R3 has 358 units. Its area is judged with the drawn macro.
+     - trim_settle for the capacitance; the area is open until the ladder is drawn.
+   * - TR-4
+     - medium
+     - Steps of at most 0.25 % and a range of -4 % to +3.75 % cannot both hold with whole
+       units. At 0.7 V the -3 sigma part at ss_cold needs about +3.1 %, less than one
+       step inside the range.
+     - Step stated per tap at nominal (0.2475 % and 0.212 %). The range must cover the
+       untrimmed mean -/+ 3 sigma at 27 C at every corner with a step to spare at each
+       end. The trim bench's codes at 30 samples, which lie between 7 and 23 at every
+       corner, show that five bits centred on code 16 cover it.
+     - trim_code_0v6 and trim_code_0v7 (every sample inside codes 1 to 30), the step
+       rows and the trimmed accuracy rows at every corner and both crossed corners:
+       status in the README.
+
+The same review held by hand: headroom at 1.08 V, ss, 0 C with the raised top (the
+output cascodes keep about 0.19 V), the off-switch leakage at ff_hot far under 0.1 nA,
+the trimmed accuracy of the searched tap, reset and power-down with a code in force, and
+a wake at the reset code slower by about 16 us at ss_cold. The last two and a change of
+sel after a trim are not simulated by the project.

@@ -290,8 +290,8 @@ agreement, at the specification's limits, at the two corners where transistors a
 passives are crossed. `signoff/ptat_gen.toml` holds the drawn PTAT core to DRC, LVS and
 its own row. `signoff/trim_ctrl.toml` holds the trim logic to its testbench, its reset test and the
 flow's violations and slack. Its limits are its own, because no locked limits file names
-the trim logic yet. `signoff/pending` also lists the items that are open for another reason
-(a planted fault that no row catches, and a question on the specification's reasoning).
+the trim logic yet. `signoff/pending` also lists an item that is open for another reason, a planted fault
+that no row catches.
 
 ## Layout of the project
 
