@@ -23,8 +23,11 @@ def mux():
     lines = [f".subckt trim_mux vdd vss {' '.join(taps)} {' '.join(window_points)} out0 out1"]
     for point in range(POINTS):
         lines.append("")
+        # the inverter's nmos is a stack of two: 31 of the 32 are off in every state, and
+        # single devices leaked 10 nA of the power-down budget at ff_hot
         lines.append(f"xmpi{point} tapb{point} tap{point} vdd vdd sg13_lv_pmos {INVERTER_P}")
-        lines.append(f"xmni{point} tapb{point} tap{point} vss vss sg13_lv_nmos {INVERTER_N}")
+        lines.append(f"xmni{point} tapb{point} tap{point} tapn{point} vss sg13_lv_nmos {INVERTER_N}")
+        lines.append(f"xmnj{point} tapn{point} tap{point} vss vss sg13_lv_nmos {INVERTER_N}")
         for window in (0, 1):
             node = point_name(window, point)
             lines.append(f"xmn{window}_{point} out{window} tap{point} {node} vss "
