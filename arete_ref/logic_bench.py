@@ -19,6 +19,7 @@ CASES = ROOT / "tests" / "cases" / "trim"
 IVERILOG = Path("/usr/local/bin/iverilog")
 VVP = Path("/usr/local/bin/vvp")
 ICARUS_MAJOR = 13
+DEFAULT_WIDTH = 5
 
 SENTINEL = 0x5E4D0E4D
 RESET_MODES = ("driven", "unknown", "floating")
@@ -101,9 +102,11 @@ def run(command, log, cwd):
     return text
 
 
-def compile_bench(folder, top, sources, parameters):
+def compile_bench(folder, top, sources, parameters, defines=()):
     output = folder / f"{top}.vvp"
     command = [IVERILOG, "-g2012", "-s", top, "-o", output]
+    for name in defines:
+        command += ["-D", name]
     for name, value in parameters.items():
         command += ["-P", f"{top}.{name}={value}"]
     run(command + list(sources), folder / f"{top}.compile.log", folder)
@@ -130,9 +133,14 @@ def run_case(path, folder):
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / "case.hex"
     data.write_text("".join(f"{word:016x}\n" for word in words))
-    parameters = {"W": table.width, "RESET_CODE": 2 ** (table.width - 1),
-                  "SETTLE": table.settle}
-    program = compile_bench(folder, "trim_ctrl_tb", (RTL, BENCH), parameters)
+    # tables at the design's settings run trim_ctrl at its own defaults
+    if (table.width, table.settle) == (DEFAULT_WIDTH, trim.SETTLE):
+        program = compile_bench(folder, "trim_ctrl_tb", (RTL, BENCH), {},
+                                defines=["LOGIC_DEFAULTS"])
+    else:
+        parameters = {"W": table.width, "RESET_CODE": 2 ** (table.width - 1),
+                      "SETTLE": table.settle}
+        program = compile_bench(folder, "trim_ctrl_tb", (RTL, BENCH), parameters)
     log = folder / "run.log"
     text = run([VVP, "-n", program, f"+case={data}"], log, folder)
     return counts(text, "end of case", log), model_code

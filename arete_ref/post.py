@@ -238,12 +238,20 @@ def trim_steps_figures():
 
 def trim_settle_figures():
     folder = _run_dir()
-    _check_live_point(read_scalars(folder / "settle_op.txt", ["vref_dc", "vr1_dc"]))
+    point = read_scalars(folder / "settle_op.txt", ["vref_dc", "vr1_dc", "vref_new_dc"])
+    _check_live_point(point)
     table = read_table(folder / "settle.dat", "time", ["vref", "tap8", "tap24"])
+    vdd = _env_float("SIGNOFF_VDD")
+
+    # one select line up and the other down, and the record ends on the new code's vref
+    if not (table["tap8"][-1] < 0.1 * vdd and table["tap24"][-1] > 0.9 * vdd):
+        raise MeasureError("the select lines did not move from code 8 to code 24")
+    if not abs(table["vref"][-1] - point["vref_new_dc"]) <= STEP_SETTLE_BAND * point["vref_new_dc"]:
+        raise MeasureError(f"vref ends at {table['vref'][-1]:.6g} V, not at the new code's "
+                           f"{point['vref_new_dc']:.6g} V")
 
     # the step counts from the new select line crossing half the supply
-    t_event = rising_crossing(table["time"], table["tap24"] - 0.5 * _env_float("SIGNOFF_VDD"),
-                              0.0)
+    t_event = rising_crossing(table["time"], table["tap24"] - 0.5 * vdd, 0.0)
     return [("t_settle_us", step_settling_time(table["time"], table["vref"], t_event,
                                                 STEP_SETTLE_BAND) * 1e6)]
 

@@ -29,5 +29,11 @@ echo "vr1_dc = $&vr1" >> settle_op.txt
 save vref tap8 tap24
 tran 0.1u 240u 0 0.2u
 wrdata settle.dat vref tap8 tap24
+
+* the operating point at the new code, which the record must end on
+alterparam code = 24
+reset
+op
+echo "vref_new_dc = $&v(vref)" >> settle_op.txt
 .endc
 .end

@@ -29,7 +29,13 @@ module trim_ctrl_tb;
     logic [W-1:0] code;
     logic [TAPS-1:0] tap;
 
+    // a table at the design's own settings runs the logic at its defaults, so that a
+    // changed default count is caught against the model
+`ifdef LOGIC_DEFAULTS
+    trim_ctrl dut (
+`else
     trim_ctrl #(.W(W), .RESET_CODE(RESET_CODE), .SETTLE(SETTLE)) dut (
+`endif
         .clk(clk), .rst_n(rst_n), .load(load), .code_in(code_in), .start(start),
         .above(above), .busy(busy), .done(done), .code(code), .tap(tap)
     );
