@@ -81,7 +81,7 @@ flow: venv
 
 # the transistors' vref per code at tt, both taps, as tables for the logic bench
 trim-tables: venv layout
-	signoff sim signoff/arete_ref.toml trim_steps --corner tt --samples 0 --at sel=0,1 \
+	signoff sim signoff/arete_ref.toml trim_steps --corner tt --samples 0 \
 		--out build/trim_tables
 	$(PYTHON) tests/cases/transistor_tables.py build/trim_tables/spec/trim_steps
 
