@@ -4,8 +4,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from .measure import (
     MeasureError,
     band_rms,
@@ -217,22 +215,21 @@ def noise_figures():
 
 def trim_steps_figures():
     folder = _run_dir()
-    table = read_table(folder / "steps.dat", "v-sweep", ["vref", "vr1"])
-    codes = table["v-sweep"]
-    if codes.size != TRIM_POINTS or np.any(np.abs(codes - np.arange(TRIM_POINTS)) > 1e-6):
-        raise MeasureError(f"code sweep {codes} is not 0 to {TRIM_POINTS - 1}")
+    codes = range(TRIM_POINTS)
+    point = read_scalars(folder / "steps.txt", [f"vref{code}" for code in codes]
+                         + [f"vr1_{code}" for code in codes])
+    vref = [point[f"vref{code}"] for code in codes]
     tap = _tap()
     temp_c = _env_float("SIGNOFF_TEMP")
-    for vref, vr1 in zip(table["vref"], table["vr1"]):
-        check_live(vref, vr1, tap, temp_c)
-    vref = table["vref"]
+    for code in codes:
+        check_live(vref[code], point[f"vr1_{code}"], tap, temp_c)
     steps = trim_steps_pct(vref, TRIM_RESET)
     return [
         ("step_min_pct", float(steps.min())),
         ("step_max_pct", float(steps.max())),
         ("range_low_pct", (vref[0] / vref[TRIM_RESET] - 1) * 100),
         ("range_high_pct", (vref[-1] / vref[TRIM_RESET] - 1) * 100),
-        ("vref_reset_v", float(vref[TRIM_RESET])),
+        ("vref_reset_v", vref[TRIM_RESET]),
     ]
 
 

@@ -228,6 +228,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vref en busy_a done_a code4_a code3_a code2_a code1_a code0_a
+* gmin stays on every internal node of the kit's compiled resistors in a transient, and at
+* the default 1e-12 S the 358 units of r3 lose 0.4 nA at 70 c, so the record would end
+* 0.1 % below the operating point; the operating points keep the default, which converges
+option gmin=1e-15
 tran 0.1u STOP 0 0.2u
 
 * event breakpoints repeat time points, so the record goes out on an even grid

@@ -26,6 +26,10 @@ echo "vref_dc = $&v(vref)" > ramp_op.txt
 echo "vr1_dc = $&vr1" >> ramp_op.txt
 
 save vref vdd xdut.xcore.xptat.ns
+* gmin stays on every internal node of the kit's compiled resistors in a transient, and at
+* the default 1e-12 S the 358 units of r3 lose 0.4 nA at 70 c, so the record would end
+* 0.1 % below the operating point; the operating points keep the default, which converges
+option gmin=1e-15
 tran 0.2u 460u 0 0.5u
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata ramp.dat vref vdd vr1

@@ -27,10 +27,15 @@ echo "vref_dc = $&v(vref)" > settle_op.txt
 echo "vr1_dc = $&vr1" >> settle_op.txt
 
 save vref tap8 tap24
+* gmin stays on every internal node of the kit's compiled resistors in a transient, and at
+* the default 1e-12 S the 358 units of r3 lose 0.4 nA at 70 c, so the record would end
+* 0.1 % below the operating point; the operating points keep the default, which converges
+option gmin=1e-15
 tran 0.1u 240u 0 0.2u
 wrdata settle.dat vref tap8 tap24
 
 * the operating point at the new code, which the record must end on
+option gmin=1e-12
 alterparam code = 24
 reset
 op

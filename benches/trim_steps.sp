@@ -16,13 +16,18 @@ cload vref 0 1p
 .include $ROOT/benches/live_state.sp
 
 .control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
+echo "" > steps.txt
 
-* the code is the dc value of vcode
-dc vcode 0 31 1
-let vr1 = v(xdut.xcore.xptat.ns)
-wrdata steps.dat vref vr1
+* one operating point a code, set by vcode: a dc sweep of the code stalled at some
+* corners, where each operating point alone converges
+let code = 0
+while code < 32
+  alter vcode dc = $&code
+  op
+  let vr1 = v(xdut.xcore.xptat.ns)
+  echo "vref$&code = $&v(vref)" >> steps.txt
+  echo "vr1_$&code = $&vr1" >> steps.txt
+  let code = code + 1
+end
 .endc
 .end

@@ -46,8 +46,8 @@ def mux():
 
 def code_sources():
     """Bench drive of the select lines at the code held by vcode, each following the supply
-    through 10 kohm, so a dc sweep of vcode steps the code. Codes are compared within half a
-    step: an altered value is not always exact."""
+    through 10 kohm. Codes are compared within half a step: an altered value is not always
+    exact."""
     lines = [f".param code={STRINGS['TRIM_RESET']}", "vcode code_value 0 dc {code}"]
     for point in range(POINTS):
         lines.append(f"btap{point} tapsrc{point} 0 "

@@ -416,6 +416,11 @@ ngspice outside CI. The computed and simulated tap resistances agree within 0.1 
      - 2.05
      - 2.39
 
+The trim mux adds its own on-resistance in series. In the review runs of revision
+cc8282a at ss_cold it was 63 kohm on the 0.7 V window at code 16 and 0.42 Mohm on the
+0.6 V window, 0.69 Mohm at code 0, where the transmission gate's NMOS sees only 0.48 V
+of gate drive. The table above predates the mux.
+
 Every testbench loads vref with 1 pF, and no other load has been simulated. With 1 pF
 the output time constant is 2.1 to 4.7 us, which is part of the wake times above. vref
 must drive only the gates of MOS devices. Any current drawn from it flows through the

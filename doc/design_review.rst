@@ -394,5 +394,62 @@ quarter-unit trim points at each tap, a one-hot mux of transmission gates in its
 The same review held by hand: headroom at 1.08 V, ss, 0 C with the raised top (the
 output cascodes keep about 0.19 V), the off-switch leakage at ff_hot far under 0.1 nA,
 the trimmed accuracy of the searched tap, reset and power-down with a code in force, and
-a wake at the reset code slower by about 16 us at ss_cold. The last two and a change of
-sel after a trim are not simulated by the project.
+a wake at the reset code slower by about 16 us at ss_cold. A change of sel after a trim
+is not simulated by the project.
+
+The trim as built departs from the plan in its partition: R3, the mux and the tap
+switch left sum_out for the new leaf trim_ladder, and the cell gained the select pins
+tap0 to tap31. It was therefore reviewed by one further reviewer who had no part in it,
+working from the specification, the plan and the changed cells, with 56 short ngspice
+runs and one run of the logic bench on revision cc8282a. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - R-7
+     - high
+     - The settling bench never made its 16-code step. The behavioural source of each
+       select line pasted its brace expressions as text, so the old line (code 8) stayed
+       high when line 24 rose, and two trim points of each window were shorted. VREF at
+       ss_cold ended 7.96 % below code 24 at the 0.7 V tap, and the post still reported
+       36.26 us because it judged only the band around the record's own end.
+     - Each select level is a parameter of its own. The post requires the old line low
+       and the new line high at the end, and the record's end within 0.05 % of the
+       operating point at code 24, or it gives no value. Driven so, ss_cold settles in
+       35.8 us at the 0.7 V tap.
+     - trim_settle at ss_cold, and trim_settle_corners: status in the README.
+   * - R-8
+     - medium
+     - No row held the logic's default settling count: the logic bench compiled every
+       table with its own count. With SETTLE at 1000 (20 us) the logic bench, the reset
+       test and the mixed-signal run at tt all passed, while 0.24 % of VREF, about one
+       step, is still unsettled at 20 us at ss_cold.
+     - Tables at the design's settings (5 bits, 2000 cycles), the transistor tables among
+       them, run trim_ctrl at its own defaults. With SETTLE at 1000 in a copy, the logic
+       bench then counts 363198 failures.
+     - logic_failures in the trim logic's configuration: status in the README.
+   * - R-9
+     - medium
+     - Power-down current at ff_hot rose from 6.1 to 16.06 nA (idd_off_corners, a stretch
+       row, missed). The 32 select inverters stay on vdd in power-down, and the NMOS of 31
+       of them holds the supply off at 0.29 nA each.
+     - The inverters' NMOS return through one footer that en cuts (0.5u/0.13u). A stack
+       of two in each inverter left 9.6 nA and was dropped. With the footer, 6.95 nA at
+       ff_hot and 0.64 nA at tt (idd bench, outside CI).
+     - idd_off and idd_off_corners: status in the README.
+   * - R-10
+     - low
+     - The step row's floor of 0.15 % admits a ladder of five parallel units a point
+       (0.198 % and 0.169 %), whose 0.7 V range (+2.54 %) misses the +2.77 % that the
+       untrimmed mean - 3 sigma at ss_cold needs. No row judged the range, and the code
+       rows held every sample but not the 3 sigma spread.
+     - Step and range rows for each tap near the unit counts' nominal (0.2475 % and
+       0.212 %; -3.96 / +3.71 % and -3.39 / +3.18 %), and code rows at mean -/+ 3 sigma.
+     - trim_step_*, trim_range_* and trim_code_spread_* rows at every corner: status in
+       the README.

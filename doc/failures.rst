@@ -440,3 +440,44 @@ Two decks of one sample that did not agree to 20 uV
 :Fix: The check compares V(R1), which no code or select changes and another mismatch
    draw moves by about half a millivolt, within 2 uV. The trim point's shift is printed
    as ``point_shift0_pct`` and ``point_shift1_pct``.
+
+A settling bench that did not step
+----------------------------------
+
+:Case: The trim settling bench reported 36.26 us at ss_cold on the 0.7 V tap, and VREF
+   ended 7.96 % below its value at code 24 (trim_settle at ss_cold, revision cc8282a,
+   found by the review of the trim).
+:Cause: The select sources of the bench wrote each line's level as a brace expression
+   inside a behavioural source. ngspice pastes such an expression as text, so its
+   ternary took in the rest of the line and the old line (code 8) stayed high. Two trim
+   points of each window were shorted, and the post judged the band around the
+   record's own end.
+:Fix: Each level is a parameter of its own. The post requires the old line low, the
+   new one high and the record's end within 0.05 % of the operating point at the new
+   code. ss_cold then settles in 35.8 us.
+
+A wake that settled 0.1 % below its own operating point
+-------------------------------------------------------
+
+:Case: With the trim ladder, the wake bench at ff_hot on the 0.6 V tap ended at
+   0.603887 V against 0.604541 V from the operating point of the same netlist, so the
+   function and wake rows at ff_hot and at tt, 70 C, 1.08 V gave no value (CI run on
+   cc8282a). A transient with en high from the start stayed at 0.604541 V.
+:Cause: The current of R3's ladder fell from its top to its bottom by 0.16 %, about
+   0.4 nA, in the transient only. The kit's compiled rhigh model has two internal nodes
+   a unit, and ngspice keeps gmin (1e-12 S) on them to ground in a transient, which
+   drains about 1 pA a unit at 0.6 V. With 358 units in R3 the error reached the bench's
+   0.1 % match, where 118 units had stayed under it.
+:Fix: gmin is 1e-15 S in every bench (``benches/benches.toml``). The wake at ff_hot then
+   ends at 0.604542 V.
+
+Power-down current of the select inverters
+------------------------------------------
+
+:Case: Power-down current at ff_hot was 16.06 nA with the trim mux, against 6.1 nA
+   before and the 10 nA of the own row printed at every corner (CI run on cc8282a).
+:Cause: The 32 select inverters run from vdd in power-down. 31 of them hold their
+   minimum NMOS off across the supply, at about 0.29 nA each at ff_hot.
+:Fix: The inverters' NMOS return through one footer that en cuts. Power-down current is
+   then 6.95 nA at ff_hot and 0.64 nA at tt (idd bench). A stack of two NMOS in each
+   inverter was tried first and left 9.6 nA.

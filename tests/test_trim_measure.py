@@ -18,12 +18,6 @@ def exponential_step(start, final, tau=TAU, stop=240e-6):
     return time, value
 
 
-def write_table(path, header, rows):
-    lines = [" ".join(f"{name:<14}" for name in header)]
-    lines += [" ".join(f"{value:.7e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
-
 # step settling: known answers both ways
 @pytest.mark.parametrize("start, final", [(0.68, 0.70), (0.70, 0.68)])
 def test_step_settling_of_an_exponential(start, final):
@@ -78,27 +72,31 @@ def test_trim_steps_bad_tables_fail(vref, reset):
 
 
 # posts
+def write_steps(path, vref):
+    lines = []
+    for code, value in enumerate(vref):
+        lines += [f"vref{code} = {value:.7g}", f"vr1_{code} = 0.059"]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def test_trim_steps_post(run_post, tmp_path):
     run = tmp_path / "run"
     run.mkdir()
-    vref = 0.6 * (1 + 0.0025 * (np.arange(32) - 16))
-    write_table(run / "steps.dat", ["v-sweep", "vref", "vr1"],
-                [(code, value, 0.059) for code, value in enumerate(vref)])
+    write_steps(run / "steps.txt", 0.6 * (1 + 0.0025 * (np.arange(32) - 16)))
     result = run_post("trim_steps", SIGNOFF_SEL="0")
     assert result.returncode == 0, result.stderr
     values = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(values["step_min_pct"]) == pytest.approx(0.25, rel=1e-5)
-    assert float(values["range_low_pct"]) == pytest.approx(-4.0, rel=1e-5)
-    assert float(values["range_high_pct"]) == pytest.approx(3.75, rel=1e-5)
+    assert float(values["step_min_pct"]) == pytest.approx(0.25, rel=1e-4)
+    assert float(values["range_low_pct"]) == pytest.approx(-4.0, rel=1e-4)
+    assert float(values["range_high_pct"]) == pytest.approx(3.75, rel=1e-4)
 
 
-def test_trim_steps_post_short_sweep_fails(run_post, tmp_path):
+def test_trim_steps_post_short_table_fails(run_post, tmp_path):
     run = tmp_path / "run"
     run.mkdir()
-    write_table(run / "steps.dat", ["v-sweep", "vref", "vr1"],
-                [(code, 0.6, 0.059) for code in range(16)])
+    write_steps(run / "steps.txt", [0.6] * 16)
     result = run_post("trim_steps", SIGNOFF_SEL="0")
-    assert result.returncode != 0 and "code sweep" in result.stderr
+    assert result.returncode != 0 and "missing key" in result.stderr
 
 
 @pytest.mark.parametrize("leaks, worst", [((3e-12, -40e-12, 5e-12, 1e-12), 0.04),

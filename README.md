@@ -5,17 +5,18 @@ rhigh, npn13G2). It draws under 1 uA at typical and wakes in tens of microsecond
 duty-cycled radio can power it down between packets. A weak-inversion NMOS pair with
 N = 8 sets a PTAT current across R1, an OTA forces the V_BE of an npn13G2 across R2 for
 an NTC current, and both currents are mirrored into R3, which is tapped at 0.6 V and
-0.7 V by the static pin sel.
+0.7 V by the static pin sel. Each tap can be trimmed in 32 quarter-unit steps of R3 by
+the radio's controller through the logic `trim_ctrl`.
 
 ```
 vdd ─┬──────────────────┬──────────────────────┬────────────────────┐
      │ ptat_gen         │ ntc_gen              │ sum_out            │
      │ MP1/MP2 + casc   │ OTA (5T), tail from  │ MP5 + casc (PTAT)  │
      │ MN1 x1, MN2 x8   │   a PTAT copy        │ MP6 + casc (NTC)   │
-     │ MNX on MN1,      │ MP3 + casc -> R2     │ R3: 0.6 / 0.7 V    │──► vref
-     │ MNC2 x6 on MN2   │ MP4 (simple) -> Q1   │ tap switch (sel)   │
-     │ R1, pcas bias    │ Q1: 4 x npn13G2      │                    │
-     │                  │ Cc on go, to vdd     │                    │
+     │ MNX on MN1,      │ MP3 + casc -> R2     ├── top ─────────────┤
+     │ MNC2 x6 on MN2   │ MP4 (simple) -> Q1   │ trim_ladder        │
+     │ R1, pcas bias    │ Q1: 4 x npn13G2      │ R3, 2 x 32 points  │──► vref
+     │                  │ Cc on go, to vdd     │ mux (tap0-31), sel │
      └─ pg pcas ncas ng ┴─ go/gn, vbe, vr2 ────┴────────────────────┘
         startup: senses pg and V(R2); injects into ncas, ties gn to pg until both are live
         pwrdn:   en = 0 clamps pg, pcas, gn to vdd and ng, ncas to vss, and opens MN2's
