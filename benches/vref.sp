@@ -17,6 +17,11 @@ cload vref 0 1p
 
 .include $ROOT/benches/live_state.sp
 
+* a 1e14 ohm shunt on every node, 6 fa at 0.6 v, because with the trim ladder one tt
+* sample solved the first point of a sweep with the ntc branch half off (0.466 v) and
+* left it at the next point; it moves vref by 13 uv
+.option rshunt=1e14
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -296,10 +296,11 @@ Curves
 ------
 
 The curves are drawn by ``doc/plots.py`` from the runs of ``make plots``, which
-simulates the cells and benches of revision b6059e7 at tt, ss_cold and ff_hot without
-mismatch, with the extracted PTAT core. The footer of each plot names the revision of
+simulated the cells and benches of revision b6059e7 at tt, ss_cold and ff_hot without
+mismatch, with the extracted PTAT core. That revision predates the trim ladder and mux,
+and the curves were not redrawn since. The footer of each plot names the revision of
 its run and marks a tree with changes. The drift and settling times in the legends are
-those of the same run and agree with the table above.
+those of that run, not of the table above.
 
 .. figure:: vref_corners.png
 
@@ -566,7 +567,18 @@ What is not verified
 - Only a 1 pF load on vref was simulated.
 - Only a 10 us supply ramp from 0 V and a 2 us drop to 0 V were simulated. Slower ramps,
   partial drops and en edges slower than 1 us were not.
-- A change of sel while the reference runs was not simulated.
+- A change of sel while the reference runs was not simulated, nor a change of sel after
+  a search on the other tap.
+- The trim ladder and mux are schematics with estimated wire loads of 5 fF a trim point
+  and 20 fF a window output. Their layout and the whole cell's area are not known.
+- The trim search on the transistors takes VREF at every code from one operating point
+  of the ladder at 27 C and the corner's supply, and sets only the code found through
+  the mux. The logic acts on the transistors in one mixed-signal transient at tt only.
+- The trimmed accuracy rows take 30 samples at each corner, and their 3 sigma figures
+  assume a normal spread. The search was simulated at 27 C only.
+- The step settling was simulated for a step up from code 8 to 24, not for a step down
+  or for other codes. The settling time constant of the transistor trim tables is the
+  one measured at tt.
 - A start-up that loses its NTC sense still passes every row (listed as pending under
   ``fault_no_ntc_sense``). Without it the restart took 83.9 us at ss_cold and 114.3 us
   at tt, inside its 200 us limit (cells of revision 3be00c1 with the extracted core,

@@ -468,8 +468,25 @@ A wake that settled 0.1 % below its own operating point
    a unit, and ngspice keeps gmin (1e-12 S) on them to ground in a transient, which
    drains about 1 pA a unit at 0.6 V. With 358 units in R3 the error reached the bench's
    0.1 % match, where 118 units had stayed under it.
-:Fix: gmin is 1e-15 S in every bench (``benches/benches.toml``). The wake at ff_hot then
-   ends at 0.604542 V.
+:Fix: The wake, ramp, restart, settling and mixed-signal benches set gmin to 1e-15 S
+   just before their transient, and the wake at ff_hot then ends at 0.604542 V. Their
+   operating points keep the default. The same setting for every bench was tried first:
+   the trim step sweep then gave a false point at ss_cold and stalled at the slow
+   crossed corner, and the run of the three corners took 30 % longer (CI run on
+   d81acfd).
+
+A trim step sweep that stalled
+------------------------------
+
+:Case: The trim_steps bench swept the code source in one dc sweep. At ss_cold on the
+   0.6 V tap code 12 read 0.019 V with V(R1) at 0.108 V, a point that belongs to no
+   state of the circuit (CI run on d81acfd), and at ss, 0 C, 1.08 V with passives bcs
+   the sweep stalled for over ten minutes on the 0.7 V tap. An operating point at code
+   0 or 16 at that corner converged in under 4 s.
+:Cause: The code switches the select lines at once, so each sweep point starts from a
+   solution with another trim point on the output. A crossover of neighbouring lines
+   in quarter-code steps was tried and still stalled at the crossed corner.
+:Fix: One operating point a code, set by ``alter`` of the code source, 77 s a run.
 
 Power-down current of the select inverters
 ------------------------------------------

@@ -81,7 +81,8 @@ takes two branches of 94 nA and its pcas bias 42 nA, the NTC generator two branc
 ![wake from enable at each corner](doc/wake_enable.png)
 
 The plots are drawn by `doc/plots.py` from the runs of `make plots` at tt, ss_cold and
-ff_hot, with the extracted PTAT core, and each names its revision in a footer. The
+ff_hot, with the extracted PTAT core, and each names its revision in a footer. They
+predate the trim ladder and mux and were not redrawn since. The
 datasheet (`doc/datasheet.rst`) shows them with the figures of the table above.
 
 ## Model
