@@ -119,7 +119,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in the table below comes from the whole CI run (``.ci/run`` in a clean
-clone) on revision f348bc2. In that run the PTAT core ``ptat_gen`` is the netlist
+clone) on revision ce7605a, at the trim's reset code 16. In that run the PTAT core ``ptat_gen`` is the netlist
 extracted from its drawn layout, with drawn junction areas and wiring capacitance, and
 the other blocks are schematics with junction areas and estimated wire loads. signoff
 labels such a run "schematic". The corners are those of the specification (tt, 1.2 V,
@@ -130,7 +130,7 @@ Typical is tt, and two figures in one cell are the 0.6 V and 0.7 V taps. The cor
 gives the least or greatest value is in parentheses. vref is loaded by 1 pF in every
 bench.
 
-.. list-table:: Electrical characteristics, CI run on revision f348bc2, extracted PTAT
+.. list-table:: Electrical characteristics, CI run on revision ce7605a, extracted PTAT
    core with the other blocks as schematics
    :header-rows: 1
    :widths: 27 8 15 10 15 6 10 9
@@ -155,13 +155,13 @@ bench.
      - 5
      - -0.51 (ss_cold)
      - -0.41
-     - 0.90 (ff_hot)
+     - 0.89 (ff_hot)
      - %
      - -5 to 5
      - wake
    * - VREF after wake at tt over 0 to 70 C and 1.08 to 1.32 V, both taps
      - tt
-     - -0.83
+     - -0.84
      -
      - -0.16
      - %
@@ -170,7 +170,7 @@ bench.
    * - VREF at mean - 3 sigma, 0.6 V tap, 100 mismatch samples, over 0 to 70 C and
        1.08 to 1.32 V
      - 5
-     - 0.5795 (ss_cold)
+     - 0.5796 (ss_cold)
      - 0.5821
      - 0.5866 (ff_hot)
      - V
@@ -180,15 +180,15 @@ bench.
      - 5
      - 0.6111 (ss_cold)
      - 0.6116
-     - 0.6164 (ff_hot)
+     - 0.6165 (ff_hot)
      - V
      - at most 0.63
      - vref
    * - Drift, box method over 0 to 70 C at the corner's supply
      - 5
-     - 11.3 / 11.3 (ss, passives bcs)
-     - 35.2 / 35.3
-     - 82.4 / 82.4 (ss_cold)
+     - 11.3 / 11.4 (ss, passives bcs)
+     - 34.9 / 34.9
+     - 81.6 / 81.7 (ss_cold)
      - ppm/C
      - 150
      - vref
@@ -196,7 +196,7 @@ bench.
      - 3
      - 0.20 (ss_cold)
      - 0.24
-     - 0.53 (ff_hot)
+     - 0.54 (ff_hot)
      - %
      - 1 (stretch)
      - vref
@@ -210,9 +210,9 @@ bench.
      - idd
    * - Power-down current, en low
      - 3
-     - 0.07 (ss_cold)
-     - 0.49
-     - 6.1 (ff_hot)
+     - 0.10 (ss_cold)
+     - 0.64
+     - 7.2 (ff_hot)
      - nA
      - 10 at tt (own)
      - idd
@@ -226,41 +226,41 @@ bench.
      - idd
    * - Wake from en to VREF within 1 %
      - 5
-     - 13.0 (ff_hot, 0.7 V)
-     - 24.3 / 24.2
-     - 30.4 (ss, passives bcs, 0.7 V)
+     - 21.1 (ff_hot, 0.6 V)
+     - 30.8 / 33.7
+     - 53.3 (ss_cold, 0.7 V)
      - us
      - 200
      - wake
    * - Wake from en, worst of 30 mismatch samples, 0.6 V tap
      - 3
-     - 15.0 (ff_hot)
-     - 26.4
-     - 39.7 (ss_cold)
+     - 21.9 (ff_hot)
+     - 32.6
+     - 52.7 (ss_cold)
      - us
      - 200 (own)
      - wake
    * - Wake from vdd crossing 1.08 V on a 10 us ramp, en tied high
      - 3
-     - 5.4 (ff_hot, 0.6 V)
-     - 20.0 / 18.7
-     - 35.9 (ss_cold, 0.7 V)
+     - 19.7 (ff_hot, 0.6 V)
+     - 31.0 / 33.4
+     - 56.0 (ss_cold, 0.7 V)
      - us
      - 200
      - ramp
    * - Restart after a 2 us supply drop to 0 V, 0.6 V tap
      - 3
-     - 6.3 (ff_hot)
-     - 19.6
-     - 38.1 (ss_cold)
+     - 17.4 (ff_hot)
+     - 22.0
+     - 24.4 (ss_cold)
      - us
      - 200 (own)
      - restart
    * - PSRR at 1 kHz, vdd to vref
      - 3
-     - 36.6 (ff_hot, 0.7 V)
-     - 43.9 / 42.6
-     - 44.8 (ss_cold, 0.6 V)
+     - 36.5 (ff_hot, 0.7 V)
+     - 43.7 / 42.4
+     - 44.4 (ss_cold, 0.6 V)
      - dB
      - at least 30
      - psrr
@@ -274,9 +274,9 @@ bench.
      - loop
    * - Python model against the transistors, worst over 0-70 C
      - 5
-     - 0.038 (ss, passives bcs)
-     - 0.086 / 0.088
-     - 0.342 (ff, passives wcs)
+     - 0.035 (ss, passives bcs)
+     - 0.048 / 0.050
+     - 0.163 (ff, passives wcs)
      - %
      - at most 1
      - model
@@ -284,7 +284,7 @@ bench.
 The accuracy rows take the mean and 3 sigma of 100 samples of transistor, resistor and
 bipolar mismatch at each corner, and the least or greatest VREF of each sample over the
 temperature sweeps at 1.08 V, the corner's supply and 1.32 V and over the supply sweep.
-Against 0.6 V, the least and greatest of these (0.5795 V and 0.6164 V) are -3.4 % and
+Against 0.6 V, the least and greatest of these (0.5796 V and 0.6165 V) are -3.4 % and
 +2.7 %. Wake, ramp and restart times run to the last exit of VREF from a 1 % band
 around the live operating point of the same run. Limits marked own are the project's
 rows, and a stretch row gates nothing. Supply, power-down and start-up current at the
@@ -341,12 +341,14 @@ Model and noise
 The Python model sums the PTAT and NTC currents into R3, with each parameter taken
 from a block simulation at the same corner (the PTAT core alone for V(R1) and I_PTAT,
 Q1 for V_BE and its slope, the R2 and R3 strings, the NTC generator on the core for the
-OTA offset and MP4's copy, and each output mirror alone). Its VREF agrees with the whole
-circuit within 0.09 % at tt and ss_cold and 0.25 % at ff_hot over 0-70 C (model bench,
-CI run on revision f348bc2). Its error terms, as shares of VREF at tt, are 4.2 % for the
-pair's excess over U_T ln 8, -0.45 % for the OTA's systematic offset of -4.8 mV, and
-under 0.03 % for each mirror ratio. Its optimum R2/R1 is 8.80 at tt, 9.13 at ss_cold and
-8.12 at ff_hot, against the netlist's 8.67. The rhigh units alone give VREF a sigma of
+OTA offset and MP4's copy, and each output mirror alone). Each tap's share of R3 is read
+from the ladder deck at the code in force. Its VREF agrees with the whole circuit within
+0.05 % at tt, 0.04 % at ss_cold and 0.08 % at ff_hot over 0-70 C at the reset code, and
+within 0.08 % at codes 0 and 31 (model bench, CI run on revision ce7605a). Its error
+terms, as shares of VREF at tt, are 4.2 % for the pair's excess over U_T ln 8, -0.45 %
+for the OTA's systematic offset of -4.8 mV, and under 0.03 % for each mirror ratio. Its
+optimum R2/R1 is 8.81 at tt, 9.13 at ss_cold and 8.16 at ff_hot, against the netlist's
+8.67. The rhigh units alone give VREF a sigma of
 0.17 % at tt, about a fifth of the sigma in the 100-sample rows.
 
 .. list-table:: Output noise at tt (``make noise`` on revision ebca3a4; the estimate
@@ -434,6 +436,346 @@ above. Each further picofarad adds 2.1 to 4.7 us to that time constant, and sett
 to 1 % takes about 4.6 time constants, so by estimate 10 pF would add up to about
 200 us to the wake at ss_cold. Coupling into vref sees the same impedance, so its
 routing should be shielded from switching lines.
+
+Trim
+----
+
+The radio's controller trims VREF once, at test or at first boot, keeps the code in its
+own non-volatile memory and restores it at every wake. The trim moves each tap along R3
+in quarter-unit steps. R3 is one ladder of 358 rhigh units. From vss it holds 97 units,
+the 0.6 V window of 32 trim points, nine units and a quarter, and the 0.7 V window of 32
+points, whose last point is the ladder's top. Neighbouring points of a window are a
+quarter unit apart, made of four units in parallel, so every step is built from the
+one unit segment and its ratio to R1 and R2 holds over process and temperature. One
+code selects point N of both windows at once, and sel then chooses the window. At the
+reset code 16 the taps sit exactly where the untrimmed design has them, 101 and 118
+units above vss, and every row of the specification is judged there.
+
+The mux (cell ``trim_ladder``, generated by ``cells/trim_mux.py``) has one transmission
+gate (0.15u/0.13u NMOS and PMOS) a point and window, and one inverter a select line,
+whose NMOS returns through a footer that en cuts, to save leakage in power-down. The
+mux carries no DC current, so the ladder's points do not move with the code.
+
+.. list-table:: Trim pins of the reference and ports of ``trim_ctrl``
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin or port
+     - Direction
+     - Function
+   * - tap0 to tap31 (reference)
+     - input
+     - One-hot code from ``trim_ctrl``'s ``tap``. tap16 alone is the reset code.
+   * - clk, rst_n
+     - input
+     - Controller clock (50 MHz). Reset is asserted asynchronously and released on a
+       clock edge, and sets the code to 16 with busy and done low.
+   * - load, code_in[4:0]
+     - input
+     - Writes a stored code on the next edge, clears busy and done, and aborts a
+       search.
+   * - start
+     - input
+     - Starts a successive-approximation search. A start during a search restarts it.
+   * - above
+     - input
+     - The controller's comparison, high while VREF is above its target. It passes a
+       two-flop synchroniser.
+   * - busy, done
+     - output
+     - Search running, and search ended until the next start or load.
+   * - code[4:0], tap[31:0]
+     - output
+     - The code in force, for the controller to store, and its one-hot select lines,
+       straight from flops.
+
+A search sets the trial bit, starting from code 16, waits 2000 cycles (40 us at 50 MHz,
+the parameter SETTLE), samples ``above`` and clears the trial bit if VREF was above the
+target. Each of the five steps takes SETTLE + 2 cycles, so a search lasts 10010 cycles,
+200.2 us. It ends on the highest code whose VREF is not above the target, within one
+step below it. A restore by ``load`` takes one clock edge, and VREF then moves to the new
+code with the settling below, or with the wake if the reference is powered down.
+
+.. list-table:: Trim figures, CI run on revision ce7605a
+   :header-rows: 1
+   :widths: 40 12 12 12 8 10 6
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Limit (own)
+     - Bench
+   * - Step from one code to the next, 0.6 V tap (least to greatest)
+     - 0.2474 to 0.2475
+     - 0.2475 to 0.2476
+     - 0.2471 to 0.2475
+     - %
+     - 0.24 to 0.25
+     - trim_steps
+   * - Step, 0.7 V tap
+     - 0.2117 to 0.2119
+     - 0.2118 to 0.2120
+     - 0.2116 to 0.2118
+     - %
+     - 0.205 to 0.22
+     - trim_steps
+   * - Range, codes 0 and 31 against code 16, 0.6 V tap
+     - -3.96 / +3.71
+     - -3.96 / +3.71
+     - -3.96 / +3.71
+     - %
+     - -3.9 / +3.65
+     - trim_steps
+   * - Range, 0.7 V tap
+     - -3.39 / +3.18
+     - -3.39 / +3.18
+     - -3.39 / +3.18
+     - %
+     - -3.3 / +3.1
+     - trim_steps
+   * - Trimmed error over 0 to 70 C and 1.08 to 1.32 V, 0.6 V tap, mean - 3 sigma / mean + 3 sigma
+     - -0.80 / +0.43
+     - -0.82 / +0.57
+     - -0.67 / +0.68
+     - %
+     - -1 to 1
+     - trim
+   * - Trimmed error, 0.7 V tap
+     - -0.77 / +0.36
+     - -0.79 / +0.58
+     - -0.63 / +0.72
+     - %
+     - -1 to 1
+     - trim
+   * - Code found, 0.6 V tap, least to greatest of 30 samples (mean -/+ 3 sigma)
+     - 11 to 22 (8.4 to 25.5)
+     - 13 to 23 (9.7 to 26.8)
+     - 8 to 18 (6.0 to 21.6)
+     - 
+     - 1 to 30
+     - trim
+   * - Code found, 0.7 V tap
+     - 10 to 22 (6.7 to 26.2)
+     - 11 to 23 (8.2 to 27.8)
+     - 7 to 18 (3.8 to 22.0)
+     - 
+     - 1 to 30
+     - trim
+   * - VREF through the mux against its trim point, 27 C, 0.6 / 0.7 V tap
+     - -0.0002 / -0.0014
+     - 0.0000 / -0.0004
+     - 0.0005 / -0.0061
+     - %
+     - -0.05 to 0.05
+     - trim
+   * - Settling of a 16-code step (8 to 24), 0.7 V tap, to 0.05 %
+     - 26.6
+     - 35.8
+     - 17.8
+     - us
+     - 40 at ss_cold
+     - trim_settle
+   * - Leakage of the off trim switches into a window's output
+     - 
+     - 
+     - 0.0083
+     - nA
+     - 0.1 at ff_hot
+     - mux_leak
+
+The step and range figures are VREF through the mux at each code without mismatch, at
+the corner's temperature and supply. The search runs at 27 C and the corner's supply on
+each of 30 mismatch samples against the target 0.6 V or 0.7 V. The trim bench reads the
+32 trim points of both windows from one operating point, finds the code with the Python
+model of the search, then sets that code through the mux and sweeps 0 to 70 C at 1.08 V
+and 1.32 V. Trimmed errors are the mean -/+ 3 sigma over those samples of the least and
+greatest VREF of each sample against its target. Both crossed corners hold the
+trimmed, code and step rows as well (ss, 0 C, 1.08 V with passives bcs: -0.50 / +0.38 % and -0.42 / +0.36 %; ff, 70 C, 1.32 V with passives wcs: -0.83 / +0.82 % and -0.78 / +0.81 %). The controller's comparison and target
+belong to the bench and not to the reference.
+
+.. list-table:: VREF at each code, tt, 27 C, 1.2 V, without mismatch (trim_steps bench,
+   ``make trim-tables`` on revision 4f09b36, the tables in ``tests/cases/trim``)
+   :header-rows: 1
+   :widths: 10 20 20 20 20
+
+   * - Code
+     - VREF, 0.6 V tap (V)
+     - Against code 16 (%)
+     - VREF, 0.7 V tap (V)
+     - Against code 16 (%)
+   * - 0
+     - 0.5731
+     - -3.96
+     - 0.6735
+     - -3.39
+   * - 1
+     - 0.5746
+     - -3.71
+     - 0.6750
+     - -3.18
+   * - 2
+     - 0.5760
+     - -3.46
+     - 0.6765
+     - -2.97
+   * - 3
+     - 0.5775
+     - -3.22
+     - 0.6780
+     - -2.75
+   * - 4
+     - 0.5790
+     - -2.97
+     - 0.6794
+     - -2.54
+   * - 5
+     - 0.5805
+     - -2.72
+     - 0.6809
+     - -2.33
+   * - 6
+     - 0.5820
+     - -2.47
+     - 0.6824
+     - -2.12
+   * - 7
+     - 0.5834
+     - -2.23
+     - 0.6839
+     - -1.91
+   * - 8
+     - 0.5849
+     - -1.98
+     - 0.6853
+     - -1.69
+   * - 9
+     - 0.5864
+     - -1.73
+     - 0.6868
+     - -1.48
+   * - 10
+     - 0.5879
+     - -1.48
+     - 0.6883
+     - -1.27
+   * - 11
+     - 0.5893
+     - -1.24
+     - 0.6898
+     - -1.06
+   * - 12
+     - 0.5908
+     - -0.99
+     - 0.6912
+     - -0.85
+   * - 13
+     - 0.5923
+     - -0.74
+     - 0.6927
+     - -0.64
+   * - 14
+     - 0.5938
+     - -0.49
+     - 0.6942
+     - -0.42
+   * - 15
+     - 0.5952
+     - -0.25
+     - 0.6957
+     - -0.21
+   * - 16
+     - 0.5967
+     - +0.00
+     - 0.6971
+     - +0.00
+   * - 17
+     - 0.5982
+     - +0.25
+     - 0.6986
+     - +0.21
+   * - 18
+     - 0.5997
+     - +0.49
+     - 0.7001
+     - +0.42
+   * - 19
+     - 0.6012
+     - +0.74
+     - 0.7016
+     - +0.64
+   * - 20
+     - 0.6026
+     - +0.99
+     - 0.7031
+     - +0.85
+   * - 21
+     - 0.6041
+     - +1.24
+     - 0.7045
+     - +1.06
+   * - 22
+     - 0.6056
+     - +1.48
+     - 0.7060
+     - +1.27
+   * - 23
+     - 0.6071
+     - +1.73
+     - 0.7075
+     - +1.48
+   * - 24
+     - 0.6085
+     - +1.98
+     - 0.7090
+     - +1.69
+   * - 25
+     - 0.6100
+     - +2.23
+     - 0.7104
+     - +1.91
+   * - 26
+     - 0.6115
+     - +2.47
+     - 0.7119
+     - +2.12
+   * - 27
+     - 0.6130
+     - +2.72
+     - 0.7134
+     - +2.33
+   * - 28
+     - 0.6144
+     - +2.97
+     - 0.7149
+     - +2.54
+   * - 29
+     - 0.6159
+     - +3.22
+     - 0.7163
+     - +2.75
+   * - 30
+     - 0.6174
+     - +3.46
+     - 0.7178
+     - +2.97
+   * - 31
+     - 0.6189
+     - +3.71
+     - 0.7193
+     - +3.18
+
+``trim_ctrl`` in the stock OpenROAD flow for ihp-sg13g2 (``flow/run.sh``, CI run on
+ce7605a) has 337 cells without fill on a core of 11685 um2, no violation after detailed routing, and a worst setup and hold slack of 12.33 and 0.223 ns at the slow corner and 14.40 and 0.065 ns at the fast corner, at 50 MHz. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners with a 5 % derate, and ``above`` and ``rst_n`` are bounded to one
+period without a hold check because both enter synchronisers.
+
+In one mixed-signal transient at tt (bench ``mixed``), ``trim_ctrl`` runs in Icarus
+through ngspice's d_cosim and drives the mux of the whole reference: a wake from
+power-down at the reset code, a search against the bench's comparison, the code stored
+when done rises, power-down, a reset of the logic, a restore by load and a second
+wake. The search took 200.3 us and ended on code 18, the dc search's code, and the restore by load gave code 18 again. VREF at the end lay 0.054 % below 0.6 V and within 0.0001 % of the dc table's VREF at code 18 (CI run on ce7605a).
 
 Enable and start-up
 -------------------
@@ -577,8 +919,8 @@ What is not verified
 - The trimmed accuracy rows take 30 samples at each corner, and their 3 sigma figures
   assume a normal spread. The search was simulated at 27 C only.
 - The step settling was simulated for a step up from code 8 to 24, not for a step down
-  or for other codes. The settling time constant of the transistor trim tables is the
-  one measured at tt.
+  or for other codes. The logic bench's transistor tables settle with one time
+  constant of 8.5 us, the trim_settle bench's at ss_cold.
 - A start-up that loses its NTC sense still passes every row (listed as pending under
   ``fault_no_ntc_sense``). Without it the restart took 83.9 us at ss_cold and 114.3 us
   at tt, inside its 200 us limit (cells of revision 3be00c1 with the extracted core,

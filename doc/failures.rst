@@ -498,3 +498,18 @@ Power-down current of the select inverters
 :Fix: The inverters' NMOS return through one footer that en cuts. Power-down current is
    then 6.95 nA at ff_hot and 0.64 nA at tt (idd bench). A stack of two NMOS in each
    inverter was tried first and left 9.6 nA.
+
+A sweep that started in a false state
+-------------------------------------
+
+:Case: With the trim ladder, sample 11 of the 100 at tt solved the first point of the
+   vref bench's sweep at 1.08 V and 0 C with the whole ladder low (VREF 0.466 V, V(R1)
+   live at 53.6 mV) and reached the live state at the next point, so vref_low at tt read
+   0.5528 V at mean - 3 sigma (CI run on 5015e29).
+:Cause: Each sweep starts from a reset circuit and solves its first point from the live
+   nodesets. The NTC branch can stay half off in that first solution, as sample 70 did
+   before the shunts were removed (see "False state of one mismatch sample with the
+   extracted core" above).
+:Fix: The vref bench puts a 1e14 ohm shunt on every node, which moves VREF by 13 uV,
+   and sample 11 then starts at 0.5957 V. A gmin of 1e-15 S set in the deck's control
+   did not change that first point.

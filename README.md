@@ -34,41 +34,66 @@ The PTAT core in every figure below is the netlist extracted from its drawn layo
 (devices with their drawn junction areas and the wiring capacitance from Magic). The
 other blocks are schematics with junction areas and estimated wire loads. signoff labels
 such a mixed run "schematic". All figures come from the whole CI run, `.ci/run` in a
-clean clone with an empty HOME and `/usr/bin` first on PATH, on revision f348bc2, which
-ended SIGNOFF PASS on `signoff/arete_ref.toml` (15 of 15 specification items met, the
-three planted circuit faults caught), SIGNOFF PASS on `signoff/arete_ref_crossed.toml`,
-and SIGNOFF PASS on `signoff/ptat_gen.toml` (DRC, LVS, the core's own row and the
-planted layout fault). That run took 19.7 minutes of wall time on 8 cores. Two figures
-per cell are the 0.6 V and 0.7 V taps. The last two columns are the corners where
-transistors and passives are crossed: ss, 0 C, 1.08 V with res, cap and hbt bcs, and ff,
-70 C, 1.32 V with res, cap and hbt wcs.
+clean clone with an empty HOME and `/usr/bin` first on PATH, on revision ce7605a, which
+ended SIGNOFF PASS on all four configurations: `signoff/arete_ref.toml` (36 of 36 items,
+the four planted circuit faults caught), `signoff/arete_ref_crossed.toml` (17 of 17),
+`signoff/ptat_gen.toml` (DRC, LVS, the core's own row and the planted layout fault) and
+`signoff/trim_ctrl.toml` (8 of 8, the planted logic fault caught). That run took 33.2
+minutes of wall time on 8 cores, over the 30 minutes that CI is planned for, because the
+trim adds its 30-sample search at five corners and the larger R3 slows every simulation. Every row of the specification is judged at the reset code 16, where
+both taps sit as they did untrimmed. Two figures per cell are the 0.6 V and 0.7 V taps.
+The last two columns are the corners where transistors and passives are crossed: ss,
+0 C, 1.08 V with res, cap and hbt bcs, and ff, 70 C, 1.32 V with res, cap and hbt wcs.
 
 | figure | tt | ss_cold | ff_hot | ss, passives bcs | ff, passives wcs | limit | bench |
 |---|---|---|---|---|---|---|---|
-| VREF error after wake (%) | -0.55 / -0.41 | -0.65 / -0.51 | 0.76 / 0.90 | -0.09 / 0.05 | 0.31 / 0.44 | -5 to 5 | wake |
-| VREF error at tt over 0-70 C and 1.08-1.32 V (%) | -0.83 to -0.16 | | | | | -5 to 5 | wake |
-| least VREF at mean - 3 sigma, 0.6 V tap, 100 samples (V) | 0.5821 | 0.5795 | 0.5866 | 0.5860 | 0.5826 | at least 0.57 | vref |
-| greatest VREF at mean + 3 sigma, 0.6 V tap, 100 samples (V) | 0.6116 | 0.6111 | 0.6164 | 0.6135 | 0.6142 | at most 0.63 | vref |
-| drift, box 0-70 C (ppm/C) | 35.2 / 35.3 | 82.4 / 82.4 | 74.1 / 73.8 | 11.3 / 11.3 | 79.3 / 78.9 | 150 | vref |
-| wake from en (us) | 24.3 / 24.2 | 25.5 / 29.1 | 13.7 / 13.0 | 29.7 / 30.4 | 20.6 / 19.7 | 200 | wake |
-| wake from en, worst of 30 mismatch samples, 0.6 V tap (us) | 26.4 | 39.7 | 15.0 | | | 200 (own) | wake |
-| wake from the supply ramp (us) | 20.0 / 18.7 | 33.8 / 35.9 | 5.4 / 7.6 | | | 200 | ramp |
-| restart after a 2 us supply drop, 0.6 V tap (us) | 19.6 | 38.1 | 6.3 | | | 200 (own) | restart |
-| PSRR at 1 kHz (dB) | 43.9 / 42.6 | 44.8 / 43.5 | 37.8 / 36.6 | | | 30 | psrr |
+| VREF error after wake (%) | -0.55 / -0.41 | -0.65 / -0.51 | 0.76 / 0.89 | -0.09 / 0.05 | 0.30 / 0.43 | -5 to 5 | wake |
+| VREF error at tt over 0-70 C and 1.08-1.32 V (%) | -0.84 to -0.16 | | | | | -5 to 5 | wake |
+| least VREF at mean - 3 sigma, 0.6 V tap, 100 samples (V) | 0.5821 | 0.5796 | 0.5866 | 0.5860 | 0.5826 | at least 0.57 | vref |
+| greatest VREF at mean + 3 sigma, 0.6 V tap, 100 samples (V) | 0.6116 | 0.6111 | 0.6165 | 0.6136 | 0.6143 | at most 0.63 | vref |
+| drift, box 0-70 C (ppm/C) | 34.9 / 34.9 | 81.6 / 81.7 | 74.9 / 74.5 | 11.3 / 11.4 | 80.6 / 80.0 | 150 | vref |
+| wake from en (us) | 30.8 / 33.7 | 51.0 / 53.3 | 21.1 / 22.8 | 37.2 / 37.8 | 34.6 / 37.4 | 200 | wake |
+| wake from en, worst of 30 mismatch samples, 0.6 V tap (us) | 32.6 | 52.7 | 21.9 | | | 200 (own) | wake |
+| wake from the supply ramp (us) | 31.0 / 33.4 | 54.1 / 56.0 | 19.7 / 21.2 | | | 200 | ramp |
+| restart after a 2 us supply drop, 0.6 V tap (us) | 22.0 | 24.4 | 17.4 | | | 200 (own) | restart |
+| PSRR at 1 kHz (dB) | 43.7 / 42.4 | 44.4 / 43.1 | 37.7 / 36.5 | | | 30 | psrr |
 | OTA loop phase margin (deg) | 71.4 | 74.1 | 68.9 | 74.8 | 67.0 | 45 | loop |
 | supply current (uA) | 0.65 | | | | | 1.8 at tt | idd |
-| power-down current (nA) | 0.49 | 0.07 | 6.1 | | | 10 at tt (own) | idd |
+| power-down current (nA) | 0.64 | 0.10 | 7.2 | | | 10 at tt (own) | idd |
 | start-up current when live (nA) | 1.18 | | | | | 5 at tt (own) | idd |
-| line regulation 1.08-1.32 V, 0.6 V tap (%) | 0.24 | 0.20 | 0.53 | | | 1 (stretch) | vref |
-| model against transistors, worst over 0-70 C (%) | 0.086 / 0.088 | 0.047 / 0.047 | 0.241 / 0.251 | 0.038 / 0.038 | 0.326 / 0.342 | 1 | model |
+| line regulation 1.08-1.32 V, 0.6 V tap (%) | 0.24 | 0.20 | 0.54 | | | 1 (stretch) | vref |
+| model against transistors, worst over 0-70 C (%) | 0.048 / 0.050 | 0.036 / 0.037 | 0.075 / 0.078 | 0.035 / 0.036 | 0.163 / 0.150 | 1 | model |
 | V(R1) of the extracted core alone (mV) | 59.0 | 53.3 | 69.5 | | | 45 to 80 (own) | core |
 | LU.b, farthest N+ from a substrate tie (um) | 19.31 | | | | | 20 (own check) | make rules |
+
+The trim rows are the project's own. Trimmed errors are the least and greatest VREF over
+0-70 C and 1.08-1.32 V at the code that the search found at 27 C, against 0.6 or 0.7 V,
+as mean - 3 sigma and mean + 3 sigma of 30 samples.
+
+| trim figure | tt | ss_cold | ff_hot | ss, passives bcs | ff, passives wcs | limit (own) | bench |
+|---|---|---|---|---|---|---|---|
+| trimmed error, 0.6 V tap (%) | -0.80 / +0.43 | -0.82 / +0.57 | -0.67 / +0.68 | -0.50 / +0.38 | -0.83 / +0.82 | -1 to 1 | trim |
+| trimmed error, 0.7 V tap (%) | -0.77 / +0.36 | -0.79 / +0.58 | -0.63 / +0.72 | -0.42 / +0.36 | -0.78 / +0.81 | -1 to 1 | trim |
+| codes found, 0.6 / 0.7 V tap, 30 samples | 11-22 / 10-22 | 13-23 / 11-23 | 8-18 / 7-18 | 10-20 / 8-19 | 10-21 / 8-20 | 1 to 30, also at 3 sigma | trim |
+| step, 0.6 / 0.7 V tap (%) | 0.2474 / 0.2117 least | 0.2475 / 0.2118 | 0.2471 / 0.2116 | 0.2474 / 0.2118 | 0.2471 / 0.2115 | 0.24 to 0.25 / 0.205 to 0.22 | trim_steps |
+| settling of a 16-code step, 0.7 V tap, to 0.05 % (us) | 26.6 | 35.8 | 17.8 | | | 40 at ss_cold | trim_settle |
+| off-switch leakage into a window's output (nA) | | | 0.0083 | | | 0.1 at ff_hot | mux_leak |
+| trim_ctrl in d_cosim against the dc search, final code difference | 0 | | | | | 0 | mixed |
+
+| trim logic figure (CI run on ce7605a) | value | limit (own) |
+|---|---|---|
+| testbench mismatches against the model, 14 tables, 3 999 919 cycle checks | 0 | 0 |
+| reset test failures, 108 checks | 0 | 0 |
+| violations after detailed routing | 0 | 0 |
+| worst setup / hold slack, slow corner, 50 MHz, 5 % derate (ns) | 12.33 / 0.223 | 0 or more |
+| worst setup / hold slack, fast corner (ns) | 14.40 / 0.065 | 0 or more |
+| cells without fill, core area (um2) | 337, 11685 | |
 
 The accuracy rows take the mean and 3 sigma of 100 samples at each corner, and the wake
 row under mismatch takes the worst of 30 samples at each corner. Supply and start-up
 current at the other corners, and each block's shortest bench at thirteen corners that
 cross process, supply, temperature and passives, are in `doc/crossings.rst` (from `make
-crossings` on revision fbc1d55 with the extracted core, outside CI).
+crossings` on revision fbc1d55 with the extracted core, outside CI, before the trim).
 
 The blocks draw 0.65 uA at tt (idd bench). In a hand-run operating point at tt with the
 extracted core (cells of revision fbc1d55, a scratch deck outside CI), the PTAT core
@@ -91,7 +116,8 @@ The Python model (`arete_ref/model.py`) sums the two currents into R3:
 
     VREF = s R3 (k_P V(R1) / R1 + k_N I_NTC),   I_NTC R2 = V_BE(k_4 I_NTC) + V_os
 
-Here s is the tap's share of R3 (about 101/118 at the 0.6 V tap, 1 at the 0.7 V tap).
+Here s is the tap's share of R3 at the code in force, read from the ladder deck (101
+and 118 of 121.75 units at the reset code).
 The model bench (`arete_ref/model_bench.py`, bench `model`) takes every parameter from
 block decks at the corner, through signoff's header and netlist: the PTAT core alone
 for V(R1) and I_PTAT over 0-70 C (so R1 = V(R1) / I_PTAT), Q1's four npn13G2 at 100 and
@@ -103,18 +129,20 @@ the whole circuit simulated, and `err_pct` is the worst |model / transistors - 1
 printed as VREF shares: the pair's excess over U_T ln 8, the mirror ratios, the OTA
 offset and MP4's copy into Q1.
 
-| figure (CI run on f348bc2) | tt | ss_cold | ff_hot | ss, passives bcs | ff, passives wcs |
+| figure (CI run on ce7605a) | tt | ss_cold | ff_hot | ss, passives bcs | ff, passives wcs |
 |---|---|---|---|---|---|
-| model against transistors, worst over 0-70 C (%) | 0.086 / 0.088 | 0.047 / 0.047 | 0.241 / 0.251 | 0.038 / 0.038 | 0.326 / 0.342 |
-| box drift, model / transistors, 0.6 V tap (ppm/C) | 30.6 / 35.2 | 77.9 / 82.4 | 101.0 / 74.1 | | |
+| model against transistors at the reset code, worst over 0-70 C (%) | 0.048 / 0.050 | 0.036 / 0.037 | 0.075 / 0.078 | 0.035 / 0.036 | 0.163 / 0.150 |
+| the same at code 0 and code 31, 0.6 V tap (%) | 0.047 / 0.049 | 0.035 / 0.036 | 0.077 / 0.073 | | |
+| box drift, model / transistors, 0.6 V tap (ppm/C) | 31.5 / 34.9 | 78.4 / 81.6 | 95.0 / 74.9 | | |
 | pair's excess over U_T ln 8, share of VREF (%) | 4.21 | 3.48 | 6.33 | | |
 | OTA offset (mV) and its share of VREF (%) | -4.8, -0.45 | -5.2, -0.48 | -4.5, -0.41 | | |
-| optimum R2/R1 for least box drift (netlist 8.67) | 8.80 | 9.13 | 8.12 | | |
-| VREF sigma from the rhigh units, 0.6 V tap (%) | 0.170 | 0.163 | 0.182 | | |
+| MP4's copy into Q1, share of VREF (%) | 0.019 | 0.023 | 0.016 | | |
+| optimum R2/R1 for least box drift (netlist 8.67) | 8.81 | 9.13 | 8.16 | | |
+| VREF sigma from the rhigh units, 0.6 V tap (%) | 0.169 | 0.162 | 0.181 | | |
 
-The limit of the model row is 1 % at every corner. At ff_hot the model reads up to
-0.25 % high and its box drift is 101 against 74 ppm/C; the cause was not found. The
-mirror-ratio and MP4 terms are under 0.12 % everywhere.
+The limit of the model row is 1 % at every corner. At ff_hot the model's box drift is
+95 against 75 ppm/C; the cause was not found. The mirror-ratio and MP4 terms are under
+0.12 % everywhere.
 
 The resistor-ratio budget takes the kit's local mismatch of rhigh (5 %um on the sheet
 resistance, 0.01 um^1.5 on width and length) for one 1u x 20u unit: 1.14 % a unit. With
@@ -237,12 +265,7 @@ any clock edge, and after release, with the other inputs driven, unknown and flo
 at the default parameters and at W = 6. With driven inputs it also asserts `rst_n`
 between edges during a search.
 
-| figure (one run of the logic bench) | value |
-|---|---|
-| tables run | 12 |
-| mismatches against the model, in 1 363 787 cycle checks | 0 |
-| reset failures, in 108 checks | 0 |
-| wall time | 15 s |
+The figures of the logic bench and of the flow are in the results table above.
 
 `flow/run.sh` (`make flow` runs it under the bench `flow`) takes `trim_ctrl` through the
 stock OpenROAD flow for ihp-sg13g2 into `build/flow`. It repairs at the slow
@@ -250,14 +273,8 @@ stock OpenROAD flow for ihp-sg13g2 into `build/flow`. It repairs at the slow
 and a 5 % derate (early 0.95, late 1.05). `above` and `rst_n` are bounded to one period
 and have no hold check, because both enter synchronisers.
 
-| figure (five runs of the flow bench, equal but for time; slack on the flow's extraction) | value |
-|---|---|
-| violations after detailed routing | 0 |
-| worst setup / hold slack, slow corner (ns) | 12.33 / 0.223 |
-| worst setup / hold slack, fast corner (ns) | 14.40 / 0.065 |
-| cells, without fill | 337 |
-| core area (um2) | 11685 |
-| wall time on 2 cores | 1.6 to 2.0 min |
+The flow bench takes 1.6 to 2.0 minutes on 2 cores. Its slack is the flow's own, on its
+extraction of the routed block at both corners.
 
 ## Commands
 

@@ -71,4 +71,4 @@ ladders bow by a few hundredths of a percent at mid-scale, so their steps are no
 | `non_monotonic` | Code 16 four steps high, so the search ends on code 15, below the highest code not above the target (18). |
 | `short_settle` | Settling count 12 against a time constant of 8 cycles, so the search ends on code 17 and not on 18. |
 | `settle_edge` | The same settling with a target at which one cycle more or less of settling ends the search on another code. |
-| `transistors_tt_0v6`, `transistors_tt_0v7` | VREF at every code through the mux from the trim_steps bench at tt, written by `transistor_tables.py` (`make trim-tables`), with the first-order settling time of the trim_settle bench at tt. |
+| `transistors_tt_0v6`, `transistors_tt_0v7` | VREF at every code through the mux from the trim_steps bench at tt, written by `transistor_tables.py` (`make trim-tables`), with a first-order settling time constant of 424 cycles (8.5 us), the trim_settle bench's at ss_cold and longer than its 6.3 us at tt. |
