@@ -201,6 +201,19 @@ a substrate tie (LU.b), and the space beside wide lines on Metal1 to Metal5 and
 TopMetal2 (M1.e/f, Mn.e/f, TM2.bR). The plot is drawn by `layout/png.py` and framed by
 `doc/plots.py` under `make plots`.
 
+## Trim
+
+R3 is one ladder of 358 rhigh units with a window of 32 trim points at each tap, a
+quarter unit (four units in parallel) apart. The leaf `trim_ladder` holds the ladder, a
+one-hot mux of transmission gates driven by the select pins tap0 to tap31, and the tap
+switch. At the reset code 16 both taps sit where the untrimmed design had them. The
+datasheet gives the code table, the steps and ranges, and the timing of a search and a
+restore. The trim bench (`arete_ref/trim_bench.py`) reads every trim point from one
+operating point at 27 C, runs the Python search against the controller's target, sets
+the code found through the mux and sweeps 0-70 C at both supply ends, at every corner
+and mismatch sample. The same file runs `trim_ctrl` in ngspice through d_cosim (bench
+`mixed`).
+
 ## Trim logic
 
 The radio's controller trims VREF once through the R3 ladder's one-hot mux of 2^W trim
@@ -253,7 +266,8 @@ VREF. Trim tables are text files: `#` comment lines, then one line each of `targ
 unknown entry, a row out of order, a count that does not match the width and any value
 that is not a finite number.
 
-The logic bench (bench `logic`, `make logic`) runs every table in `tests/cases/trim`
+The logic bench (bench `logic`, `make logic`) runs every table in `tests/cases/trim`, those
+at the design's own settings (5 bits, 2000 cycles) with `trim_ctrl` at its defaults,
 through the testbench `tests/rtl/trim_ctrl_tb.sv` in Icarus 13, which must be installed
 at `/usr/local/bin`. The testbench plays the comparison from the table with the same
 settling law in real arithmetic, and checks every cycle against the trials and final
@@ -317,7 +331,8 @@ that no row catches.
 | path | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `arete_ref.sp` |
-| `cells/rhigh_strings.py` | types out `rhigh_strings.sp`, the unit-segment strings of R1, R2 and R3 |
+| `cells/rhigh_strings.py` | types out `rhigh_strings.sp`, the unit-segment strings of R1 and R2 and the trim ladder of R3 |
+| `cells/trim_mux.py` | types out `trim_mux.sp`, the one-hot mux of the trim points, and the benches' select sources `benches/trim_code.sp` and `benches/trim_step_code.sp` |
 | `crossings/` | the configuration of the crossing corners, run outside CI, and the script that tables its run |
 | `benches/` | ngspice decks, one a bench |
 | `layout/` | the script that draws the PTAT core, and the one that plots it |
