@@ -513,3 +513,17 @@ A sweep that started in a false state
 :Fix: The vref bench puts a 1e14 ohm shunt on every node, which moves VREF by 13 uV,
    and sample 11 then starts at 0.5957 V. A gmin of 1e-15 S set in the deck's control
    did not change that first point.
+
+Trimmed accuracy at the fast, hot, low-supply crossing
+------------------------------------------------------
+
+:Case: At ff, 70 C and 1.08 V with passives wcs, a crossing of the crossings
+   configuration that CI does not run, the trim bench (30 samples, revision 96026a4)
+   gives a greatest trimmed error of +1.18 % at the 0.6 V tap and +1.23 % at the 0.7 V
+   tap at mean + 3 sigma, against +1 %. The least is -0.37 %, and without mismatch the
+   greatest is +0.80 % and +0.85 %.
+:Cause: The search runs at the corner's supply, here 1.08 V, and VREF rises 0.72 % from
+   1.08 to 1.32 V at this crossing (vref bench), where the other corners rise 0.2 to
+   0.54 %. The low end of the supply range takes the trim and the high end the error.
+:Fix: Not mended. It is listed in the pending list. A search at mid supply, or the line
+   regulation at fast and hot (MPC1 in triode), would take it back inside 1 %.
