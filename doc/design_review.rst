@@ -453,3 +453,10 @@ runs and one run of the logic bench on revision cc8282a. Its findings:
        0.212 %; -3.96 / +3.71 % and -3.39 / +3.18 %), and code rows at mean -/+ 3 sigma.
      - trim_step_*, trim_range_* and trim_code_spread_* rows at every corner: status in
        the README.
+
+After these mends the trim was run once more at the fast, hot, low-supply crossing with
+passives wcs, which CI does not run (trim bench, 30 samples, revision 96026a4). A search
+at 1.08 V there leaves the greatest VREF at +1.18 % and +1.23 % at mean + 3 sigma, over
+the 1 % of the trimmed rows, because the line regulation is 0.72 % at that crossing. It
+is not mended and stands in the pending list. Wake (37.3 / 39.9 us), drift (39 ppm/C)
+and step settling (30.3 us) hold there.
