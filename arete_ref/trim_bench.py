@@ -1,3 +1,4 @@
+import shutil
 import sys
 from pathlib import Path
 
@@ -181,7 +182,9 @@ MIXED = """trim: trim_ctrl driving the reference through a wake, a search and a 
 .include HEADER
 .include NETLIST
 .include ROOT/cells/arete_ref.sp
-.model trim_logic d_cosim simulation="ivlng" sim_args=["ROOT/build/rtl/trim_ctrl.vvp"]
+* the compiled logic sits beside the deck, because ngspice lowercases the model line and
+* with it any path in sim_args
+.model trim_logic d_cosim simulation="ivlng" sim_args=["trim_ctrl.vvp"]
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model clock d_osc cntl_array=[-1 1] freq_array=[50meg 50meg]
@@ -291,6 +294,7 @@ def mixed_main():
     if not vvp.is_file():
         raise BenchError(f"{vvp} not found: run make rtl")
     copy_spiceinit(folder)
+    shutil.copy(vvp, folder / "trim_ctrl.vvp")
 
     # the dc search at the same corner
     names = [f"p{tap}_{code}" for code in range(POINTS)]
