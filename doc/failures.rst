@@ -527,3 +527,16 @@ Trimmed accuracy at the fast, hot, low-supply crossing
    0.54 %. The low end of the supply range takes the trim and the high end the error.
 :Fix: Not mended. It is listed in the pending list. A search at mid supply, or the line
    regulation at fast and hot (MPC1 in triode), would take it back inside 1 %.
+
+A mixed-signal run that lost its logic in another folder
+--------------------------------------------------------
+
+:Case: In a clean clone under a temporary folder with capitals in its name, the mixed
+   bench gave no value: busy and done never rose, and ngspice reported that Icarus could
+   not open ``.../build/rtl/trim_ctrl.vvp`` under the folder's name in lower case (CI run
+   on 96026a4 from a clone made by ``mktemp -d``).
+:Cause: ngspice lowercases the ``.model`` line, and with it the path in d_cosim's
+   ``sim_args``. The clone in /work/runs/ci, all in lower case, had hidden it.
+:Fix: The bench copies the compiled logic beside its deck and names it without a
+   folder. From a clone under ``/tmp/CiCheckBThp`` the mixed bench then ends on the dc
+   search's code 18.
