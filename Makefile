@@ -5,12 +5,13 @@ TYPICAL := vref wake idd psrr loop model
 CROSSING_BENCHES := vref wake ramp restart psrr loop idd
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONDONTWRITEBYTECODE=1 klayout -zz
-GDS := build/layout/ptat_gen.gds
+LEAVES := ptat_gen ntc_gen sum_out trim_ladder startup pwrdn
+GDS := $(LEAVES:%=build/layout/%.gds) build/layout/arete_ref.gds
 PLOTS := build/plots
 PLOT_CORNERS := tt ss_cold ff_hot
 PLOT_BENCHES := vref wake ramp psrr
 
-.PHONY: test pytest layout rules signoff typical noise strings cases plots crossings venv rtl logic flow trim-tables
+.PHONY: test pytest layout rules signoff typical noise strings cases plots floorplan crossings venv rtl logic flow trim-tables
 
 test: pytest layout rules signoff
 
@@ -30,10 +31,14 @@ pytest: venv
 # redrawn on every call, so that a patched script is never judged by an older drawing
 layout:
 	mkdir -p build/layout
-	$(KLAYOUT) -r layout/ptat_gen.py -rd output=$(GDS)
+	@for leaf in $(LEAVES); do \
+		echo "== layout/$$leaf.py"; \
+		$(KLAYOUT) -r layout/$$leaf.py -rd output=build/layout/$$leaf.gds || exit 1; \
+	done
+	$(KLAYOUT) -r layout/arete_ref.py -rd folder=build/layout
 
 rules: venv layout
-	$(PYTHON) -m arete_ref.kit_rules $(GDS)
+	$(PYTHON) layout/kit_rules.py $(GDS)
 
 signoff: venv layout rtl
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
@@ -87,7 +92,7 @@ trim-tables: venv layout
 
 # one bench at one corner a command, each into its own folder, so that no run
 # empties another's
-plots: venv layout
+plots: venv layout floorplan
 	@for corner in $(PLOT_CORNERS); do \
 		for bench in $(PLOT_BENCHES); do \
 			signoff sim signoff/arete_ref.toml $$bench --corner $$corner --samples 0 \
@@ -96,5 +101,10 @@ plots: venv layout
 	done
 	signoff sim signoff/arete_ref.toml noise --corner tt --samples 0 --at sel=0,1 \
 		--out $(PLOTS)/noise.tt
-	$(KLAYOUT) -r layout/png.py -rd input=$(GDS) -rd output=$(PLOTS)/ptat_gen_layout.png
 	$(PYTHON) doc/plots.py $(PLOTS)
+
+# the macro's floorplan as drawn, framed with its revision
+floorplan: venv layout
+	mkdir -p $(PLOTS)
+	$(KLAYOUT) -r layout/png.py -rd input=build/layout/arete_ref.gds -rd output=$(PLOTS)/arete_ref_layout.png
+	$(PYTHON) doc/plots.py $(PLOTS) layout

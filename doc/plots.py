@@ -212,22 +212,25 @@ def noise_density(runs, commit):
 
 
 def layout(runs, commit):
-    image = plt.imread(runs / "ptat_gen_layout.png")
+    image = plt.imread(runs / "arete_ref_layout.png")
     height, width = image.shape[:2]
     figure = plt.figure(figsize=(SIZE[0], SIZE[0] * height / width), dpi=DPI)
     axes = figure.add_axes((0, 0.04, 1, 0.96))
     axes.imshow(image, interpolation="antialiased")
     axes.set_axis_off()
-    footer(figure, f"make plots on revision {commit}: build/layout/ptat_gen.gds drawn by make layout")
-    figure.savefig(OUT / "ptat_gen_layout.png")
+    footer(figure, f"make floorplan on revision {commit}: build/layout/arete_ref.gds drawn by make layout")
+    figure.savefig(OUT / "arete_ref_layout.png")
     plt.close(figure)
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: doc/plots.py RUNS (the folder of make plots)")
+    if len(argv) not in (2, 3) or argv[2:] not in ([], ["layout"]):
+        raise SystemExit("usage: doc/plots.py RUNS [layout] (the folder of make plots)")
     runs = Path(argv[1])
     commit = revision()
+    if argv[2:] == ["layout"]:
+        layout(runs, commit)
+        return
 
     def stamp(benches):
         return f"make plots on revision {commit}: {source(runs, benches)}"
@@ -239,7 +242,6 @@ def main(argv):
               "wake_supply.png")
     psrr_against_frequency(runs, stamp)
     noise_density(runs, commit)
-    layout(runs, commit)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from rows import (DBU, RES_LENGTH, RES_PITCH, STACK_PAD, VIA, Drawing, dummy, mos,
-                  nwell, place_rows, tie)
+                  nwell, place_rows, ports_to_top, tie)
 import pya
 
 PORTS = ["vdd", "vss", "pg", "pcas", "ncas", "ng", "dc2", "sb1"]
@@ -118,6 +118,8 @@ def draw(layout, cell):
         draw.box("Metal4", bus_x[net] - 0.3, by - 0.3, ex + 0.3, by + 0.3)
         draw.square("Via3", bus_x[net], by, VIA)
         draw.square("Metal3", bus_x[net], by, STACK_PAD)
+
+    ports_to_top(draw, drawn, PORTS)
 
 
 def main():

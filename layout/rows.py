@@ -239,3 +239,12 @@ def nwell(draw, placed):
                for element, x in row["elements"])
     draw.box("NWell", left - 1.0, pmos_rows[0]["y"] - 1.0,
              wide + 1.0, pmos_rows[-1]["top"] + STRAP_TOP + 1.0)
+
+
+def ports_to_top(draw, drawn, ports):
+    """Runs each port's metal3 bus on to the cell's top edge, where the macro joins it."""
+    top = draw.cell.dbbox().top
+    for net in ports:
+        x = drawn["bus_x"][net]
+        low = max(drawn["spans"][net])
+        draw.box("Metal3", x - BUS_WIDTH / 2, low, x + BUS_WIDTH / 2, top)

@@ -6,9 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from arete_ref.kit_rules import LAYERS
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+from kit_rules import LAYERS  # noqa: E402
+
 GENERATOR = ROOT / "tests" / "cases" / "make_rule_cases.py"
 RULES = ["LU.b", "M1.e", "M1.f", "M2.e", "M2.f", "M3.e", "M3.f",
          "M4.e", "M4.f", "M5.e", "M5.f", "TM2.bR"]
@@ -23,7 +25,7 @@ def rule_cases(tmp_path_factory):
 
 
 def run_rules(*paths):
-    return subprocess.run([sys.executable, "-m", "arete_ref.kit_rules", *map(str, paths)],
+    return subprocess.run([sys.executable, str(ROOT / "layout" / "kit_rules.py"), *map(str, paths)],
                           cwd=ROOT, capture_output=True, text=True)
 
 

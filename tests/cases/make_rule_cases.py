@@ -5,8 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from arete_ref.kit_rules import LAYERS  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "layout"))
+from kit_rules import LAYERS  # noqa: E402
 
 # rule, layer, least space, width and run limits, width of the narrow neighbor
 SPACINGS = [
