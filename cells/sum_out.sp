@@ -10,7 +10,4 @@ xmp6a p6a gn vdd vdd sg13_lv_pmos w=4u l=8u
 xmp6b p6 gn p6a vdd sg13_lv_pmos w=4u l=8u
 xmpc6 top pcas p6 vdd sg13_lv_pmos w=4u l=2u
 
-* wire load estimates
-xctop top vss cparasitic c=10f
-
 .ends sum_out
