@@ -38,8 +38,4 @@ xmpj2 ncas enb j1 vdd sg13_lv_pmos w=0.5u l=0.5u
 * gn follows pg until both loops are live
 xmpt gn live pg vdd sg13_lv_pmos w=1u l=0.5u
 
-* wire load estimates
-xclive live vss cparasitic c=5f
-xce e vss cparasitic c=5f
-
 .ends startup
