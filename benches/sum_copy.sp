@@ -33,7 +33,6 @@ op
 let itop = i(vtop)
 let copy_err_pct = (itop / (@iptat[dc] + @intc[dc]) - 1) * 100
 let itop_na = itop * 1e9
-let vsd_mirror = v(vdd) - v(pcas)
 echo "itop_na = $&itop_na"
 echo "copy_err_pct = $&copy_err_pct"
 print v(pg) v(gn) v(pcas)

@@ -35,8 +35,7 @@ def draw(layout, cell):
     drawn = place_rows(draw, ROWS, PORTS)
     nwell(draw, drawn["placed"])
     implant(draw, drawn["placed"])
-    top = cell.dbbox().top
-    edge = raise_buses(draw, drawn, PORTS, top)
+    edge = raise_buses(draw, drawn, PORTS)
     print("ports at the top edge: " + ", ".join(f"{net} x={x:.2f}" for net, x in edge.items()))
 
 

@@ -55,6 +55,9 @@ def gate_contacts(draw, element, x, y):
     draw.box("Metal1", middle - 0.08, top + 0.17, middle + 0.08, top + 0.43)
 
 
+# rows.py sizes every device as if it were 0.3 um wide or more and contacts every gate
+# on its strap; its geometry functions are replaced here so that place_rows draws both
+# cases, until they move into rows.py
 rows.element_width = element_width
 rows.element_height = element_height
 rows.terminals = terminals
@@ -78,8 +81,10 @@ def implant(draw, placed):
             run = []
 
 
-def raise_buses(draw, drawn, ports, top):
-    """Every port's metal3 bus carried up to the cell's top edge."""
+def raise_buses(draw, drawn, ports):
+    """Every port's metal3 bus carried up to the cell's top edge, which it alone sets, so
+    that no inner bus ends on that edge."""
+    top = draw.cell.dbbox().top + 0.6
     edge = {}
     for net in ports:
         x = drawn["bus_x"][net]

@@ -72,8 +72,7 @@ def draw(layout, cell):
     nwell(draw, drawn["placed"])
     implant(draw, drawn["placed"])
     capacitor(draw, drawn, 2.0, drawn["placed"][1]["y"] - 4.0)
-    top = cell.dbbox().top
-    edge = raise_buses(draw, drawn, PORTS, top)
+    edge = raise_buses(draw, drawn, PORTS)
     print("ports at the top edge: " + ", ".join(f"{net} x={x:.2f}" for net, x in edge.items()))
 
 

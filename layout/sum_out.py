@@ -38,8 +38,7 @@ def draw(layout, cell):
     drawn = place_rows(draw, ROWS, PORTS)
     nwell(draw, drawn["placed"])
     implant(draw, drawn["placed"])
-    top = cell.dbbox().top
-    edge = raise_buses(draw, drawn, PORTS, top)
+    edge = raise_buses(draw, drawn, PORTS)
     mirror = drawn["placed"][1]["y"], drawn["placed"][2]["top"]
     print("mirror rows y %.2f to %.2f" % mirror)
     print("ports at the top edge: " + ", ".join(f"{net} x={x:.2f}" for net, x in edge.items()))
