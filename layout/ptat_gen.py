@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from rows import (DBU, RES_LENGTH, RES_PITCH, STACK_PAD, VIA, Drawing, dummy, mos,
-                  nwell, place_rows, ports_to_top, tie)
+                  nwell, place_rows, raise_buses, tie)
 import pya
 
 PORTS = ["vdd", "vss", "pg", "pcas", "ncas", "ng", "dc2", "sb1"]
@@ -119,7 +119,7 @@ def draw(layout, cell):
         draw.square("Via3", bus_x[net], by, VIA)
         draw.square("Metal3", bus_x[net], by, STACK_PAD)
 
-    ports_to_top(draw, drawn, PORTS)
+    raise_buses(draw, drawn, PORTS)
 
 
 def main():

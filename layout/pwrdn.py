@@ -5,8 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from rows import DBU, Drawing, mos, nwell, place_rows, tie
-from rows_extra import implant, raise_buses
+from rows import DBU, Drawing, mos, nwell, place_rows, raise_buses, tie
 import pya
 
 PORTS = ["vdd", "vss", "en", "pg", "pcas", "ncas", "ng", "gn", "dc2", "sb1"]
@@ -34,7 +33,6 @@ def draw(layout, cell):
     draw = Drawing(layout, cell)
     drawn = place_rows(draw, ROWS, PORTS)
     nwell(draw, drawn["placed"])
-    implant(draw, drawn["placed"])
     edge = raise_buses(draw, drawn, PORTS)
     print("ports at the top edge: " + ", ".join(f"{net} x={x:.2f}" for net, x in edge.items()))
 

@@ -75,14 +75,30 @@ class Drawing:
         self.cell.insert(pya.CellInstArray(device.cell_index(), trans))
 
 
+NARROW = 0.3
+SHORT = 0.3
+
+
+def narrow(element):
+    return element["kind"] not in TIES and element["w"] < NARROW
+
+
+def gate_left(element):
+    # the pcell moves the gate 30 nm further from its contacts below 0.3 um of width
+    return 0.37 if narrow(element) else 0.34
+
+
 def element_width(element):
     if element["kind"] in TIES:
         return element["w"]
-    return element["l"] + 0.68
+    return element["l"] + 2 * gate_left(element)
 
 
 def element_height(element):
-    return element["l"] if element["kind"] in TIES else element["w"]
+    if element["kind"] in TIES:
+        return element["l"]
+    # a narrow device's diffusion widens to 0.3 um at its contacts
+    return max(element["w"], NARROW)
 
 
 def terminals(element, x):
@@ -91,17 +107,26 @@ def terminals(element, x):
         return [("t", x + element["w"] / 2, "down")]
     width = element_width(element)
     return [("s", x + 0.15, "down"), ("d", x + width - 0.15, "down"),
-            ("g", x + 0.34 + element["l"] / 2, "up")]
+            ("g", x + gate_left(element) + element["l"] / 2, "up")]
 
 
 def gate_contacts(draw, element, x, y):
-    left = x + 0.34
+    top = y + element_height(element)
+    middle = x + gate_left(element) + element["l"] / 2
+    if element["l"] < SHORT:
+        # one contact on a poly head above a gate too short to hold it
+        half = element["l"] / 2
+        draw.box("GatPoly", middle - half, top, middle + half, top + 0.2)
+        draw.box("GatPoly", middle - 0.15, top + 0.15, middle + 0.15, top + 0.45)
+        draw.box("Cont", middle - 0.08, top + 0.22, middle + 0.08, top + 0.38)
+        draw.box("Metal1", middle - 0.08, top + 0.17, middle + 0.08, top + 0.43)
+        return
+    left = middle - element["l"] / 2
     right = left + element["l"]
-    top = y + element["w"]
     draw.box("GatPoly", left, top, right, top + STRAP_TOP)
     count = int((element["l"] - 0.14 + 0.18) / 0.34)
     span = count * 0.34 - 0.18
-    start = (left + right) / 2 - span / 2
+    start = middle - span / 2
     for index in range(count):
         cx = start + index * 0.34
         draw.box("Cont", cx, top + 0.26, cx + 0.16, top + 0.42)
@@ -186,12 +211,20 @@ def place_rows(draw, rows, ports, extra_buses=()):
                     draw.square("Metal1", sx, ty, PAD)
                     draw.square("Via1", sx, ty, VIA)
 
-    # one psd over neighbouring pmos, whose own implants would leave notches
+    # one psd over each run of neighbouring pmos, whose own implants differ in height
+    # between narrow and wide devices and would leave notches
     for row in placed:
-        for (left, lx), (right, rx) in zip(row["elements"], row["elements"][1:]):
-            if left["kind"] == right["kind"] == "pmos":
-                height = min(left["w"], right["w"])
-                draw.box("pSD", lx + element_width(left), row["y"] - 0.3, rx, row["y"] + height + 0.3)
+        run = []
+        for element, x in row["elements"] + [(None, 0.0)]:
+            if element is not None and element["kind"] == "pmos":
+                run.append((element, x))
+                continue
+            if len(run) > 1:
+                high = max(0.525 if narrow(item) else item["w"] + 0.3 for item, _ in run)
+                left = run[0][1] - 0.18
+                right = run[-1][1] + element_width(run[-1][0]) + 0.18
+                draw.box("pSD", left, row["y"] - 0.3, right, row["y"] + high)
+            run = []
 
     # buses on metal3 to the right of the rows
     right = max(x + element_width(element) for row in placed for element, x in row["elements"])
@@ -241,10 +274,14 @@ def nwell(draw, placed):
              wide + 1.0, pmos_rows[-1]["top"] + STRAP_TOP + 1.0)
 
 
-def ports_to_top(draw, drawn, ports):
-    """Runs each port's metal3 bus on to the cell's top edge, where the macro joins it."""
-    top = draw.cell.dbbox().top
+def raise_buses(draw, drawn, ports):
+    """Every port's metal3 bus carried up to the cell's top edge, which it alone sets, so
+    that no inner bus ends on that edge and the macro can join it there."""
+    top = draw.cell.dbbox().top + 0.6
+    edge = {}
     for net in ports:
         x = drawn["bus_x"][net]
-        low = max(drawn["spans"][net])
-        draw.box("Metal3", x - BUS_WIDTH / 2, low, x + BUS_WIDTH / 2, top)
+        low = min(drawn["spans"][net])
+        draw.box("Metal3", x - BUS_WIDTH / 2, low - 0.3, x + BUS_WIDTH / 2, top)
+        edge[net] = x
+    return edge

@@ -5,8 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from rows import DBU, STACK_PAD, VIA, Drawing, mos, nwell, place_rows, tie
-from rows_extra import implant, raise_buses
+from rows import DBU, STACK_PAD, VIA, Drawing, mos, nwell, place_rows, raise_buses, tie
 import pya
 
 PORTS = ["vdd", "vss", "en", "pg", "ncas", "gn", "vr2"]
@@ -70,7 +69,6 @@ def draw(layout, cell):
     draw = Drawing(layout, cell)
     drawn = place_rows(draw, ROWS, PORTS, extra_buses=["live"])
     nwell(draw, drawn["placed"])
-    implant(draw, drawn["placed"])
     capacitor(draw, drawn, 2.0, drawn["placed"][1]["y"] - 4.0)
     edge = raise_buses(draw, drawn, PORTS)
     print("ports at the top edge: " + ", ".join(f"{net} x={x:.2f}" for net, x in edge.items()))

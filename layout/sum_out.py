@@ -5,8 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from rows import DBU, Drawing, dummy, mos, nwell, place_rows, tie
-from rows_extra import implant, raise_buses
+from rows import DBU, Drawing, dummy, mos, nwell, place_rows, raise_buses, tie
 import pya
 
 PORTS = ["vdd", "vss", "pg", "pcas", "gn", "top"]
@@ -37,7 +36,6 @@ def draw(layout, cell):
     draw = Drawing(layout, cell)
     drawn = place_rows(draw, ROWS, PORTS)
     nwell(draw, drawn["placed"])
-    implant(draw, drawn["placed"])
     edge = raise_buses(draw, drawn, PORTS)
     mirror = drawn["placed"][1]["y"], drawn["placed"][2]["top"]
     print("mirror rows y %.2f to %.2f" % mirror)
