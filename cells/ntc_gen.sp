@@ -37,12 +37,4 @@ xq1d vbe vbe vss vss npn13G2 selft=0
 * dominant pole, 2.4 pf to vdd so supply ripple moves gate and source together
 xcc vdd go cap_cmim w=40u l=40u
 
-* wire load estimates
-xcgo go vss cparasitic c=5f
-xcgn gn vss cparasitic c=5f
-xcvr2 vr2 vss cparasitic c=10f
-xcvbe vbe vss cparasitic c=5f
-xcoa oa vss cparasitic c=5f
-xctail tail vss cparasitic c=5f
-
 .ends ntc_gen
