@@ -1,6 +1,7 @@
 # run in klayout -zz -r layout/ntc_gen.py -rd output=FILE.gds, with KLAYOUT_PATH set to
 # the kit's klayout folder so that the SG13_dev library is loaded
 import os
+import runpy
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -59,8 +60,12 @@ NPN_TIE_Y = -2.88
 NPN_RAIL_Y = 4.3
 
 # r2 folded into three rows, the serpentine entering at vr2 in the top row; inner rows
-# hold an odd count so that each row leaves on the side where the next one starts
-R2_ROWS = [61, 61, 60]
+# hold an odd count so that each row leaves on the side where the next one starts.
+# The unit count is the strings script's, so that schematic and drawing keep one count.
+STRINGS = runpy.run_path(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..",
+                                      "cells", "rhigh_strings.py"))
+R2_INNER = round(STRINGS["R2_UNITS"] / 3) | 1
+R2_ROWS = [R2_INNER, R2_INNER, STRINGS["R2_UNITS"] - 2 * R2_INNER]
 ROW_PITCH = 23.0
 PAD_TOP = (RES_LENGTH + 0.15, RES_LENGTH + 0.41)
 PAD_BOTTOM = (-0.41, -0.15)
