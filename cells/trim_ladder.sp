@@ -26,8 +26,4 @@ xmpth vref selb tap_high vdd sg13_lv_pmos w=0.5u l=0.5u
 xmntl vref selb tap_low vss sg13_lv_nmos w=0.5u l=0.5u
 xmptl vref sel tap_low vdd sg13_lv_pmos w=0.5u l=0.5u
 
-* wire load estimates
-xctop top vss cparasitic c=10f
-xcvref vref vss cparasitic c=10f
-
 .ends trim_ladder

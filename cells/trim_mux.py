@@ -14,8 +14,6 @@ INVERTER_N = "w=0.15u l=0.13u"
 FOOTER_N = "w=0.5u l=0.13u"
 SWITCH_N = "w=0.15u l=0.13u"
 SWITCH_P = "w=0.15u l=0.13u"
-POINT_WIRE = "5f"
-OUT_WIRE = "20f"
 
 
 def mux():
@@ -36,10 +34,6 @@ def mux():
                          f"sg13_lv_nmos {SWITCH_N}")
             lines.append(f"xmp{window}_{point} out{window} tapb{point} {node} vdd "
                          f"sg13_lv_pmos {SWITCH_P}")
-            lines.append(f"xcw{window}_{point} {node} vss cparasitic c={POINT_WIRE}")
-    lines.append("")
-    for window in (0, 1):
-        lines.append(f"xcout{window} out{window} vss cparasitic c={OUT_WIRE}")
     lines.append(".ends trim_mux")
     return "\n".join(lines)
 
