@@ -28,10 +28,14 @@ WIRING = {
               "ncas": "ncas", "ng": "ng", "gn": "gn", "dc2": "dc2", "sb1": "sb1"},
 }
 
-# floorplan: leaves left to right, each lifted so that the pmos mirror rows of ptat_gen,
-# ntc_gen and sum_out (MP1-MP6) share one band; y of each leaf's lowest mirror row
-ORDER = ["pwrdn", "startup", "ptat_gen", "ntc_gen", "sum_out", "trim_ladder"]
-MIRROR_Y = {"ptat_gen": 0.0, "ntc_gen": 0.0, "sum_out": 0.0}
+# floorplan: a row of leaves, each lifted so that the pmos mirror rows of ptat_gen, ntc_gen
+# and sum_out (MP1-MP6) share one band, with sum_out between the two that it copies; the
+# start-up and the power-down clamps stand on leaves lower than the ladder, left of their
+# hosts' ports. MIRROR_Y is the y of each leaf's lower mirror row in its own cell.
+ROW = ["ptat_gen", "sum_out", "ntc_gen", "trim_ladder"]
+ABOVE = {"startup": "ptat_gen", "pwrdn": "sum_out"}
+ORDER = ROW + list(ABOVE)
+MIRROR_Y = {"ptat_gen": 72.69, "ntc_gen": 44.64, "sum_out": 5.09}
 LEAF_GAP = 4.0
 
 # channel above the leaves: metal4 tracks, metal3 risers from the leaves' ports
@@ -51,7 +55,7 @@ LEF_LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": 
 
 
 def port_columns(layout, cell):
-    """Each labelled net of a leaf and the x span of its metal3 that reaches the leaf's top."""
+    """Each labelled net of a leaf and the x spans of its metal3 that reach the leaf's top."""
     top = cell.bbox().top
     l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, cell, []))
     layers = {}
@@ -72,10 +76,9 @@ def port_columns(layout, cell):
             continue
         shapes = l2n.shapes_of_net(net, layers["Metal3"], True)
         reaching = [box for box in (shape.bbox() for shape in shapes.each()) if box.top == top]
-        if len(reaching) != 1:
-            raise RuntimeError(f"{cell.name}: port {net.name} has {len(reaching)} metal3 ends "
-                               "at the top edge, not one")
-        columns[net.name.lower()] = (reaching[0].left * DBU, reaching[0].right * DBU)
+        if not reaching:
+            raise RuntimeError(f"{cell.name}: port {net.name} has no metal3 end at the top edge")
+        columns[net.name.lower()] = sorted((box.left * DBU, box.right * DBU) for box in reaching)
     return columns
 
 
@@ -103,31 +106,35 @@ def draw(layout, macro, folder):
     for name, spec in EXTRA.items():
         draw.layers[name] = layout.layer(*spec)
 
-    # leaves in one row, mirror rows in one band
+    # leaves in one row, mirror rows in one band, two small leaves on top
     band = max(MIRROR_Y[name] - leaves[name].dbbox().bottom for name in MIRROR_Y)
     x = 0.0
     origin, columns, boxes = {}, {}, {}
     for name in ORDER:
         box = leaves[name].dbbox()
-        lift = band - MIRROR_Y[name] if name in MIRROR_Y else -box.bottom
-        dx, dy = x - box.left, lift
+        if name in ABOVE:
+            host = boxes[ABOVE[name]]
+            dx, dy = host.left - box.left, host.top + LEAF_GAP - box.bottom
+        else:
+            lift = band - MIRROR_Y[name] if name in MIRROR_Y else -box.bottom
+            dx, dy = x - box.left, lift
+            x = box.right + dx + LEAF_GAP
         macro.insert(pya.CellInstArray(leaves[name].cell_index(),
                                        pya.Trans(round(dx / DBU), round(dy / DBU))))
         origin[name] = (dx, dy)
         boxes[name] = box.moved(dx, dy)
-        columns[name] = {port: (left + dx, right + dx)
-                         for port, (left, right) in port_columns(layout, leaves[name]).items()}
+        columns[name] = {port: [(left + dx, right + dx) for left, right in spans]
+                         for port, spans in port_columns(layout, leaves[name]).items()}
         missing = set(WIRING[name]) - set(columns[name])
         if missing:
             raise RuntimeError(f"{name}: no metal3 port end for {sorted(missing)}")
-        x = boxes[name].right + LEAF_GAP
 
     # tracks: the rails first, then every net that joins two leaves
     risers = {}
     for name in ORDER:
         for port, net in WIRING[name].items():
-            left, right = columns[name][port]
-            risers.setdefault(net, []).append(((left + right) / 2, boxes[name].top))
+            for left, right in columns[name][port]:
+                risers.setdefault(net, []).append(((left + right) / 2, boxes[name].top))
     joined = [net for net in risers if net not in RAILS and len(risers[net]) > 1]
     floor = max(box.top for box in boxes.values()) + CHANNEL_GAP
     tracks = {}
@@ -149,6 +156,10 @@ def draw(layout, macro, folder):
         for k, (rx, ry) in enumerate(ends):
             # a pin rises on to the macro's top edge from its first riser
             high = roof if net in PINS and k == 0 else tracks[net] + 0.3
+            riser = pya.DBox(rx - RISER_WIDTH / 2, ry + 0.01, rx + RISER_WIDTH / 2, high)
+            crossed = [name for name, box in boxes.items() if box.overlaps(riser)]
+            if crossed:
+                raise RuntimeError(f"the riser of {net} at x = {rx:.2f} crosses {crossed}")
             draw.box("Metal3", rx - RISER_WIDTH / 2, ry, rx + RISER_WIDTH / 2, high)
             if net in tracks:
                 draw.square("Via3", rx, tracks[net], VIA)
