@@ -14,9 +14,6 @@ cload vref 0 1p
 
 .include $ROOT/benches/live_state.sp
 
-* Sparse 1.3 in place of the project's KLU, because KLU breaks .noise
-.option sparse
-
 .control
 set wr_singlescale
 set wr_vecnames
