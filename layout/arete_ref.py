@@ -36,17 +36,19 @@ ROW = ["ptat_gen", "sum_out", "ntc_gen", "trim_ladder"]
 ABOVE = {"startup": "ptat_gen", "pwrdn": "sum_out"}
 ORDER = ROW + list(ABOVE)
 MIRROR_Y = {"ptat_gen": 72.69, "ntc_gen": 44.64, "sum_out": 5.09}
-LEAF_GAP = 4.0
+LEAF_GAP = 2.0
 
 # channel above the leaves: metal4 tracks, metal3 risers from the leaves' ports
-CHANNEL_GAP = 3.0
+CHANNEL_GAP = 2.0
 TRACK_PITCH = 1.2
 TRACK_WIDTH = 0.4
 RAIL_WIDTH = 2.0
 RAIL_PITCH = 3.0
 RISER_WIDTH = 0.6
+# a riser keeps this far from any leaf that it passes (metal3 space is 0.21 um)
+RISER_CLEAR = 1.0
 PIN_DEPTH = 2.0
-EDGE_GAP = 3.0
+EDGE_GAP = 1.0
 RAILS = ["vss", "vdd"]
 
 EXTRA = {"Metal5": (67, 0), "TopMetal1": (126, 0), "Metal3.text": (30, 25)}
@@ -106,28 +108,37 @@ def draw(layout, macro, folder):
     for name, spec in EXTRA.items():
         draw.layers[name] = layout.layer(*spec)
 
-    # leaves in one row, mirror rows in one band, two small leaves on top
-    band = max(MIRROR_Y[name] - leaves[name].dbbox().bottom for name in MIRROR_Y)
-    x = 0.0
-    origin, columns, boxes = {}, {}, {}
+    # leaves in one row, mirror rows in one band, two small leaves on top, each left of its
+    # host's port columns by a riser's clearance
+    own = {name: port_columns(layout, leaves[name]) for name in ORDER}
     for name in ORDER:
-        box = leaves[name].dbbox()
-        if name in ABOVE:
-            host = boxes[ABOVE[name]]
-            dx, dy = host.left - box.left, host.top + LEAF_GAP - box.bottom
-        else:
-            lift = band - MIRROR_Y[name] if name in MIRROR_Y else -box.bottom
-            dx, dy = x - box.left, lift
-            x = box.right + dx + LEAF_GAP
-        macro.insert(pya.CellInstArray(leaves[name].cell_index(),
-                                       pya.Trans(round(dx / DBU), round(dy / DBU))))
-        origin[name] = (dx, dy)
-        boxes[name] = box.moved(dx, dy)
-        columns[name] = {port: [(left + dx, right + dx) for left, right in spans]
-                         for port, spans in port_columns(layout, leaves[name]).items()}
-        missing = set(WIRING[name]) - set(columns[name])
+        missing = set(WIRING[name]) - set(own[name])
         if missing:
             raise RuntimeError(f"{name}: no metal3 port end for {sorted(missing)}")
+    band = max(MIRROR_Y[name] - leaves[name].dbbox().bottom for name in MIRROR_Y)
+    x = 0.0
+    origin = {}
+    for name in ROW:
+        box = leaves[name].dbbox()
+        lift = band - MIRROR_Y[name] if name in MIRROR_Y else -box.bottom
+        origin[name] = (x - box.left, lift)
+        x = box.right + origin[name][0] + LEAF_GAP
+    for name, host in ABOVE.items():
+        box, hx, hy = leaves[name].dbbox(), *origin[host]
+        first = min(left for spans in own[host].values() for left, _ in spans) + hx
+        origin[name] = (first - RISER_CLEAR - box.right,
+                        leaves[host].dbbox().top + hy + LEAF_GAP - box.bottom)
+    shift = -min(leaves[name].dbbox().left + dx for name, (dx, _) in origin.items())
+    origin = {name: (dx + max(shift, 0.0), dy) for name, (dx, dy) in origin.items()}
+
+    columns, boxes = {}, {}
+    for name in ORDER:
+        dx, dy = origin[name]
+        macro.insert(pya.CellInstArray(leaves[name].cell_index(),
+                                       pya.Trans(round(dx / DBU), round(dy / DBU))))
+        boxes[name] = leaves[name].dbbox().moved(dx, dy)
+        columns[name] = {port: [(left + dx, right + dx) for left, right in spans]
+                         for port, spans in own[name].items()}
 
     # tracks: the rails first, then every net that joins two leaves
     risers = {}
@@ -156,10 +167,12 @@ def draw(layout, macro, folder):
         for k, (rx, ry) in enumerate(ends):
             # a pin rises on to the macro's top edge from its first riser
             high = roof if net in PINS and k == 0 else tracks[net] + 0.3
-            riser = pya.DBox(rx - RISER_WIDTH / 2, ry + 0.01, rx + RISER_WIDTH / 2, high)
-            crossed = [name for name, box in boxes.items() if box.overlaps(riser)]
+            reach = pya.DBox(rx - RISER_WIDTH / 2 - RISER_CLEAR, ry + 0.01,
+                             rx + RISER_WIDTH / 2 + RISER_CLEAR, high)
+            crossed = [name for name, box in boxes.items() if box.overlaps(reach)]
             if crossed:
-                raise RuntimeError(f"the riser of {net} at x = {rx:.2f} crosses {crossed}")
+                raise RuntimeError(f"the riser of {net} at x = {rx:.2f} comes within "
+                                   f"{RISER_CLEAR} um of {crossed}")
             draw.box("Metal3", rx - RISER_WIDTH / 2, ry, rx + RISER_WIDTH / 2, high)
             if net in tracks:
                 draw.square("Via3", rx, tracks[net], VIA)
@@ -190,8 +203,8 @@ def write_lef(path, layout, macro, drawn):
         if index is None or pya.Region(macro.begin_shapes_rec(index)).is_empty():
             continue
         box = pya.Region(macro.begin_shapes_rec(index)).bbox().to_dtype(DBU)
-        # metal3 stops short of the pins, which stand alone at the top edge
-        top = min(box.top, height - PIN_DEPTH - 1.0) if name == "Metal3" else box.top
+        # metal3 reaches up to the pins' feet: the pins stand alone at the top edge
+        top = min(box.top, height - PIN_DEPTH) if name == "Metal3" else box.top
         lines += [f"    LAYER {name} ;",
                   f"      RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {top:.3f} ;"]
     lines += ["  END", "END arete_ref", "", "END LIBRARY", ""]
