@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import subprocess
@@ -7,9 +8,13 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "layout"))
 
-from kit_rules import LAYERS  # noqa: E402
+# loaded by its path, because layout/ also holds arete_ref.py, whose name would hide the
+# project's arete_ref package from the other tests
+_spec = importlib.util.spec_from_file_location("kit_rules", ROOT / "layout" / "kit_rules.py")
+kit_rules = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(kit_rules)
+LAYERS = kit_rules.LAYERS
 
 GENERATOR = ROOT / "tests" / "cases" / "make_rule_cases.py"
 RULES = ["LU.b", "M1.e", "M1.f", "M2.e", "M2.f", "M3.e", "M3.f",
