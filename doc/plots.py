@@ -214,7 +214,8 @@ def noise_density(runs, commit):
 def layout(runs, commit):
     image = plt.imread(runs / "arete_ref_layout.png")
     height, width = image.shape[:2]
-    figure = plt.figure(figsize=(SIZE[0], SIZE[0] * height / width), dpi=DPI)
+    # twice the width of the other plots, so that the leaves' names can be read
+    figure = plt.figure(figsize=(2 * SIZE[0], 2 * SIZE[0] * height / width), dpi=DPI)
     axes = figure.add_axes((0, 0.04, 1, 0.96))
     axes.imshow(image, interpolation="antialiased")
     axes.set_axis_off()

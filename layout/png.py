@@ -20,5 +20,21 @@ for (layer, datatype), color in layers.items():
     props.dither_pattern = 5 if layer == 31 else 2
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
-view.zoom_fit()
-view.save_image(output, 900, 700)
+
+# each instance of the top cell framed and named, when the top cell places leaves
+layout = view.cellview(0).layout()
+top = layout.top_cell()
+for inst in top.each_inst():
+    box = inst.dbbox()
+    note = pya.Annotation()
+    note.p1 = pya.DPoint(box.left, box.bottom)
+    note.p2 = pya.DPoint(box.right, box.top)
+    note.fmt = inst.cell.name
+    note.style = pya.Annotation.StyleLine
+    note.outline = pya.Annotation.OutlineBox
+    view.insert_annotation(note)
+
+# an image of the cell's own proportions, 1200 pixels wide
+box = top.dbbox()
+view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.04))
+view.save_image(output, 1200, round(1200 * box.height() / box.width() * 1.04 / 1.02))
