@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from rows import (DBU, RES_LENGTH, RES_PITCH, STACK_PAD, TRACK_WIDTH, VIA, Drawing,
-                  dummy, mos, nwell, place_rows, tie)
+                  draw_leaf, dummy, mos, nwell, place_rows, tie)
 import pya
 
 PORTS = ["vdd", "vss", "pg", "pcas", "ng", "go", "gn", "vbe", "vr2"]
@@ -262,17 +262,7 @@ def draw(layout, cell):
 
 
 def main():
-    output = globals().get("output")
-    if not output:
-        raise RuntimeError("usage: klayout -zz -r layout/ntc_gen.py -rd output=FILE.gds")
-    if pya.Library.library_by_name("SG13_dev", "sg13g2") is None:
-        raise RuntimeError("SG13_dev library not found: set KLAYOUT_PATH to the kit's klayout folder")
-    layout = pya.Layout()
-    layout.dbu = DBU
-    layout.technology_name = "sg13g2"
-    cell = layout.create_cell("ntc_gen")
-    draw(layout, cell)
-    layout.write(output)
+    draw_leaf("ntc_gen", globals().get("output"), draw)
 
 
 main()

@@ -5,9 +5,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from rows import (DBU, RES_LENGTH, RES_PITCH, STACK_PAD, VIA, Drawing, dummy, mos,
-                  nwell, place_rows, raise_buses, tie)
-import pya
+from rows import (RES_LENGTH, RES_PITCH, STACK_PAD, VIA, Drawing, draw_leaf, dummy,
+                  mos, nwell, place_rows, raise_buses, tie)
 
 PORTS = ["vdd", "vss", "pg", "pcas", "ncas", "ng", "dc2", "sb1"]
 
@@ -123,17 +122,7 @@ def draw(layout, cell):
 
 
 def main():
-    output = globals().get("output")
-    if not output:
-        raise RuntimeError("usage: klayout -zz -r layout/ptat_gen.py -rd output=FILE.gds")
-    if pya.Library.library_by_name("SG13_dev", "sg13g2") is None:
-        raise RuntimeError("SG13_dev library not found: set KLAYOUT_PATH to the kit's klayout folder")
-    layout = pya.Layout()
-    layout.dbu = DBU
-    layout.technology_name = "sg13g2"
-    cell = layout.create_cell("ptat_gen")
-    draw(layout, cell)
-    layout.write(output)
+    draw_leaf("ptat_gen", globals().get("output"), draw)
 
 
 main()

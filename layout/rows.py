@@ -285,3 +285,21 @@ def raise_buses(draw, drawn, ports):
         draw.box("Metal3", x - BUS_WIDTH / 2, low - 0.3, x + BUS_WIDTH / 2, top)
         edge[net] = x
     return edge
+
+
+def draw_leaf(name, output, draw):
+    """Draws a leaf into output.gds by draw(layout, cell), after the checks that every
+    leaf script makes; returns what draw returned."""
+    if not output:
+        raise RuntimeError(f"usage: klayout -zz -r layout/{name}.py -rd output=FILE.gds")
+    if pya.Library.library_by_name("SG13_dev", "sg13g2") is None:
+        raise RuntimeError("SG13_dev library not found: set KLAYOUT_PATH to the kit's klayout folder")
+    layout = pya.Layout()
+    layout.dbu = DBU
+    layout.technology_name = "sg13g2"
+    cell = layout.create_cell(name)
+    drawn = draw(layout, cell)
+    layout.write(output)
+    box = cell.dbbox()
+    print(f"bounding box {box.width():.2f} x {box.height():.2f} um")
+    return drawn

@@ -5,8 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from rows import DBU, Drawing, dummy, mos, nwell, place_rows, raise_buses, tie
-import pya
+from rows import Drawing, draw_leaf, dummy, mos, nwell, place_rows, raise_buses, tie
 
 PORTS = ["vdd", "vss", "pg", "pcas", "gn", "top"]
 
@@ -43,18 +42,7 @@ def draw(layout, cell):
 
 
 def main():
-    output = globals().get("output")
-    if not output:
-        raise RuntimeError("usage: klayout -zz -r layout/sum_out.py -rd output=FILE.gds")
-    if pya.Library.library_by_name("SG13_dev", "sg13g2") is None:
-        raise RuntimeError("SG13_dev library not found: set KLAYOUT_PATH to the kit's klayout folder")
-    layout = pya.Layout()
-    layout.dbu = DBU
-    layout.technology_name = "sg13g2"
-    cell = layout.create_cell("sum_out")
-    draw(layout, cell)
-    print("bounding box %.2f x %.2f um" % (cell.dbbox().width(), cell.dbbox().height()))
-    layout.write(output)
+    draw_leaf("sum_out", globals().get("output"), draw)
 
 
 main()

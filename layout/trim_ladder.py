@@ -6,8 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from rows import DBU, RES_LENGTH, VIA, Drawing
-import pya
+from rows import RES_LENGTH, VIA, Drawing, draw_leaf
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 POINTS = 32
@@ -364,19 +363,7 @@ def draw_cell(layout, cell):
 
 
 def main():
-    output = globals().get("output")
-    if not output:
-        raise RuntimeError("usage: klayout -zz -r layout/trim_ladder.py -rd output=FILE.gds")
-    if pya.Library.library_by_name("SG13_dev", "sg13g2") is None:
-        raise RuntimeError("SG13_dev library not found: set KLAYOUT_PATH to the kit's klayout folder")
-    layout = pya.Layout()
-    layout.dbu = DBU
-    layout.technology_name = "sg13g2"
-    cell = layout.create_cell("trim_ladder")
-    buses = draw_cell(layout, cell)
-    layout.write(output)
-    box = cell.dbbox()
-    print(f"bbox {box.left:.2f} {box.bottom:.2f} {box.right:.2f} {box.top:.2f}")
+    buses = draw_leaf("trim_ladder", globals().get("output"), draw_cell)
     for name, x in sorted(buses.items(), key=lambda item: item[1]):
         print(f"bus {name} {x:.2f}")
 
