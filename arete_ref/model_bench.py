@@ -169,6 +169,10 @@ def write_decks(folder, header, netlist, root):
         includes = [f".include {header}", f".include {netlist}"]
         if name == "whole":
             includes.append(f".include {root / 'cells' / 'arete_ref.sp'}")
+        elif name in ("resistors", "loop"):
+            # R2 and R3 as strings of the one unit, which the drawn ntc_gen and trim_ladder
+            # no longer carry as subcircuits once extracted
+            includes.append(f".include {root / 'cells' / 'rhigh_strings.sp'}")
         text = "\n".join([title] + includes + [rest])
         path = folder / f"{name}.sp"
         path.write_text(text)

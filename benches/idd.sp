@@ -2,7 +2,10 @@ arete-ref idd: enabled and settled, then powered down
 .param vdd=1.2 sel=0
 .include $ROOT/cells/arete_ref.sp
 
-vsup vdd 0 dc {vdd}
+* the supply ramps up from 0 V in 2 us, so that the run starts from the trivial point:
+* at ff_hot no operating point was found with the supply up and en low, where the
+* extracted Q1's self-heating network sees no current
+vsup vdd 0 pwl(0 0 2u {vdd})
 ven en_src 0 pulse(0 {vdd} 10u 1u 1u 300u 1)
 ren en_src en 10k
 esel sel_src 0 vdd 0 {sel}

@@ -62,6 +62,11 @@ def step_sources():
         lines.append(f"btap{point} tapsrc{point} 0 v = v(vdd) * (now{point} + (then{point} "
                      f"- now{point}) * min(max((time - tstep) / tedge, 0), 1))")
         lines.append(f"rtap{point} tapsrc{point} tap{point} 10k")
+    # behavioural sources set no breakpoints, and a transient that strode over the edge
+    # stalled on it once the extracted select lines coupled into the ladder: a source of
+    # straight segments puts one at each end of the edge
+    lines.append("vstepedge stepedge 0 pwl(0 0 {tstep} 0 {tstep + tedge} 1)")
+    lines.append("rstepedge stepedge 0 1meg")
     return "\n".join(lines)
 
 
