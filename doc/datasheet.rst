@@ -2,7 +2,7 @@ arete-ref voltage reference
 ===========================
 
 arete-ref is a nanopower voltage reference for IHP SG13G2 that gives 0.6 V or 0.7 V
-from a 1.08 V to 1.32 V supply, over 0 to 70 C. It is untrimmed, draws 0.65 uA at
+from a 1.08 V to 1.32 V supply, over 0 to 70 C. It can be trimmed, draws 0.65 uA at
 typical and settles within 1 % in tens of microseconds after enable, so a duty-cycled
 radio can power it down between packets. It is built from sg13_lv MOS, rhigh resistors,
 MIM capacitors and npn13G2 bipolars.
@@ -111,6 +111,10 @@ Pins
        whenever vref is used. tap16 alone is the reset code, at which both taps are
        untrimmed.
 
+Every pin is a 0.6 x 2 um rectangle of Metal3 on the top edge of the macro
+``arete_ref``, whose abstract (LEF, CLASS BLOCK) gives its size, its pins and one
+obstruction a layer over its drawn metal (see Layout).
+
 Every testbench drives en and sel from vdd-level sources through 10 kohm, with 1 us
 edges where en switches. The untrimmed benches hold the select lines at the reset code
 through 10 kohm.
@@ -119,19 +123,18 @@ Electrical characteristics
 --------------------------
 
 Every figure in the table below comes from the whole CI run (``.ci/run`` in a clean
-clone) on revision ce7605a, at the trim's reset code 16. In that run the PTAT core ``ptat_gen`` is the netlist
-extracted from its drawn layout, with drawn junction areas and wiring capacitance, and
-the other blocks are schematics with junction areas and estimated wire loads. signoff
-labels such a run "schematic". The corners are those of the specification (tt, 1.2 V,
-27 C; ss_cold, ss, 1.08 V, 0 C, passives wcs; ff_hot, ff, 1.32 V, 70 C, passives bcs).
-Rows with five corners add the two corners where transistors and passives are crossed
-(ss, 0 C, 1.08 V with res, cap and hbt bcs; ff, 70 C, 1.32 V with res, cap and hbt wcs).
-Typical is tt, and two figures in one cell are the 0.6 V and 0.7 V taps. The corner that
-gives the least or greatest value is in parentheses. vref is loaded by 1 pF in every
-bench.
+clone) on revision 91c13b9, at the trim's reset code 16. In that run every block is the
+netlist extracted from its drawn layout, with drawn junction areas and wiring
+capacitance and no wiring resistance. The corners are those of the specification (tt,
+1.2 V, 27 C; ss_cold, ss, 1.08 V, 0 C, passives wcs; ff_hot, ff, 1.32 V, 70 C, passives
+bcs). Rows with five corners add the two corners where transistors and passives are
+crossed (ss, 0 C, 1.08 V with res, cap and hbt bcs; ff, 70 C, 1.32 V with res, cap and
+hbt wcs). Typical is tt, and two figures in one cell are the 0.6 V and 0.7 V taps. The
+corner that gives the least or greatest value is in parentheses. vref is loaded by 1 pF
+in every bench.
 
-.. list-table:: Electrical characteristics, CI run on revision ce7605a, extracted PTAT
-   core with the other blocks as schematics
+.. list-table:: Electrical characteristics, CI run on revision 91c13b9, every block
+   extracted from its layout
    :header-rows: 1
    :widths: 27 8 15 10 15 6 10 9
 
@@ -146,7 +149,7 @@ bench.
    * - VREF after wake, error against 0.6 V
      - 5
      - -0.65 (ss_cold)
-     - -0.55
+     - -0.54
      - 0.76 (ff_hot)
      - %
      - -5 to 5
@@ -154,14 +157,14 @@ bench.
    * - VREF after wake, error against 0.7 V
      - 5
      - -0.51 (ss_cold)
-     - -0.41
+     - -0.40
      - 0.89 (ff_hot)
      - %
      - -5 to 5
      - wake
    * - VREF after wake at tt over 0 to 70 C and 1.08 to 1.32 V, both taps
      - tt
-     - -0.84
+     - -0.83
      -
      - -0.16
      - %
@@ -170,33 +173,33 @@ bench.
    * - VREF at mean - 3 sigma, 0.6 V tap, 100 mismatch samples, over 0 to 70 C and
        1.08 to 1.32 V
      - 5
-     - 0.5796 (ss_cold)
-     - 0.5821
-     - 0.5866 (ff_hot)
+     - 0.5780 (ss_cold)
+     - 0.5807
+     - 0.5850 (ff_hot)
      - V
      - at least 0.57
      - vref
    * - VREF at mean + 3 sigma, as above
      - 5
-     - 0.6111 (ss_cold)
-     - 0.6116
-     - 0.6165 (ff_hot)
+     - 0.6118 (ss_cold)
+     - 0.6122
+     - 0.6166 (ff_hot)
      - V
      - at most 0.63
      - vref
    * - Drift, box method over 0 to 70 C at the corner's supply
      - 5
-     - 11.3 / 11.4 (ss, passives bcs)
-     - 34.9 / 34.9
-     - 81.6 / 81.7 (ss_cold)
+     - 11.3 / 11.3 (ss, passives bcs)
+     - 35.3 / 35.4
+     - 81.7 / 81.8 (ss_cold)
      - ppm/C
      - 150
      - vref
    * - Line regulation, 1.08 to 1.32 V, 0.6 V tap
      - 3
      - 0.20 (ss_cold)
-     - 0.24
-     - 0.54 (ff_hot)
+     - 0.23
+     - 0.53 (ff_hot)
      - %
      - 1 (stretch)
      - vref
@@ -210,9 +213,9 @@ bench.
      - idd
    * - Power-down current, en low
      - 3
-     - 0.10 (ss_cold)
-     - 0.64
-     - 7.2 (ff_hot)
+     - 0.13 (ss_cold)
+     - 0.62
+     - 6.7 (ff_hot)
      - nA
      - 10 at tt (own)
      - idd
@@ -226,57 +229,57 @@ bench.
      - idd
    * - Wake from en to VREF within 1 %
      - 5
-     - 21.1 (ff_hot, 0.6 V)
-     - 30.8 / 33.7
-     - 53.3 (ss_cold, 0.7 V)
+     - 19.7 (ff_hot, 0.6 V)
+     - 20.3 / 25.5
+     - 44.5 (ss_cold, 0.7 V)
      - us
      - 200
      - wake
    * - Wake from en, worst of 30 mismatch samples, 0.6 V tap
      - 3
-     - 21.9 (ff_hot)
-     - 32.6
-     - 52.7 (ss_cold)
+     - 20.8 (ff_hot)
+     - 27.9
+     - 44.9 (ss_cold)
      - us
      - 200 (own)
      - wake
    * - Wake from vdd crossing 1.08 V on a 10 us ramp, en tied high
      - 3
-     - 19.7 (ff_hot, 0.6 V)
-     - 31.0 / 33.4
-     - 56.0 (ss_cold, 0.7 V)
+     - 17.3 (ff_hot, 0.6 V)
+     - 19.0 / 25.2
+     - 54.7 (ss_cold, 0.7 V)
      - us
      - 200
      - ramp
    * - Restart after a 2 us supply drop to 0 V, 0.6 V tap
      - 3
-     - 17.4 (ff_hot)
-     - 22.0
-     - 24.4 (ss_cold)
+     - 12.4 (tt)
+     - 12.4
+     - 51.8 (ss_cold)
      - us
      - 200 (own)
      - restart
    * - PSRR at 1 kHz, vdd to vref
      - 3
      - 36.5 (ff_hot, 0.7 V)
-     - 43.7 / 42.4
-     - 44.4 (ss_cold, 0.6 V)
+     - 42.1 / 40.8
+     - 42.1 (tt, 0.6 V)
      - dB
      - at least 30
      - psrr
    * - OTA loop phase margin
      - 5
-     - 67.0 (ff, passives wcs)
-     - 71.4
-     - 74.8 (ss, passives bcs)
+     - 63.0 (ff, passives wcs)
+     - 67.5
+     - 71.2 (ss, passives bcs)
      - deg
      - at least 45
      - loop
    * - Python model against the transistors, worst over 0-70 C
      - 5
-     - 0.035 (ss, passives bcs)
-     - 0.048 / 0.050
-     - 0.163 (ff, passives wcs)
+     - 0.034 (ss, passives bcs)
+     - 0.048 / 0.051
+     - 0.153 (ff, passives wcs)
      - %
      - at most 1
      - model
@@ -284,8 +287,8 @@ bench.
 The accuracy rows take the mean and 3 sigma of 100 samples of transistor, resistor and
 bipolar mismatch at each corner, and the least or greatest VREF of each sample over the
 temperature sweeps at 1.08 V, the corner's supply and 1.32 V and over the supply sweep.
-Against 0.6 V, the least and greatest of these (0.5796 V and 0.6165 V) are -3.4 % and
-+2.7 %. Wake, ramp and restart times run to the last exit of VREF from a 1 % band
+Against 0.6 V, the least and greatest of these (0.5780 V and 0.6166 V) are -3.7 % and
++2.8 %. Wake, ramp and restart times run to the last exit of VREF from a 1 % band
 around the live operating point of the same run. Limits marked own are the project's
 rows, and a stretch row gates nothing. Supply, power-down and start-up current at the
 other corners, and every block's shortest bench at thirteen crossing corners, are given
@@ -321,10 +324,6 @@ those of that run, not of the table above.
    Wake from the supply ramp at each corner and both taps (vdd from 0 V in 10 us from
    5 us, en tied to vdd).
 
-.. figure:: ptat_gen_layout.png
-
-   The drawn PTAT core, from ``make layout``.
-
 .. figure:: psrr.png
 
    PSRR against frequency at each corner and both taps. The row judges 1 kHz. Above
@@ -343,10 +342,11 @@ from a block simulation at the same corner (the PTAT core alone for V(R1) and I_
 Q1 for V_BE and its slope, the R2 and R3 strings, the NTC generator on the core for the
 OTA offset and MP4's copy, and each output mirror alone). Each tap's share of R3 is read
 from the ladder deck at the code in force. Its VREF agrees with the whole circuit within
-0.05 % at tt, 0.04 % at ss_cold and 0.08 % at ff_hot over 0-70 C at the reset code, and
-within 0.08 % at codes 0 and 31 (model bench, CI run on revision ce7605a). Its error
-terms, as shares of VREF at tt, are 4.2 % for the pair's excess over U_T ln 8, -0.45 %
-for the OTA's systematic offset of -4.8 mV, and under 0.03 % for each mirror ratio. Its
+0.05 % at tt, 0.04 % at ss_cold and 0.09 % at ff_hot over 0-70 C at the reset code, and
+within 0.09 % at codes 0 and 31 (model bench, CI run on revision 91c13b9, every block
+extracted). Its error terms, as shares of VREF at tt, are 4.2 % for the pair's excess
+over U_T ln 8, -0.44 % for the OTA's systematic offset of -4.7 mV, and under 0.04 % for
+each mirror ratio. Its
 optimum R2/R1 is 8.81 at tt, 9.13 at ss_cold and 8.16 at ff_hot, against the netlist's
 8.67. The rhigh units alone give VREF a sigma of
 0.17 % at tt, about a fifth of the sigma in the 100-sample rows.
@@ -496,7 +496,7 @@ target. Each of the five steps takes SETTLE + 2 cycles, so a search lasts 10010 
 step below it. A restore by ``load`` takes one clock edge, and VREF then moves to the new
 code with the settling below, or with the wake if the reference is powered down.
 
-.. list-table:: Trim figures, CI run on revision ce7605a
+.. list-table:: Trim figures, CI run on revision 91c13b9, every block extracted
    :header-rows: 1
    :widths: 40 12 12 12 8 10 6
 
@@ -508,16 +508,16 @@ code with the settling below, or with the wake if the reference is powered down.
      - Limit (own)
      - Bench
    * - Step from one code to the next, 0.6 V tap (least to greatest)
-     - 0.2474 to 0.2475
-     - 0.2475 to 0.2476
-     - 0.2471 to 0.2475
+     - 0.2473 to 0.2477
+     - 0.2474 to 0.2476
+     - 0.2473 to 0.2475
      - %
      - 0.24 to 0.25
      - trim_steps
    * - Step, 0.7 V tap
-     - 0.2117 to 0.2119
-     - 0.2118 to 0.2120
-     - 0.2116 to 0.2118
+     - 0.2117 to 0.2120
+     - 0.2118 to 0.2119
+     - 0.2117 to 0.2118
      - %
      - 0.205 to 0.22
      - trim_steps
@@ -536,44 +536,44 @@ code with the settling below, or with the wake if the reference is powered down.
      - -3.3 / +3.1
      - trim_steps
    * - Trimmed error over 0 to 70 C and 1.08 to 1.32 V, 0.6 V tap, mean - 3 sigma / mean + 3 sigma
-     - -0.80 / +0.43
-     - -0.82 / +0.57
-     - -0.67 / +0.68
+     - -0.72 / +0.37
+     - -0.85 / +0.57
+     - -0.63 / +0.67
      - %
      - -1 to 1
      - trim
    * - Trimmed error, 0.7 V tap
-     - -0.77 / +0.36
-     - -0.79 / +0.58
-     - -0.63 / +0.72
+     - -0.73 / +0.34
+     - -0.82 / +0.56
+     - -0.59 / +0.63
      - %
      - -1 to 1
      - trim
    * - Code found, 0.6 V tap, least to greatest of 30 samples (mean -/+ 3 sigma)
-     - 11 to 22 (8.4 to 25.5)
-     - 13 to 23 (9.7 to 26.8)
-     - 8 to 18 (6.0 to 21.6)
+     - 11 to 23 (8.5 to 26.1)
+     - 12 to 24 (9.4 to 27.6)
+     - 8 to 19 (5.9 to 22.5)
      - 
      - 1 to 30
      - trim
    * - Code found, 0.7 V tap
-     - 10 to 22 (6.7 to 26.2)
-     - 11 to 23 (8.2 to 27.8)
-     - 7 to 18 (3.8 to 22.0)
+     - 9 to 24 (6.4 to 27.8)
+     - 11 to 26 (7.6 to 29.3)
+     - 6 to 19 (3.5 to 23.1)
      - 
      - 1 to 30
      - trim
    * - VREF through the mux against its trim point, 27 C, 0.6 / 0.7 V tap
-     - -0.0002 / -0.0014
+     - 0.0000 / -0.0016
      - 0.0000 / -0.0004
-     - 0.0005 / -0.0061
+     - 0.0003 / -0.0060
      - %
      - -0.05 to 0.05
      - trim
    * - Settling of a 16-code step (8 to 24), 0.7 V tap, to 0.05 %
-     - 26.6
-     - 35.8
-     - 17.8
+     - 26.1
+     - 34.8
+     - 17.7
      - us
      - 40 at ss_cold
      - trim_settle
@@ -592,7 +592,7 @@ each of 30 mismatch samples against the target 0.6 V or 0.7 V. The trim bench re
 model of the search, then sets that code through the mux and sweeps 0 to 70 C at 1.08 V
 and 1.32 V. Trimmed errors are the mean -/+ 3 sigma over those samples of the least and
 greatest VREF of each sample against its target. Both crossed corners hold the
-trimmed, code and step rows as well (ss, 0 C, 1.08 V with passives bcs: -0.50 / +0.38 % and -0.42 / +0.36 %; ff, 70 C, 1.32 V with passives wcs: -0.83 / +0.82 % and -0.78 / +0.81 %). The controller's comparison and target
+trimmed, code and step rows as well (ss, 0 C, 1.08 V with passives bcs: -0.49 / +0.46 % and -0.42 / +0.40 %; ff, 70 C, 1.32 V with passives wcs: -0.78 / +0.83 % and -0.72 / +0.76 %, CI run on 91c13b9). The controller's comparison and target
 belong to the bench and not to the reference.
 
 .. list-table:: VREF at each code, tt, 27 C, 1.2 V, without mismatch (trim_steps bench,
@@ -775,7 +775,7 @@ In one mixed-signal transient at tt (bench ``mixed``), ``trim_ctrl`` runs in Ica
 through ngspice's d_cosim and drives the mux of the whole reference: a wake from
 power-down at the reset code, a search against the bench's comparison, the code stored
 when done rises, power-down, a reset of the logic, a restore by load and a second
-wake. The search took 200.3 us and ended on code 18, the dc search's code, and the restore by load gave code 18 again. VREF at the end lay 0.054 % below 0.6 V and within 0.0001 % of the dc table's VREF at code 18 (CI run on ce7605a).
+wake. The search took 200.3 us and ended on code 18, the dc search's code, and the restore by load gave code 18 again. VREF at the end lay 0.048 % below 0.6 V and within 0.0002 % of the dc table's VREF at code 18 (CI run on 91c13b9, every block extracted).
 
 Enable and start-up
 -------------------
@@ -882,14 +882,39 @@ the OTA holds V_BE at V(R2), and MP4's copy error reaches VREF only through U_T 
 where k4 is MP4's current against MP3's. The model gives that term as
 ``term_v_be_mirror_pct``, under 0.12 % at every corner.
 
+Layout
+------
+
+Every block is drawn by its own script from the kit's device cells, and every figure of
+this datasheet simulates the six blocks as extracted from their drawings, with their
+drawn junction areas and wiring capacitance (no wiring resistance). The macro
+``arete_ref`` places the blocks in one row with the PMOS mirror rows of the PTAT core,
+the NTC generator and the output mirrors in one band, the start-up and power-down on top,
+and a channel of Metal4 tracks and rails above them. Its pins stand on the top edge.
+
+.. figure:: arete_ref_layout.png
+
+   The macro as drawn by ``make layout``, each block framed with its size in um.
+
+The macro measures 517.65 x 169.61 um, 0.0878 mm2, over the budget of 0.06 mm2 for the
+whole reference (CI run on revision 91c13b9). The blocks alone cover 0.0516 mm2, of which
+the trim ladder and its mux take 0.0222 mm2; a smaller macro needs smaller resistor
+arrays, not another floorplan. The macro is DRC clean in the kit's deck, its LVS
+matches the schematic of the whole, and its own wake and function at the 0.6 V tap at
+the three corners are within their limits on the extracted macro (same run).
+
 What is not verified
 --------------------
 
-- Only the PTAT core (ptat_gen) is drawn. ntc_gen, sum_out, startup and pwrdn are
-  schematics with estimated wire loads of 5 to 10 fF a node. There is no layout of the
-  whole cell, so the wiring between blocks, coupling into vref and the area are
-  unknown.
-- The extraction of the drawn core gives wiring capacitance and no wiring resistance.
+- Every row simulates the six blocks as extracted each on its own. The wiring between
+  them in the macro (the Metal4 channel and the Metal3 risers) is simulated in one
+  configuration only, for the wake and function at the 0.6 V tap at the three corners.
+- The extraction gives wiring capacitance and no wiring resistance.
+- The extraction writes Q1's four npn13G2 without the schematic's selft=0, so every
+  extracted run simulates Q1 with the kit's self-heating network. The schematics' run
+  of the vref bench at tt gives VREF within 0.03 mV and drift within 0.5 ppm/C of the
+  extracted one (listed as pending, as a tool item).
+- The macro covers 0.0878 mm2, over the 0.06 mm2 budget (listed as pending).
 - No silicon has been built or measured.
 - Nine of the thirteen corners of the crossing corners document are not run by CI.
   They were run once, outside CI, on revision fbc1d55 with the extracted core, without
@@ -911,8 +936,6 @@ What is not verified
   partial drops and en edges slower than 1 us were not.
 - A change of sel while the reference runs was not simulated, nor a change of sel after
   a search on the other tap.
-- The trim ladder and mux are schematics with estimated wire loads of 5 fF a trim point
-  and 20 fF a window output. Their layout and the whole cell's area are not known.
 - The trim search on the transistors takes VREF at every code from one operating point
   of the ladder at 27 C and the corner's supply, and sets only the code found through
   the mux. The logic acts on the transistors in one mixed-signal transient at tt only.
@@ -930,7 +953,7 @@ What is not verified
   at tt, inside its 200 us limit (cells of revision 3be00c1 with the extracted core,
   in a copy of the project outside CI).
 - There are no ESD structures and no pads, and antenna rules have not been checked.
-  The kit's DRC deck and the project's own LU.b and wide-metal spacing checks were run
-  on the drawn core only.
+  The kit's DRC deck and the project's own LU.b and wide-metal spacing checks run on
+  every block and on the macro; density rules do not.
 - The source impedance above comes from hand runs outside CI, and its share of the
   tap switch from a small-signal difference.

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 below holds each finding, how the design answers it and the test or run that covers it.
 Status is that of the last whole run of ``signoff run signoff/arete_ref.toml`` (the
 figures in the README) unless another run is named. Runs from revision 53e3d8e on
-simulate the PTAT core as extracted from its layout, earlier ones its schematic.
+simulate the PTAT core as extracted from its layout, and runs from revision 47a39b5 on
+every block, earlier ones the other blocks' schematics.
 
 Findings on the plan
 --------------------
@@ -186,14 +187,16 @@ transistors corners are rows of CI in ``signoff/arete_ref_crossed.toml``.
      - Every such device is a series stack of repeated instances of 10 um or less: the
        16 um mirrors as two 8 um devices, MPB1 and MPE as six 10 um devices, MPU as two
        8 um devices. MNB3 and MPB2 are gone with the old ncas replica.
-     - Every row again: status in the README. LVS of the drawn core is not built yet
-       (ptat_gen_layout in the pending list).
+     - Every row again: status in the README. LVS of each drawn leaf, and of the macro,
+       matches the stacks (the leaves' and the macro's configurations in the CI run).
    * - CR-5
      - low
      - The planted fault without the NTC sense is caught by no row.
      - Kept as a listed miss. A second circuit fault, Cc returned to vss instead of vdd
        (cc_to_vss), gives 21, 15 and 28 dB of PSRR at tt, ss_cold and ff_hot (psrr bench
-       on a patched copy), under the 30 dB of the psrr row at every corner.
+       on a patched copy of the schematic), under the 30 dB of the psrr row at every
+       corner. Since ntc_gen is simulated as drawn, the fault patches its layout script
+       (Cc's top plate on vss).
      - faults check of the CI run: status in the README. fault_no_ntc_sense stays in the
        pending list.
 
@@ -376,8 +379,11 @@ quarter-unit trim points at each tap, a one-hot mux of transmission gates in its
      - Quarter steps made of four parallel units need 124 units a window, so R3 has
        about 358 units, with 1 pF more of its own capacitance and about 0.01 mm2 more
        area.
-     - Budgets restated. R3 has 358 units. Its area is judged with the drawn macro.
-     - trim_settle for the capacitance; the area is open until the ladder is drawn.
+     - Budgets restated. R3 has 358 units. Its area is judged with the drawn macro. The
+       drawn ladder with its mux covers 22,179 um2, the macro 87,799 um2, over the 0.06
+       mm2 budget; no floorplan of the drawn leaves meets it (README, Layout).
+     - trim_settle for the capacitance; macro_area of the macro's configuration, missed
+       and listed in the pending list with its three floorplans.
    * - TR-4
      - medium
      - Steps of at most 0.25 % and a range of -4 % to +3.75 % cannot both hold with whole

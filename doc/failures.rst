@@ -540,3 +540,145 @@ A mixed-signal run that lost its logic in another folder
 :Fix: The bench copies the compiled logic beside its deck and names it without a
    folder. From a clone under ``/tmp/CiCheckBThp`` the mixed bench then ends on the dc
    search's code 18.
+
+Circuit faults that no longer reached the simulation
+----------------------------------------------------
+
+:Case: Once ntc_gen, startup and the trim ladder were simulated as extracted, the planted
+   faults no_en_gating, cc_to_vss and trim_points_swapped, which patched the schematics
+   ``cells/startup.sp``, ``cells/ntc_gen.sp`` and ``cells/trim_mux.sp``, changed nothing
+   that any row simulates: every bench ran the drawn block, and the trim step rows still
+   passed with the swapped points (trim_steps at tt, 0.6 V tap, on the unpatched
+   layout).
+:Cause: A patched schematic reaches only LVS once a block's layout key stands in the
+   benches' configuration.
+:Fix: Each fault patches the layout script of its block and is rebuilt by ``make
+   layout``: MPJ2's gate on vss in the start-up, Cc's top plate on vss in ntc_gen, and
+   the labels of the select lines of points 20 and 21 exchanged in the ladder. The
+   swapped select lines give a least step of -0.248 % at the 0.6 V tap (trim_steps at
+   tt in a patched copy), under the row's 0.24 %.
+
+Sparse 1.3 on the extracted ladder
+----------------------------------
+
+:Case: With the drawn trim ladder and mux, the idd bench at tt took 834 s (13.9 min) and
+   one operating point of the wake bench at tt, 0 C, 1.08 V took 3.5 min, against
+   seconds before; a whole CI run would have taken hours.
+:Cause: The extracted ladder and mux bring 3,487 capacitors, 2,876 of them between two
+   signal nodes (bars of neighbouring units, the point lines over the array). With
+   those capacitors tied to vss in a scratch copy of the netlist the same operating point
+   took 22 s, and with Sparse's absolute pivot threshold lowered from its 1e-13 to 1e-20
+   it took 4.5 s with the same VREF (0.596974 V), so the time went into the search for
+   pivots above the default threshold. A relative threshold of 1e-6 or 1e-12 alone did
+   not help (3.7 min).
+:Fix: Every configuration that simulates the ladder sets ``pivtol=1e-20``. idd at tt
+   then takes 12 s with the same figures (idd_off 0.625 nA against 0.623 nA), and the 32
+   operating points of trim_steps at tt 103 s.
+
+KLU and the self-heating of the extracted npn13G2
+-------------------------------------------------
+
+:Case: KLU, tried first for the same slowness (idd at tt in 64 s, same figures), found
+   no live point at tt, 0 C, 1.08 V on either tap (wake bench: VREF 0.083 V and 0.007 V)
+   and lost the operating point of code 7 in trim_steps at tt. A node shunt of 1e15 ohm
+   and a pivot threshold of 0.1 mended the first and not the second, and which option set
+   failed at code 7 changed from one set to the next.
+:Cause: The extraction writes Q1 as ``npn13g2 nx=1`` without the schematic's selft=0, so
+   the kit's self-heating network is back in every extracted run, and its NaN in the
+   first Newton steps (see Operating point lost in mismatch samples) sent KLU to a
+   singular matrix and a failed gmin and source stepping. With selft=0 put back by hand
+   in a scratch netlist, code 7 converged under KLU.
+:Fix: KLU was dropped for Sparse 1.3 with the lower pivot threshold above, which
+   converged on every case that KLU lost. The dropped switch stands in the pending list
+   as a tool item.
+
+Metal3 riser beside the start-up
+--------------------------------
+
+:Case: The first DRC of the macro found one M3.b violation (Metal3 space under 0.21 um)
+   at (51.86, 121.73) um: ptat_gen's vdd riser passed 0.08 um from a Metal3 bus at the
+   start-up's right edge (signoff run of the macro configuration).
+:Cause: The start-up stood on ptat_gen from its left edge, and the macro script refused
+   only a riser that overlapped a leaf, not one that passed beside it.
+:Fix: A leaf that stands on another ends 1 um left of its host's first port column, and
+   the script refuses any riser within 1 um of a leaf that it passes. DRC then found
+   nothing.
+
+Macro metal outside the abstract
+--------------------------------
+
+:Case: The LEF check of the macro found 37 pieces of Metal3, one under each pin, under
+   no PIN or OBS.
+:Cause: The Metal3 obstruction stopped 1 um short of the pins' feet, so the 1 um of each
+   riser between them was in neither.
+:Fix: The obstruction reaches the pins' feet. The LEF check then passed with 37 pins.
+
+An inner bus on a leaf's top edge
+---------------------------------
+
+:Case: In the first drawings of the start-up and the power-down, inner Metal3 buses ended
+   on the leaf's top edge beside the raised port buses, where the macro script takes
+   every Metal3 end as a port column.
+:Cause: The port buses were raised to the top of the cell as it stood, and an inner bus
+   already reached that height.
+:Fix: The port buses are raised 0.6 um above everything else in the leaf, so that they
+   alone set its top edge.
+
+A ladder point without a bar under its mux column
+-------------------------------------------------
+
+:Case: The first drawing of the ladder stopped in its script with no bar of the last trim
+   point under the last mux column.
+:Cause: The via from a point's bar up to its Metal2 line looks for the bar within 0.8 um
+   of the column, and the last column's line falls in the gap beside its bar.
+:Fix: The bar's Metal1 is extended to the line where the line lies beside it.
+
+Window outputs coupled to each other
+------------------------------------
+
+:Case: The window outputs tap_low and tap_high, in the first drawing of the ladder, were
+   coupled by 25.9 fF to each other (extracted netlist of the ladder's configuration), so
+   a step on one window moved the other.
+:Cause: The two Metal2 outputs run the whole width of the mux band, some 130 um, and
+   lay closer together than now.
+:Fix: The outputs are 0.2 um wide on two tracks 1.8 um apart above the mux's PMOS row.
+   The extraction now gives 8.1 fF between them, and 27.6 / 33.2 fF on each in all.
+
+A code step that the transient strode over
+------------------------------------------
+
+:Case: trim_settle at ss_cold stopped at 19.86 us with "timestep too small" on Q1, in
+   the CI run on revision c2cc750, with the drawn ladder; it had run on the schematic
+   ladder. With selft=0 put back on Q1 in a scratch netlist it stopped at the same time.
+:Cause: The select lines step from code 8 to 24 at 20 us through behavioural sources,
+   which set no breakpoint, so a step of up to 0.2 us met the 1 ns edge inside it; with
+   the select lines now coupled into the drawn ladder, the step could not be cut short
+   enough.
+:Fix: The generated step sources carry a source of straight segments with a corner at
+   each end of the edge, so the transient lands on both. trim_settle at ss_cold then
+   gives 34.8 us (signoff sim, 40 us limit).
+
+No power-down point at ff_hot with the extracted Q1
+---------------------------------------------------
+
+:Case: The idd bench at ff_hot gave no value: its transient's operating point, with the
+   supply up and en low, ended in NaN on Q1, and gmin and source stepping failed (CI run
+   on revision c2cc750, where only the stretch row idd_off_corners runs at ff_hot).
+:Cause: The extracted Q1 runs with the kit's self-heating network (its switch dropped by
+   the extraction), which stalls at zero current, as it is in power-down. With selft=0
+   put back in a scratch netlist the same deck converged.
+:Fix: The idd bench ramps the supply from 0 V in 2 us before en rises at 10 us, so that
+   the run starts from the trivial point. At ff_hot it gives 1.006 uA on and 6.72 nA in
+   power-down (signoff sim), against 1.007 uA and 6.95 nA with selft=0 in the scratch
+   netlist.
+
+The model's resistor strings gone with the drawn blocks
+-------------------------------------------------------
+
+:Case: The model bench failed at every corner in the CI run on revision c2cc750: ngspice
+   found no subcircuit r2_string for its resistor deck.
+:Cause: The deck took R2 and R3 as the subcircuits that the schematics of ntc_gen and
+   trim_ladder brought with them, and the extracted netlists are flat.
+:Fix: The resistor and loop decks include the strings file, whose strings of the one
+   unit R2 and R3 are drawn from. The model then agrees with the transistors within
+   0.048 / 0.051 % at tt (signoff sim).

@@ -30,41 +30,42 @@ inversion while its drain, which is also its gate, stays above 2 U_T at ff and 7
 
 ## Results
 
-The PTAT core in every figure below is the netlist extracted from its drawn layout
-(devices with their drawn junction areas and the wiring capacitance from Magic). The
-other blocks are schematics with junction areas and estimated wire loads. signoff labels
-such a mixed run "schematic". All figures come from the whole CI run, `.ci/run` in a
-clean clone with an empty HOME and `/usr/bin` first on PATH, on revision ce7605a, which
-ended SIGNOFF PASS on all four configurations: `signoff/arete_ref.toml` (36 of 36 items,
+Every block in every figure below is the netlist extracted from its drawn layout
+(devices with their drawn junction areas and the wiring capacitance from Magic, no
+wiring resistance); signoff labels such runs "configured". All figures come from the
+whole CI run, `.ci/run` in a clean clone with an empty HOME and `/usr/bin` first on
+PATH, on revision 91c13b9, which ended with SIGNOFF PASS on nine configurations and SIGNOFF OPEN on the macro's,
+whose only open item is its area (see Layout): `signoff/arete_ref.toml` (36 of 36 items,
 the four planted circuit faults caught), `signoff/arete_ref_crossed.toml` (17 of 17),
-`signoff/ptat_gen.toml` (DRC, LVS, the core's own row and the planted layout fault) and
-`signoff/trim_ctrl.toml` (8 of 8, the planted logic fault caught). That run took 33.2
-minutes of wall time on 8 cores, over the 30 minutes that CI is planned for, because the
-trim adds its 30-sample search at five corners and the larger R3 slows every simulation. Every row of the specification is judged at the reset code 16, where
-both taps sit as they did untrimmed. Two figures per cell are the 0.6 V and 0.7 V taps.
-The last two columns are the corners where transistors and passives are crossed: ss,
-0 C, 1.08 V with res, cap and hbt bcs, and ff, 70 C, 1.32 V with res, cap and hbt wcs.
+the six leaves' configurations (DRC, LVS, their own rows and planted layout faults),
+`signoff/arete_ref_macro.toml` and `signoff/trim_ctrl.toml` (8 of 8, the planted logic
+fault caught). That run took 53.7 minutes of wall time on 8 cores, over the 30 minutes
+that CI is planned for (see Sign-off). Every row of
+the specification is judged at the reset code 16, where both taps sit as they did
+untrimmed. Two figures per cell are the 0.6 V and 0.7 V taps. The last two columns are
+the corners where transistors and passives are crossed: ss, 0 C, 1.08 V with res, cap
+and hbt bcs, and ff, 70 C, 1.32 V with res, cap and hbt wcs.
 
 | figure | tt | ss_cold | ff_hot | ss, passives bcs | ff, passives wcs | limit | bench |
 |---|---|---|---|---|---|---|---|
-| VREF error after wake (%) | -0.55 / -0.41 | -0.65 / -0.51 | 0.76 / 0.89 | -0.09 / 0.05 | 0.30 / 0.43 | -5 to 5 | wake |
-| VREF error at tt over 0-70 C and 1.08-1.32 V (%) | -0.84 to -0.16 | | | | | -5 to 5 | wake |
-| least VREF at mean - 3 sigma, 0.6 V tap, 100 samples (V) | 0.5821 | 0.5796 | 0.5866 | 0.5860 | 0.5826 | at least 0.57 | vref |
-| greatest VREF at mean + 3 sigma, 0.6 V tap, 100 samples (V) | 0.6116 | 0.6111 | 0.6165 | 0.6136 | 0.6143 | at most 0.63 | vref |
-| drift, box 0-70 C (ppm/C) | 34.9 / 34.9 | 81.6 / 81.7 | 74.9 / 74.5 | 11.3 / 11.4 | 80.6 / 80.0 | 150 | vref |
-| wake from en (us) | 30.8 / 33.7 | 51.0 / 53.3 | 21.1 / 22.8 | 37.2 / 37.8 | 34.6 / 37.4 | 200 | wake |
-| wake from en, worst of 30 mismatch samples, 0.6 V tap (us) | 32.6 | 52.7 | 21.9 | | | 200 (own) | wake |
-| wake from the supply ramp (us) | 31.0 / 33.4 | 54.1 / 56.0 | 19.7 / 21.2 | | | 200 | ramp |
-| restart after a 2 us supply drop, 0.6 V tap (us) | 22.0 | 24.4 | 17.4 | | | 200 (own) | restart |
-| PSRR at 1 kHz (dB) | 43.7 / 42.4 | 44.4 / 43.1 | 37.7 / 36.5 | | | 30 | psrr |
-| OTA loop phase margin (deg) | 71.4 | 74.1 | 68.9 | 74.8 | 67.0 | 45 | loop |
+| VREF error after wake (%) | -0.54 / -0.40 | -0.65 / -0.51 | 0.76 / 0.89 | -0.09 / 0.05 | 0.30 / 0.42 | -5 to 5 | wake |
+| VREF error at tt over 0-70 C and 1.08-1.32 V (%) | -0.83 to -0.16 | | | | | -5 to 5 | wake |
+| least VREF at mean - 3 sigma, 0.6 V tap, 100 samples (V) | 0.5807 | 0.5780 | 0.5850 | 0.5846 | 0.5808 | at least 0.57 | vref |
+| greatest VREF at mean + 3 sigma, 0.6 V tap, 100 samples (V) | 0.6122 | 0.6118 | 0.6166 | 0.6140 | 0.6144 | at most 0.63 | vref |
+| drift, box 0-70 C (ppm/C) | 35.3 / 35.4 | 81.7 / 81.8 | 74.6 / 74.2 | 11.3 / 11.3 | 79.9 / 79.4 | 150 | vref |
+| wake from en (us) | 20.3 / 25.5 | 40.0 / 44.5 | 19.7 / 21.5 | 32.6 / 33.6 | 31.3 / 34.1 | 200 | wake |
+| wake from en, worst of 30 mismatch samples, 0.6 V tap (us) | 27.9 | 44.9 | 20.8 | | | 200 (own) | wake |
+| wake from the supply ramp (us) | 19.0 / 25.2 | 52.9 / 54.7 | 17.3 / 18.9 | | | 200 | ramp |
+| restart after a 2 us supply drop, 0.6 V tap (us) | 12.4 | 51.8 | 15.4 | | | 200 (own) | restart |
+| PSRR at 1 kHz (dB) | 42.1 / 40.8 | 40.7 / 39.5 | 37.7 / 36.5 | | | 30 | psrr |
+| OTA loop phase margin (deg) | 67.5 | 70.4 | 65.0 | 71.2 | 63.0 | 45 | loop |
 | supply current (uA) | 0.65 | | | | | 1.8 at tt | idd |
-| power-down current (nA) | 0.64 | 0.10 | 7.2 | | | 10 at tt (own) | idd |
+| power-down current (nA) | 0.62 | 0.13 | 6.7 | | | 10 at tt (own) | idd |
 | start-up current when live (nA) | 1.18 | | | | | 5 at tt (own) | idd |
-| line regulation 1.08-1.32 V, 0.6 V tap (%) | 0.24 | 0.20 | 0.54 | | | 1 (stretch) | vref |
-| model against transistors, worst over 0-70 C (%) | 0.048 / 0.050 | 0.036 / 0.037 | 0.075 / 0.078 | 0.035 / 0.036 | 0.163 / 0.150 | 1 | model |
+| line regulation 1.08-1.32 V, 0.6 V tap (%) | 0.23 | 0.20 | 0.53 | | | 1 (stretch) | vref |
+| model against transistors, worst over 0-70 C (%) | 0.048 / 0.051 | 0.035 / 0.036 | 0.075 / 0.085 | 0.034 / 0.035 | 0.153 / 0.141 | 1 | model |
 | V(R1) of the extracted core alone (mV) | 59.0 | 53.3 | 69.5 | | | 45 to 80 (own) | core |
-| LU.b, farthest N+ from a substrate tie (um) | 19.31 | | | | | 20 (own check) | make rules |
+| LU.b, farthest N+ from a substrate tie, worst cell (um) | 19.31 | | | | | 20 (own check) | make rules |
 
 The trim rows are the project's own. Trimmed errors are the least and greatest VREF over
 0-70 C and 1.08-1.32 V at the code that the search found at 27 C, against 0.6 or 0.7 V,
@@ -72,15 +73,15 @@ as mean - 3 sigma and mean + 3 sigma of 30 samples.
 
 | trim figure | tt | ss_cold | ff_hot | ss, passives bcs | ff, passives wcs | limit (own) | bench |
 |---|---|---|---|---|---|---|---|
-| trimmed error, 0.6 V tap (%) | -0.80 / +0.43 | -0.82 / +0.57 | -0.67 / +0.68 | -0.50 / +0.38 | -0.83 / +0.82 | -1 to 1 | trim |
-| trimmed error, 0.7 V tap (%) | -0.77 / +0.36 | -0.79 / +0.58 | -0.63 / +0.72 | -0.42 / +0.36 | -0.78 / +0.81 | -1 to 1 | trim |
-| codes found, 0.6 / 0.7 V tap, 30 samples | 11-22 / 10-22 | 13-23 / 11-23 | 8-18 / 7-18 | 10-20 / 8-19 | 10-21 / 8-20 | 1 to 30, also at 3 sigma | trim |
-| step, 0.6 / 0.7 V tap (%) | 0.2474 / 0.2117 least | 0.2475 / 0.2118 | 0.2471 / 0.2116 | 0.2474 / 0.2118 | 0.2471 / 0.2115 | 0.24 to 0.25 / 0.205 to 0.22 | trim_steps |
-| settling of a 16-code step, 0.7 V tap, to 0.05 % (us) | 26.6 | 35.8 | 17.8 | | | 40 at ss_cold | trim_settle |
+| trimmed error, 0.6 V tap (%) | -0.72 / +0.37 | -0.85 / +0.57 | -0.63 / +0.67 | -0.49 / +0.46 | -0.78 / +0.83 | -1 to 1 | trim |
+| trimmed error, 0.7 V tap (%) | -0.73 / +0.34 | -0.82 / +0.56 | -0.59 / +0.63 | -0.42 / +0.40 | -0.72 / +0.76 | -1 to 1 | trim |
+| codes found, 0.6 / 0.7 V tap, 30 samples | 11-23 / 9-24 | 12-24 / 11-26 | 8-19 / 6-19 | 9-21 / 8-21 | 9-22 / 8-23 | 1 to 30, also at 3 sigma | trim |
+| step, 0.6 / 0.7 V tap (%) | 0.2473 / 0.2117 least | 0.2474 / 0.2118 | 0.2473 / 0.2117 | 0.2474 / 0.2117 | 0.2471 / 0.2115 | 0.24 to 0.25 / 0.205 to 0.22 | trim_steps |
+| settling of a 16-code step, 0.7 V tap, to 0.05 % (us) | 26.1 | 34.8 | 17.7 | | | 40 at ss_cold | trim_settle |
 | off-switch leakage into a window's output (nA) | | | 0.0083 | | | 0.1 at ff_hot | mux_leak |
 | trim_ctrl in d_cosim against the dc search, final code difference | 0 | | | | | 0 | mixed |
 
-| trim logic figure (CI run on ce7605a) | value | limit (own) |
+| trim logic figure (CI run on 91c13b9) | value | limit (own) |
 |---|---|---|
 | testbench mismatches against the model, 14 tables, 3 999 919 cycle checks | 0 | 0 |
 | reset test failures, 108 checks | 0 | 0 |
@@ -107,7 +108,8 @@ takes two branches of 94 nA and its pcas bias 42 nA, the NTC generator two branc
 
 The plots are drawn by `doc/plots.py` from the runs of `make plots` at tt, ss_cold and
 ff_hot, with the extracted PTAT core, and each names its revision in a footer. They
-predate the trim ladder and mux and were not redrawn since. The
+predate the trim ladder and mux and the drawing of the other blocks, and were not
+redrawn since. The
 datasheet (`doc/datasheet.rst`) shows them with the figures of the table above.
 
 ## Model
@@ -129,14 +131,14 @@ the whole circuit simulated, and `err_pct` is the worst |model / transistors - 1
 printed as VREF shares: the pair's excess over U_T ln 8, the mirror ratios, the OTA
 offset and MP4's copy into Q1.
 
-| figure (CI run on ce7605a) | tt | ss_cold | ff_hot | ss, passives bcs | ff, passives wcs |
+| figure (CI run on 91c13b9) | tt | ss_cold | ff_hot | ss, passives bcs | ff, passives wcs |
 |---|---|---|---|---|---|
-| model against transistors at the reset code, worst over 0-70 C (%) | 0.048 / 0.050 | 0.036 / 0.037 | 0.075 / 0.078 | 0.035 / 0.036 | 0.163 / 0.150 |
-| the same at code 0 and code 31, 0.6 V tap (%) | 0.047 / 0.049 | 0.035 / 0.036 | 0.077 / 0.073 | | |
-| box drift, model / transistors, 0.6 V tap (ppm/C) | 31.5 / 34.9 | 78.4 / 81.6 | 95.0 / 74.9 | | |
+| model against transistors at the reset code, worst over 0-70 C (%) | 0.048 / 0.051 | 0.035 / 0.036 | 0.075 / 0.085 | 0.034 / 0.035 | 0.153 / 0.141 |
+| the same at code 0 and code 31, 0.6 V tap (%) | 0.048 / 0.049 | 0.035 / 0.036 | 0.072 / 0.078 | | |
+| box drift, model / transistors, 0.6 V tap (ppm/C) | 32.0 / 35.3 | 78.5 / 81.7 | 95.0 / 74.6 | | |
 | pair's excess over U_T ln 8, share of VREF (%) | 4.21 | 3.48 | 6.33 | | |
-| OTA offset (mV) and its share of VREF (%) | -4.8, -0.45 | -5.2, -0.48 | -4.5, -0.41 | | |
-| MP4's copy into Q1, share of VREF (%) | 0.019 | 0.023 | 0.016 | | |
+| OTA offset (mV) and its share of VREF (%) | -4.7, -0.44 | -5.2, -0.48 | -4.4, -0.40 | | |
+| MP4's copy into Q1, share of VREF (%) | 0.016 | 0.023 | 0.013 | | |
 | optimum R2/R1 for least box drift (netlist 8.67) | 8.81 | 9.13 | 8.16 | | |
 | VREF sigma from the rhigh units, 0.6 V tap (%) | 0.169 | 0.162 | 0.181 | | |
 
@@ -170,36 +172,113 @@ rhigh strings do make noise: R1, R3 and R2 gave 6.7, 1.3 and 0.8 % at 1 kHz, eac
 coefficients in the weak-inversion limit, which reads 1.65 times too high in amplitude
 for mirrors in moderate inversion, hence its 58 % excess from 0.1 to 10 Hz.
 
-## Layout of the PTAT core
+## Layout
 
-The PTAT core (`ptat_gen`) is drawn by `layout/ptat_gen.py` from the kit's device cells
-(nmos, pmos, rhigh, ptap1 and ntap1 of SG13_dev) and is rebuilt from source by `make
-layout` into `build/layout/ptat_gen.gds`. Every configuration simulates its extracted
-netlist in place of the schematic. The other blocks are simulated as schematics.
+Every block is drawn by a short script of its own in `layout/` from the kit's device
+cells (nmos, pmos, rhigh, npn13G2, cmim, ptap1 and ntap1 of SG13_dev), on the shared row
+placer `layout/rows.py`, and `make layout` redraws them all into `build/layout/`. Every
+configuration simulates the six leaves as extracted from their drawings (devices with
+their drawn junction areas and the wiring capacitance from Magic, no wiring resistance).
+`layout/arete_ref.py` then places and wires the leaves into the macro `arete_ref` and
+writes its abstract `arete_ref.lef`.
 
-| group | arrangement |
+| leaf | matching as drawn |
 |---|---|
-| MN1, MN2 (8.5u/5.8u) | 3 x 3 common centroid with MN1 in the middle, one orientation, a ring of 16 dummy units |
-| MNX, MNC2 (4.25u/2.9u) | one row, MNX between three MNC2 units on each side, a dummy at each end |
-| MP1, MP2 (2 x 4u/8u stacks) | two rows crossed (D MP1a MP2a D over D MP2b MP1b D) |
-| MPC1, MPC2 (4u/2u) | the row above the mirror, a dummy at each end |
-| R1 (21 rhigh units, 1u x 20u) | side by side at one orientation, a dummy unit shorted to vss at each end |
-| MNB1, MPB1 | beside the cascodes and above the mirror, without matching |
+| ptat_gen | MN1, MN2 (8.5u/5.8u) 3 x 3 common centroid with MN1 in the middle and a ring of 16 dummies; MNX between three MNC2 units on each side; MP1 and MP2 stacks crossed over two rows; R1 of 21 units side by side with a dummy at each end |
+| ntc_gen | the OTA pair split into two fingers each, ABBA between dummies, the tail beside it; the load pair between dummies; MP3 and MP4 stacks crossed over two rows between dummies; Q1's four npn13G2 in one row with a dummy at each end; R2 of 182 units folded into three rows with a dummy unit at each end of every row; Cc (cmim) over R2, bottom plate on go, top plate on vdd |
+| sum_out | MP5 and MP6 stacks crossed over two rows between dummies, as MP1 and MP2 in ptat_gen; MPC5 and MPC6 in the row above |
+| trim_ladder | R3's 358 units folded into six rows from the one unit, a dummy unit at each end of every row, both trim windows starting at the same column so that point k of either window lies under one mux column; the 32 mux columns (select inverter and the two windows' transmission gates) in one row under straight select buses, the footer cut by en, and the tap switch |
+| startup | no matched pair: the inverter and the flag's NMOS in one row, the switches and MPU in the PMOS row above, MPE's six long devices in two rows, CL (cmim) over the rows with its top plate on live |
+| pwrdn | no matched pair: the inverter, the ng and ncas clamps and MNB1's return switch in one NMOS row, the pg, pcas and gn clamps and MN2's branch switch in one PMOS row |
 
-Each device row has a routing channel below it. Sources and drains drop to Metal2 tracks
-in the channel below, gates rise to the channel above, and the tracks of one net meet on
-a vertical Metal3 bus to the right. Substrate and well ties end every row. Ports are
-labelled on Metal1 in the top cell.
+Sources and drains drop to Metal2 tracks below each row, gates rise to the channel
+above, and each net's tracks meet on a vertical Metal3 bus. Every port of a leaf ends
+on Metal3 at the leaf's top edge, labelled on Metal1.
 
-![drawn PTAT core](doc/ptat_gen_layout.png)
+The wiring capacitance that the extraction gives on the nodes that matter, against the
+wire loads that the schematics carried before the blocks were drawn (sums of every
+capacitor on the node in the netlists of the leaves' own sign-off runs, CI run on
+revision 91c13b9):
 
-`signoff/ptat_gen.toml` (kind analog) holds the drawn cell to zero DRC errors in the
-kit's deck and an LVS match, and checks V(R1) of the extracted core alone at tt,
-ss_cold and ff_hot. `make rules` runs the project's own check (`arete_ref/kit_rules.py`)
-of two kit rules on the built GDS: every N+ active outside an NWell lies within 20 um of
-a substrate tie (LU.b), and the space beside wide lines on Metal1 to Metal5 and
-TopMetal2 (M1.e/f, Mn.e/f, TM2.bR). The plot is drawn by `layout/png.py` and framed by
-`doc/plots.py` under `make plots`.
+| node | estimate (fF) | extracted (fF) |
+|---|---|---|
+| ntc_gen gn / go | 5 / 5 | 32.2 / 41.8 |
+| ntc_gen vr2 / vbe | 10 / 5 | 25.2 / 28.9 |
+| sum_out top | 10 | 7.5 |
+| startup live / e | 5 / 5 | 29.7 / 16.7 |
+| trim_ladder points, 0.6 V / 0.7 V window, mean (greatest) | 5 | 8.7 (10.6) / 5.3 (7.2) |
+| trim_ladder window outputs tap_low / tap_high | 20 | 27.6 / 33.2 |
+| trim_ladder top / vref | | 3.8 / 1.7 |
+
+With these loads the OTA loop keeps 65.0 deg of phase margin at ff_hot and 63.0 deg at
+ff with passives wcs (68.9 and 67.0 deg in the CI run on ce7605a, with only the PTAT core
+drawn), and the wake from en at ss_cold takes 40.0 / 44.5 us on the two taps (51.0 /
+53.3 us then). The restart after a supply drop at ss_cold went the other way, from 24.4
+to 51.8 us, still inside its 200 us. All from the CI run on 91c13b9.
+
+### The macro
+
+![floorplan of arete_ref](doc/arete_ref_layout.png)
+
+ptat_gen, sum_out, ntc_gen and trim_ladder stand in one row, each lifted so that the
+PMOS mirror rows MP1 to MP6 of the first three lie in one band with one orientation, with
+sum_out between the two blocks that it copies. The start-up stands on ptat_gen and the
+power-down on sum_out, each left of its host's port columns. Above all of them a channel
+holds the vss and vdd rails (2 um, Metal4) and one Metal4 track for each net that joins
+two leaves. Each port rises on Metal3 to its track, and the macro's pins rise on Metal3
+to the top edge. The script refuses a riser that comes within 1 um of a leaf that it
+passes. Every leaf ties its own substrate and wells.
+
+The macro measures 517.65 x 169.61 um, 87,799 um2 (0.0878 mm2), over the budget of
+0.06 mm2. The leaves alone cover 51,624 um2, and the band that the mirror copies need
+(ptat_gen, sum_out and ntc_gen side by side) bounds 39,870 um2 into which the ladder
+does not fit, so no floorplan of these leaves meets the budget; the row
+`arete_ref_macro:spec:macro_area` stands in `signoff/pending` with the three floorplans
+tried. On the extracted macro, whose wiring adds up to 3,657 fF, the wake at the 0.6 V
+tap takes 20.2, 42.9 and 20.4 us at tt, ss_cold and ff_hot, and VREF settles -0.54,
+-0.65 and +0.76 % from 0.6 V. The figures are from the CI run on revision 91c13b9.
+
+| pin | layer | direction | use |
+|---|---|---|---|
+| vdd | Metal3, top edge | inout | power |
+| vss | Metal3, top edge | inout | ground |
+| en | Metal3, top edge | input | signal, high runs the reference |
+| sel | Metal3, top edge | input | signal, low selects 0.6 V |
+| vref | Metal3, top edge | output | the reference, unbuffered |
+| tap0 to tap31 | Metal3, top edge | input | one-hot trim select from trim_ctrl |
+
+Each pin is 0.6 x 2 um on Metal3 at the top edge. The LEF (`build/layout/arete_ref.lef`,
+CLASS BLOCK) gives the size, the pins and one obstruction a layer over the drawn metal,
+Metal1 to TopMetal1 (Metal5 and TopMetal1 are the plates of Cc in ntc_gen and of CL in startup).
+
+### Configurations of the drawn cells
+
+Each leaf has its own configuration of kind analog, `signoff/<leaf>.toml`: the kit's DRC
+deck, LVS against its schematic, extraction, one row on the extracted leaf alone and,
+where one catches a real slip, a planted fault in its layout script:
+
+| configuration | own row | tt / ss_cold / ff_hot (CI run on 91c13b9) | planted fault, caught by LVS |
+|---|---|---|---|
+| ptat_gen | V(R1) of the core alone (mV) | 59.0 / 53.3 / 69.5 | MN1's source on ns |
+| ntc_gen | the OTA's offset as a share of VREF, block alone (%) | -0.43 / -0.44 / -0.45 | the OTA's inputs swapped at the gates |
+| sum_out | the current into top against the sum of its two inputs (%) | -0.053 / -0.028 / -0.112 | MP6's upper half gated from pg |
+| startup | the live current at tt (nA) | 1.18 | MPJ2 gated from en in place of enb |
+| pwrdn | the clamped nodes' greatest distance from their rails in power-down (mV) | 0.12 / 0.14 / 0.12 | MNCNC gated from en in place of enb |
+| trim_ladder | both taps' heights at the reset code, 0.6 / 0.7 V tap (units) | 101.000 / 118.000, 101.000 / 118.000, 101.011 / 118.002 | a quarter group of three units |
+
+`signoff/arete_ref_macro.toml` lists the macro alone, because a listed parent hides its
+children's layout: DRC, LVS of the whole against `cells/arete_ref.sp`, its LEF
+abstract, and the wake and function at the 0.6 V tap on the extracted macro at the three
+corners, with its area. `make rules` runs the project's own check
+(`layout/kit_rules.py`) of two kit rules on every drawn cell and on the macro: every N+
+active outside an NWell lies within 20 um of a substrate tie (LU.b), and the space beside
+wide lines on Metal1 to Metal5 and TopMetal2 (M1.e/f, Mn.e/f, TM2.bR). The floorplan is
+drawn by `layout/png.py` and framed by `doc/plots.py` under `make floorplan`.
+
+The circuit faults that the locked configuration plants (no_en_gating, cc_to_vss,
+trim_points_swapped) are patches of the layout scripts, because the benches simulate the
+drawn blocks; r2_units_162 patches the strings script, which both the schematic and the
+drawing of R2 read.
 
 ## Trim
 
@@ -297,8 +376,9 @@ drift, supply and power-down current, wake, PSRR, phase margin and the model's e
 
     make typical
 
-Run the tests (the measurement and layout-rule tests, the drawing of the PTAT core and
-its own rule check, then `signoff run` on every configuration in `signoff/`):
+Run the tests (the measurement and layout-rule tests, the drawing of every block and
+of the macro with the own rule check on each, then `signoff run` on every configuration
+in `signoff/`):
 
     make test
 
@@ -307,6 +387,7 @@ of `requirements.txt` (numpy, scipy, pytest, matplotlib, klayout), because the s
 refuses pip; every bench post runs from it. `.ci/run` installs the `python3-venv`
 package where the venv module is missing and runs `make test`. `make plots` redraws the
 plots of the datasheet, `make noise` runs .noise at tt beside the hand estimate, and
+`make floorplan` redraws the macro's floorplan plot, and
 `make crossings` runs the corners of `crossings/crossings.toml` once and
 rewrites `doc/crossings_table.rst`. `make rtl` elaborates the trim logic in Icarus and
 Yosys, `make logic` runs its testbench and reset test, and `make flow` takes it through
@@ -320,11 +401,25 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every fail
 stands in `signoff/pending` with its reason. `signoff/arete_ref_crossed.toml` holds drift,
 the accuracy rows with 100 samples, wake at both taps, phase margin and the model's
 agreement, at the specification's limits, at the two corners where transistors and
-passives are crossed. `signoff/ptat_gen.toml` holds the drawn PTAT core to DRC, LVS and
-its own row. `signoff/trim_ctrl.toml` holds the trim logic to its testbench, its reset test and the
+passives are crossed. The six configurations of the drawn leaves hold each to DRC, LVS
+and its own row, and `signoff/arete_ref_macro.toml` holds the macro to DRC, LVS, its LEF
+abstract, the wake and function at the 0.6 V tap and its area (see Layout).
+`signoff/trim_ctrl.toml` holds the trim logic to its testbench, its reset test and the
 flow's violations and slack. Its limits are its own, because no locked limits file names
-the trim logic yet. `signoff/pending` also lists an item that is open for another reason, a planted fault
-that no row catches.
+the trim logic yet. `signoff/pending` lists the macro's area, over its budget (see
+Layout); the trimmed accuracy at one crossing outside CI; a planted fault that no row
+catches; and, under a reason that starts with 'tool:', the self-heating switch of Q1
+that the extraction drops, with the own check that stands in for it.
+
+CI time is not met. The whole run on revision 91c13b9 took 53.7 minutes on 8 cores
+against the 30 minutes planned (33.2 minutes on ce7605a, with only the PTAT core
+drawn). The locked configuration took 26.5 minutes for its rows and 4.3 for its faults,
+and the crossed one 15.5 minutes. The locked configuration's runs summed to 3.4 hours
+of one core (each run's deck to its last file): 309 runs of the vref bench at 17 s on
+average, 93 trim runs at 37 s and 104 wake runs at 17 s. With the ladder's coupling
+capacitors removed from a scratch netlist, one vref run took 14 s against 19 s, so most
+of the cost is the extracted devices themselves. Cutting it is left to the work on the margins and CI's time that comes
+next.
 
 ## Layout of the project
 
@@ -335,11 +430,11 @@ that no row catches.
 | `cells/trim_mux.py` | types out `trim_mux.sp`, the one-hot mux of the trim points, and the benches' select sources `benches/trim_code.sp` and `benches/trim_step_code.sp` |
 | `crossings/` | the configuration of the crossing corners, run outside CI, and the script that tables its run |
 | `benches/` | ngspice decks, one a bench |
-| `layout/` | the script that draws the PTAT core, and the one that plots it |
+| `layout/` | one drawing script a leaf, their shared row placer `rows.py`, the macro's placer and LEF writer `arete_ref.py`, the own rule check `kit_rules.py` and the plot script `png.py` |
 | `rtl/` | the trim logic in SystemVerilog |
 | `flow/` | the script, configuration, SDC and step scripts that take the trim logic through the OpenROAD flow |
-| `arete_ref/` | the measurements called after each bench (`build/venv/bin/python -m arete_ref.post BENCH`), the model and its bench, the noise estimate, the table of `make typical`, the own layout-rule check, the trim model and the logic and flow benches |
+| `arete_ref/` | the measurements called after each bench (`build/venv/bin/python -m arete_ref.post BENCH`), the model and its bench, the noise estimate, the table of `make typical`, the trim model and the logic and flow benches |
 | `tests/` | pytest tests of the measurements, the layout-rule check and the trim model, on waveforms, GDS cells and trim tables generated in `tests/cases/`, the trim logic's testbenches in `tests/rtl/`, and the planted faults |
-| `signoff/` | the configuration, the crossed-corner configuration, the drawn core's configuration, the trim logic's configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the configuration, the crossed-corner configuration, one configuration a drawn leaf, the macro's configuration, the trim logic's configuration, the copy of the locked limits and the pending list |
 | `doc/` | the datasheet, design review findings, design failures, crossing corners, plots and their script |
 | `requirements.txt` | the Python packages that the project imports |
