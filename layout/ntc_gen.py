@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from rows import (DBU, RES_LENGTH, RES_PITCH, STACK_PAD, TRACK_WIDTH, VIA, Drawing,
+from rows import (DBU, RES_LENGTH, RES_PITCH, TRACK_WIDTH, VIA, Drawing,
                   draw_leaf, dummy, mos, nwell, place_rows, tie)
 import pya
 
@@ -74,17 +74,6 @@ CC_SIZE = 40.0
 
 EXTRA_LAYERS = {"Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
                 "TopMetal1": (126, 0)}
-
-
-def stack(draw, x, y, lower, upper):
-    """Vias from metal lower up to metal upper (5 at most) at one point."""
-    for level in range(lower, upper):
-        if level <= 3:
-            draw.via(x, y, level)
-        else:
-            draw.square("Metal4", x, y, STACK_PAD)
-            draw.square("Via4", x, y, VIA)
-            draw.square("Metal5", x, y, STACK_PAD)
 
 
 def track(draw, y, x1, x2):
@@ -230,17 +219,17 @@ def draw(layout, cell):
     draw.pcell("cmim", {"w": f"{CC_SIZE:g}u", "l": f"{CC_SIZE:g}u"}, cx, cy)
     go_y = min(spans["go"])
     draw.box("Metal5", bus_x["go"] - 0.3, go_y - 0.5, cx, go_y + 0.5)
-    stack(draw, bus_x["go"], go_y, 3, 5)
+    draw.stack(bus_x["go"], go_y, 3, 5)
     vdd_y = go_y + 3.0
     draw.box("TopMetal1", bus_x["vdd"] - 1.0, vdd_y - 1.0, cx + 2.0, vdd_y + 1.0)
     draw.box("Metal5", bus_x["vdd"] - 0.5, vdd_y - 0.5, bus_x["vdd"] + 0.5, vdd_y + 0.5)
     draw.square("TopVia1", bus_x["vdd"], vdd_y, 0.42)
-    stack(draw, bus_x["vdd"], vdd_y, 3, 5)
+    draw.stack(bus_x["vdd"], vdd_y, 3, 5)
     low["vdd"] = min(low["vdd"], vdd_y)
 
     # pg passes the block on its own bus
     pg_y = (placed[MIRROR_ROWS[0]]["y"] + placed[MIRROR_ROWS[0]]["top"]) / 2
-    stack(draw, bus_x["pg"], pg_y, 1, 3)
+    draw.stack(bus_x["pg"], pg_y, 1, 3)
     draw.label(bus_x["pg"], pg_y, "pg")
     low["pg"] = pg_y
 

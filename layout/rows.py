@@ -63,6 +63,12 @@ class Drawing:
         self.square(f"Via{lower}", x, y, VIA)
         self.square(f"Metal{lower + 1}", x, y, STACK_PAD)
 
+    def stack(self, x, y, lower, upper):
+        """Vias from metal lower up to metal upper at one point; above metal3 the leaf
+        registers Via4 and Metal5 itself."""
+        for level in range(lower, upper):
+            self.via(x, y, level)
+
     def label(self, x, y, text):
         trans = pya.Trans(round(x / DBU), round(y / DBU))
         self.cell.shapes(self.layers["Metal1.text"]).insert(pya.Text(text, trans))

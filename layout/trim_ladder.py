@@ -2,14 +2,16 @@
 # the kit's klayout folder so that the SG13_dev library is loaded
 import os
 import re
+import runpy
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from rows import RES_LENGTH, VIA, Drawing, draw_leaf
+from rows import RES_LENGTH, RES_PITCH, VIA, Drawing, draw_leaf
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-POINTS = 32
+# the trim point count is the strings script's, as the schematic's
+POINTS = runpy.run_path(os.path.join(ROOT, "cells", "rhigh_strings.py"))["TRIM_POINTS"]
 
 
 def ladder_segments():
@@ -27,7 +29,7 @@ def ladder_segments():
 ARRAY_X = 4.0
 ARRAY_Y = 1.0
 ROW_PITCH = 23.0
-PITCH = 2.0
+PITCH = RES_PITCH
 WINDOW_START = 5
 
 # each row: first position, direction and segment count; both windows start at
@@ -69,12 +71,6 @@ def pad_y(row, side):
     base = row_y(row)
     return (base + RES_LENGTH + 0.15, base + RES_LENGTH + 0.41) if side == "top" \
         else (base - 0.41, base - 0.15)
-
-
-def stack(draw, x, y, top):
-    """Via stack from metal1 up to metal `top`."""
-    for lower in range(1, top):
-        draw.via(x, y, lower)
 
 
 def place_array(draw):
@@ -146,9 +142,9 @@ def place_array(draw):
         middle = row_y(row) + RES_LENGTH / 2
         ends = [unit_x(place) + 0.5 for r, place in dummies if r == row and unit_x(place) + 0.5 != right_bus]
         draw.box("Metal1", left_bus - 0.15, middle - 0.15, max(ends) + 0.15, middle + 0.15)
-        stack(draw, left_bus, middle, 3)
+        draw.stack(left_bus, middle, 1, 3)
         if (row, ROW_SPAN[1] - 1) in dummies:
-            stack(draw, right_bus, middle, 3)
+            draw.stack(right_bus, middle, 1, 3)
 
     # the ladder's foot onto the first dummy
     (_, side, x1, _), = spans["bottom"]
@@ -345,11 +341,11 @@ def draw_cell(layout, cell):
     draw.pcell("ptap1", {"w": f"{right - left:.2f}u", "l": "1u"}, left, PTAP_Y)
     draw.pcell("ntap1", {"w": f"{right - left:.2f}u", "l": "1u"}, left, NTAP_Y)
     for bus in (left_bus, right_bus):
-        stack(draw, bus, PTAP_Y + 0.5, 3)
+        draw.stack(bus, PTAP_Y + 0.5, 1, 3)
         draw.box("Metal3", bus - 0.3, ARRAY_Y + ROW_PITCH * (0 if bus == left_bus else 2),
                  bus + 0.3, TOP_Y)
     vdd_x = left_bus + 3.5
-    stack(draw, vdd_x, NTAP_Y + 0.5, 3)
+    draw.stack(vdd_x, NTAP_Y + 0.5, 1, 3)
     draw.box("Metal3", vdd_x - 0.3, NTAP_Y + 0.3, vdd_x + 0.3, TOP_Y)
     draw.label(vdd_x, NTAP_Y + 0.5, "vdd")
     draw.label(left_bus + 1.5, PTAP_Y + 0.5, "vss")
