@@ -216,6 +216,12 @@ drawn), and the wake from en at ss_cold takes 40.0 / 44.5 us on the two taps (51
 53.3 us then). The restart after a supply drop at ss_cold went the other way, from 24.4
 to 51.8 us, still inside its 200 us. All from the CI run on 91c13b9.
 
+At the fast, hot, low-supply crossing with passives wcs (ff, 70 C, 1.08 V), which CI does
+not run, the drawn blocks give a wake of 34.0 / 36.7 us, a restart of 25.6 us, 0.60 uA
+and 4.9 nA in power-down, 63.4 deg of phase margin, 34.3 dB of PSRR at 1 kHz on the
+0.6 V tap, and trim steps of 0.2474 to 0.2475 % and 0.2117 to 0.2119 % (signoff sim of
+the crossings configuration on revision a9433af, one run each without mismatch).
+
 ### The macro
 
 ![floorplan of arete_ref](doc/arete_ref_layout.png)
