@@ -942,9 +942,10 @@ What is not verified
 - The trimmed accuracy rows take 30 samples at each corner, and their 3 sigma figures
   assume a normal spread. The search was simulated at 27 C only.
 - At ff, 70 C with passives wcs and a search at 1.08 V, outside CI, the greatest trimmed
-  error is +1.18 % (0.6 V tap) and +1.23 % (0.7 V tap) at mean + 3 sigma of 30 samples,
-  over the 1 % of the trimmed rows, because VREF rises 0.72 % from 1.08 to 1.32 V there
-  (trim bench on revision 96026a4, listed as pending).
+  error is +1.21 % (0.6 V tap) and +1.18 % (0.7 V tap) at mean + 3 sigma of 30 samples,
+  over the 1 % of the trimmed rows (trim bench on revision a9433af with every block
+  extracted, listed as pending), because VREF rises from 1.08 to 1.32 V there (0.72 % on
+  revision 96026a4).
 - The step settling was simulated for a step up from code 8 to 24, not for a step down
   or for other codes. The logic bench's transistor tables settle with one time
   constant of 8.5 us, the trim_settle bench's at ss_cold.
