@@ -4,7 +4,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := vref wake idd psrr loop model
 CROSSING_BENCHES := vref wake ramp restart psrr loop idd
 PDK_ROOT ?= /opt/pdk
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONDONTWRITEBYTECODE=1 klayout -zz
+# The kit's PCell library writes each preprocessed module to a fixed name in the temporary
+# folder and deletes it once loaded, so two drawings at once (signoff builds its fault
+# copies in parallel) take each other's file away: every klayout call gets a folder of its
+# own under build/.
+KLAYOUT = TMPDIR=$$(mkdir -p build/tmp && mktemp -d -p build/tmp) \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONDONTWRITEBYTECODE=1 klayout -zz
 LEAVES := ptat_gen ntc_gen sum_out trim_ladder startup pwrdn
 GDS := $(LEAVES:%=build/layout/%.gds) build/layout/arete_ref.gds
 PLOTS := build/plots

@@ -682,3 +682,15 @@ The model's resistor strings gone with the drawn blocks
 :Fix: The resistor and loop decks include the strings file, whose strings of the one
    unit R2 and R3 are drawn from. The model then agrees with the transistors within
    0.048 / 0.051 % at tt (signoff sim).
+
+Two drawings at once taking each other's kit files
+--------------------------------------------------
+
+:Case: The CI run on revision e338f27 failed in the faults stage of arete_ref: the build
+   of trim_points_swapped stopped in the kit's PCell library with no file
+   /tmp/bondpad_code_pre.py, and that fault was reported unbuilt.
+:Cause: The kit's PCell library writes each preprocessed module to a fixed name in the
+   temporary folder and deletes it once loaded; signoff builds the fault copies in
+   parallel, so one drawing deleted the file that another was loading.
+:Fix: Every klayout call in the Makefile runs with a temporary folder of its own under
+   build/. Checked by make layout alone; the race itself is checked only by the CI run.
