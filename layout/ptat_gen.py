@@ -109,8 +109,7 @@ def draw(layout, cell):
     draw.box("Metal1", nx - 0.3, top_pad[0], nx + 0.3, ny + 0.15)
     draw.via(nx, ny, 1)
     for net, (ex, ey) in ends.items():
-        draw.via(ex, ey, 2)
-        draw.via(ex, ey, 3)
+        draw.stack(ex, ey, 2, 4)
         # vss lands on its lowest track, ns on its highest, so the two never cross
         by = spans[net][0] if net == "vss" else spans[net][-1]
         draw.box("Metal4", ex - 0.3, min(ey, by) - 0.3, ex + 0.3, max(ey, by) + 0.3)

@@ -58,7 +58,8 @@ class Drawing:
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def via(self, x, y, lower):
-        # lower is 1, 2 or 3; lone pads above metal1 need 0.144 um2
+        # lower is 1 to 4 (4 where the leaf registers Via4 and Metal5); lone pads above
+        # metal1 need 0.144 um2
         self.square(f"Metal{lower}", x, y, PAD if lower == 1 else STACK_PAD)
         self.square(f"Via{lower}", x, y, VIA)
         self.square(f"Metal{lower + 1}", x, y, STACK_PAD)

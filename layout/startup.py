@@ -60,8 +60,7 @@ def capacitor(draw, drawn, x, y):
     draw.box("Metal5", island - 0.5, high - 0.5, bus_x["live"] + 0.3, high + 0.5)
 
     for net, ty in (("vss", low), ("live", high)):
-        draw.via(bus_x[net], ty, 4)
-        draw.via(bus_x[net], ty, 3)
+        draw.stack(bus_x[net], ty, 3, 5)
 
 
 def draw(layout, cell):
