@@ -34,7 +34,8 @@ for inst in top.each_inst():
     note.outline = pya.Annotation.OutlineBox
     view.insert_annotation(note)
 
-# an image of the cell's own proportions, 1200 pixels wide
+# an image of the cell's own proportions, 1200 pixels wide, with room on the right for
+# the height that the last frame prints beside its edge
 box = top.dbbox()
-view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.04))
-view.save_image(output, 1200, round(1200 * box.height() / box.width() * 1.04 / 1.02))
+view.zoom_box(box.enlarged(box.width() * 0.06, box.height() * 0.04))
+view.save_image(output, 1200, round(1200 * box.height() / box.width() * 1.04 / 1.06))
