@@ -424,8 +424,13 @@ and the crossed one 15.5 minutes. The locked configuration's runs summed to 3.4 
 of one core (each run's deck to its last file): 309 runs of the vref bench at 17 s on
 average, 93 trim runs at 37 s and 104 wake runs at 17 s. With the ladder's coupling
 capacitors removed from a scratch netlist, one vref run took 14 s against 19 s, so most
-of the cost is the extracted devices themselves. Cutting it is left to the work on the margins and CI's time that comes
-next.
+of the cost is the extracted devices themselves. The CI run on revision 730e842, the
+same circuits with the drawings built in folders of their own, took 47.2 minutes: 22.6
+for the locked configuration's rows, 4.5 for its faults and 13.9 for the crossed
+configuration; its locked rows spent 309 vref runs at 15.2 s on average, 93 trim runs at
+31 s, 104 wake runs at 15.2 s, 6 trim step runs at 106 s and 3 model runs at 130 s (from
+each run's deck, or for trim and model its folder's first file, to its last file). Cutting it is left to the work on the margins and
+CI's time that comes next.
 
 ## Layout of the project
 
