@@ -12,96 +12,12 @@ from . import model
 from .measure import MeasureError, box_drift_ppm
 from .waveform import DataError, read_table
 
-TEMPS = "0 70 5"
 I_REF = 100e-9
 R2_TEST = 100e-9
 R3_TEST = 200e-9
 UNIT = (1.0, 20.0)  # rhigh unit segment, um
-
-DECKS = {
-    "core": """model: ptat core alone
-vsup vdd 0 dc {vdd}
-* mn2's branch through an ammeter, as pwrdn returns it to pg when enabled
-vam pg dc2 dc 0
-xcore vdd 0 pg pcas ncas ng dc2 0 ptat_gen
-.nodeset v(ng)=0.15 v(ncas)=0.35
-CONTROL
-let vr1 = v(xcore.ns)
-let ipt = i(vam)
-wrdata core.dat vr1 ipt
-.endc
-.end
-""",
-    "bipolar": """model: q1, four npn13g2, at two currents
-ia 0 va dc IREF
-ib 0 vb dc IREF2
-xqa1 va va 0 0 npn13G2 selft=0
-xqa2 va va 0 0 npn13G2 selft=0
-xqa3 va va 0 0 npn13G2 selft=0
-xqa4 va va 0 0 npn13G2 selft=0
-xqb1 vb vb 0 0 npn13G2 selft=0
-xqb2 vb vb 0 0 npn13G2 selft=0
-xqb3 vb vb 0 0 npn13G2 selft=0
-xqb4 vb vb 0 0 npn13G2 selft=0
-CONTROL
-let vbea = v(va)
-let vbeb = v(vb)
-wrdata bipolar.dat vbea vbeb
-.endc
-.end
-""",
-    "resistors": """model: r2 string and r3 ladder at their currents
-i2 0 a2 dc R2TEST
-xr2 a2 0 0 r2_string
-i3 0 a3 dc R3TEST
-xr3 a3 0 LADDER 0 r3_ladder
-CONTROL
-let v2 = v(a2)
-let v3 = v(a3)
-wrdata resistors.dat v2 v3 LADDER
-.endc
-.end
-""",
-    "loop": """model: ntc generator on the core, and each output copy alone
-vsup vdd 0 dc {vdd}
-vam pg dc2 dc 0
-xcore vdd 0 pg pcas ncas ng dc2 0 ptat_gen
-xntc vdd 0 pg pcas ng gn gn vbe vr2 ntc_gen
-* one r3 fed by the ptat copy only, one by the ntc copy only
-xsp vdd 0 pg pcas vdd topp sum_out
-xrp topp 0 LADDERP 0 r3_ladder
-xsn vdd 0 vdd pcas gn topn sum_out
-xrn topn 0 LADDERN 0 r3_ladder
-LOOPSETS
-CONTROL
-let ipt = i(vam)
-let vbe = v(vbe)
-let vr2 = v(vr2)
-let topp = v(topp)
-let topn = v(topn)
-wrdata loop.dat ipt vbe vr2 topp topn
-.endc
-.end
-""",
-    "whole": """model: whole reference at both taps, at the reset code and the end codes
-vsup vdd 0 dc {vdd}
-WHOLE
-NODESETS
-CONTROL
-wrdata whole.dat VREFS
-.endc
-.end
-""",
-}
-
-# every block deck: the operating point, then the temperature sweep
-CONTROL = """.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-op
-dc temp TEMPS"""
+BLOCKS = ("core", "bipolar", "resistors", "loop", "whole")
+PLACEHOLDER = re.compile(r"\$([A-Z][A-Z0-9_]*)")
 
 UNITS = model.string_units()
 POINTS = UNITS["TRIM_POINTS"]
@@ -150,34 +66,60 @@ def _live_state(root, instance):
     return text.replace("xdut.xcore.", "").replace("xdut.", "")
 
 
+def fill_deck(root, name, header, netlist, params=(), fields=()):
+    """A deck of benches/ with its .param values set and its placeholders filled in."""
+    path = root / "benches" / f"{name}.sp"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"deck {name}: {error}") from None
+
+    for key, value in params:
+        pattern = rf"^(\.param\b.*\s){key}=\S+"
+        text, count = re.subn(pattern, lambda match: f"{match.group(1)}{key}={value}", text,
+                              flags=re.M)
+        if count != 1:
+            raise BenchError(f"{path} sets .param {key} {count} times, not once")
+
+    fields = dict(fields)
+    values = {"HEADER": header, "NETLIST": netlist, "ROOT": str(root), **fields}
+    used = set()
+
+    def field(match):
+        if match.group(1) not in values:
+            raise BenchError(f"{path}: nothing fills ${match.group(1)}")
+        used.add(match.group(1))
+        return values[match.group(1)]
+
+    text = PLACEHOLDER.sub(field, text)
+    if set(fields) - used:
+        raise BenchError(f"{path} has no ${', $'.join(sorted(set(fields) - used))}")
+    return text
+
+
 def write_decks(folder, header, netlist, root):
-    paths = {}
-    whole, instances = whole_instances()
-    nodesets = "\n".join(_live_state(root, name) for name in instances)
-    vrefs = " ".join(f"v{label}{tap}" for label in CODES for tap in (0, 1))
-    for name, body in DECKS.items():
-        title, rest = body.split("\n", 1)
-        rest = (rest.replace("CONTROL", CONTROL).replace("TEMPS", TEMPS)
-                .replace("LADDERP", " ".join(ladder_nodes("p")))
-                .replace("LADDERN", " ".join(ladder_nodes("n")))
-                .replace("LADDER", " ".join(ladder_nodes("w")))
-                .replace("WHOLE", whole).replace("VREFS", vrefs)
-                .replace("IREF2", f"{2 * I_REF:g}").replace("IREF", f"{I_REF:g}")
-                .replace("R2TEST", f"{R2_TEST:g}").replace("R3TEST", f"{R3_TEST:g}")
-                .replace("LOOPSETS", _live_state(root, ""))
-                .replace("NODESETS", nodesets))
-        includes = [f".include {header}", f".include {netlist}"]
-        if name == "whole":
-            includes.append(f".include {root / 'cells' / 'arete_ref.sp'}")
-        elif name in ("resistors", "loop"):
-            # R2 and R3 as strings of the one unit, which the drawn ntc_gen and trim_ladder
-            # no longer carry as subcircuits once extracted
-            includes.append(f".include {root / 'cells' / 'rhigh_strings.sp'}")
-        text = "\n".join([title] + includes + [rest])
-        path = folder / f"{name}.sp"
-        path.write_text(text)
-        paths[name] = path
-    return paths
+    references, instances = whole_instances()
+    fields = {
+        "core": {},
+        "bipolar": {},
+        "resistors": {"LADDER": " ".join(ladder_nodes("w"))},
+        "loop": {"LADDER_PTAT": " ".join(ladder_nodes("p")),
+                 "LADDER_NTC": " ".join(ladder_nodes("n")),
+                 "LIVE_STATE": _live_state(root, "")},
+        "whole": {"REFERENCES": references,
+                  "LIVE_STATES": "\n".join(_live_state(root, name) for name in instances)},
+    }
+    params = {
+        "bipolar": [("i_ref", f"{I_REF:g}")],
+        "resistors": [("i_r2", f"{R2_TEST:g}"), ("i_r3", f"{R3_TEST:g}")],
+    }
+    decks = {}
+    for name in BLOCKS:
+        text = fill_deck(root, f"model_{name}", header, netlist, params.get(name, ()),
+                         fields[name])
+        decks[name] = folder / f"{name}.sp"
+        decks[name].write_text(text)
+    return decks
 
 
 def print_figures(figures):

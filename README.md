@@ -121,11 +121,12 @@ The Python model (`arete_ref/model.py`) sums the two currents into R3:
 Here s is the tap's share of R3 at the code in force, read from the ladder deck (101
 and 118 of 121.75 units at the reset code).
 The model bench (`arete_ref/model_bench.py`, bench `model`) takes every parameter from
-block decks at the corner, through signoff's header and netlist: the PTAT core alone
-for V(R1) and I_PTAT over 0-70 C (so R1 = V(R1) / I_PTAT), Q1's four npn13G2 at 100 and
-200 nA for V_BE(T) and its slope, the R2 and R3 strings for their values and the tap
-share, the NTC generator on the core for the OTA offset V_os and MP4's current against
-MP3's (k_4), and each output copy alone for the mirror ratios k_P and k_N. Only then is
+block decks at the corner (`benches/model_*.sp`), through signoff's header and netlist:
+the PTAT core alone for V(R1) and I_PTAT over 0-70 C (so R1 = V(R1) / I_PTAT), Q1's
+four npn13G2 at 100 and 200 nA for V_BE(T) and its slope, the R2 and R3 strings for
+their values and the tap share, the NTC generator on the core for the OTA offset V_os
+and MP4's current against MP3's (k_4), and each output copy alone for the mirror ratios
+k_P and k_N. Only then is
 the whole circuit simulated, and `err_pct` is the worst |model / transistors - 1| over
 0-70 C at the corner's supply, one figure for each tap. The model's error terms are
 printed as VREF shares: the pair's excess over U_T ln 8, the mirror ratios, the OTA
@@ -296,8 +297,9 @@ datasheet gives the code table, the steps and ranges, and the timing of a search
 restore. The trim bench (`arete_ref/trim_bench.py`) reads every trim point from one
 operating point at 27 C, runs the Python search against the controller's target, sets
 the code found through the mux and sweeps 0-70 C at both supply ends, at every corner
-and mismatch sample. The same file runs `trim_ctrl` in ngspice through d_cosim (bench
-`mixed`).
+and mismatch sample. The found deck sets each tap and code by `alter` on the one parsed
+circuit, so the sample's mismatch is kept without a reset. The same file runs
+`trim_ctrl` in ngspice through d_cosim (bench `mixed`).
 
 ## Trim logic
 
@@ -440,7 +442,7 @@ CI's time that comes next.
 | `cells/rhigh_strings.py` | types out `rhigh_strings.sp`, the unit-segment strings of R1 and R2 and the trim ladder of R3 |
 | `cells/trim_mux.py` | types out `trim_mux.sp`, the one-hot mux of the trim points, and the benches' select sources `benches/trim_code.sp` and `benches/trim_step_code.sp` |
 | `crossings/` | the configuration of the crossing corners, run outside CI, and the script that tables its run |
-| `benches/` | ngspice decks, one a bench |
+| `benches/` | ngspice decks, one a bench, and the decks of the model and trim benches (`model_*.sp`, `trim_table.sp`, `trim_found.sp`, `trim_mixed.sp`), whose `.param` values and `$NAME` placeholders their scripts fill in |
 | `layout/` | one drawing script a leaf, their shared row placer `rows.py`, the macro's placer and LEF writer `arete_ref.py`, the own rule check `kit_rules.py` and the plot script `png.py` |
 | `rtl/` | the trim logic in SystemVerilog |
 | `flow/` | the script, configuration, SDC and step scripts that take the trim logic through the OpenROAD flow |
