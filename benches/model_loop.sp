@@ -19,7 +19,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-op
 dc temp 0 70 5
 let ipt = i(vam)
 let vbe = v(vbe)

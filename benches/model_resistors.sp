@@ -15,7 +15,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-op
 dc temp 0 70 5
 let v2 = v(a2)
 let v3 = v(a3)
