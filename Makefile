@@ -49,7 +49,9 @@ signoff: venv layout rtl
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run $$config; status=$$?; \
+		$(PYTHON) -m arete_ref.bench_times build/signoff/$$(basename $$config .toml) || exit 1; \
+		test $$status = 0 || exit 1; \
 	done
 
 typical: venv layout
