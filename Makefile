@@ -45,14 +45,23 @@ layout:
 rules: venv layout
 	$(PYTHON) layout/kit_rules.py $(GDS)
 
+# every configuration at once, each into its own log, so that the cores the faults and the
+# small blocks leave idle go to the large runs; the logs follow in order
 signoff: venv layout rtl
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@rm -rf build/signoff_logs && mkdir -p build/signoff_logs
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/signoff_logs/$$name.log 2>&1; \
+			echo $$? > build/signoff_logs/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		signoff run $$config; status=$$?; \
-		$(PYTHON) -m arete_ref.bench_times build/signoff/$$(basename $$config .toml) || exit 1; \
-		test $$status = 0 || exit 1; \
-	done
+		cat build/signoff_logs/$$name.log; \
+		$(PYTHON) -m arete_ref.bench_times build/signoff/$$name || status=1; \
+		test "$$(cat build/signoff_logs/$$name.status 2> /dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 typical: venv layout
 	@for bench in $(TYPICAL); do \
