@@ -1,3 +1,4 @@
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -11,7 +12,8 @@ from .measure import MeasureError, check_live, check_live_sweep, tap_voltage, vr
 from .trim import TrimError, search
 from .waveform import DataError, read_scalars, read_table
 
-SEARCH_TEMP = 27.0
+# the search runs at 27 c unless a row or a run sets search_temp (SIGNOFF_SEARCH_TEMP)
+SEARCH_TEMP = float(os.environ.get("SIGNOFF_SEARCH_TEMP", "27"))
 # v(r1) does not depend on the code; another mismatch draw moves it by about half a
 # millivolt, and echo prints it to 0.1 uV
 SAME_SAMPLE_V = 2e-6
