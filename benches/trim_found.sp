@@ -25,9 +25,10 @@ cload vref 0 1p
 .csparam search_temp={search_temp}
 .csparam vdd_corner={vdd}
 
-* tap, code and supply change by alter on the one parsed circuit. no reset is needed,
-* because each sweep's first point is solved afresh by gmin stepping (noopiter in
-* benches.toml)
+* tap, code and supply are set by alter after a reset before every analysis. without the
+* reset, the extracted q1's thermal node carried its state from one analysis into the next,
+* and searches at 17 c and 37 c lost the operating point or settled in a false state
+* (V(R1) 0.106 V against 0.056 V) in 5 to 11 of 60 samples
 .control
 set num_threads=1
 set wr_singlescale
@@ -46,17 +47,24 @@ echo "vref0 = $&vref" >> found.txt
 echo "vr10 = $&vr1" >> found.txt
 echo "point0 = $&point" >> found.txt
 
+reset
+alter esel gain = 0
+alter vcode dc = code0
 alter vsup dc = 1.08
 dc temp 0 70 17.5
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata tap0_lo.dat vref vr1
 
+reset
+alter esel gain = 0
+alter vcode dc = code0
 alter vsup dc = 1.32
 dc temp 0 70 17.5
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata tap0_hi.dat vref vr1
 
 * 0.7 V tap, whose last point is the top of r3
+reset
 alter vsup dc = vdd_corner
 alter esel gain = 1
 alter vcode dc = code1
@@ -71,11 +79,17 @@ echo "vref1 = $&vref" >> found.txt
 echo "vr11 = $&vr1" >> found.txt
 echo "point1 = $&point" >> found.txt
 
+reset
+alter esel gain = 1
+alter vcode dc = code1
 alter vsup dc = 1.08
 dc temp 0 70 17.5
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata tap1_lo.dat vref vr1
 
+reset
+alter esel gain = 1
+alter vcode dc = code1
 alter vsup dc = 1.32
 dc temp 0 70 17.5
 let vr1 = v(xdut.xcore.xptat.ns)

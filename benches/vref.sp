@@ -27,27 +27,30 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* each sweep solves its first point afresh: with noopiter (benches.toml) the operating
-* point skips the newton start from the sweep before, whose end (70 c, another supply)
-* let some mismatch samples settle in a false state with the ntc branch half off, and
-* gmin stepping starts from zero
+* each sweep starts from a reset circuit at its own supply, and solves its first point
+* afresh. started from the end of the sweep before (70 c, another supply), some mismatch
+* samples fell back to a transient operating point, which hung or settled in a false
+* state with the ntc branch half off
 
 * box at the corner supply and at both supply ends
 dc temp 0 70 5
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata temp_mid.dat vref vr1
 
+reset
 alter vsup dc = 1.08
 dc temp 0 70 5
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata temp_lo.dat vref vr1
 
+reset
 alter vsup dc = 1.32
 dc temp 0 70 5
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata temp_hi.dat vref vr1
 
 * line at the corner temperature
+reset
 alter vsup dc = 1.08
 dc vsup 1.08 1.32 0.04
 let vr1 = v(xdut.xcore.xptat.ns)

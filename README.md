@@ -297,8 +297,9 @@ datasheet gives the code table, the steps and ranges, and the timing of a search
 restore. The trim bench (`arete_ref/trim_bench.py`) reads every trim point from one
 operating point at 27 C, runs the Python search against the controller's target, sets
 the code found through the mux and sweeps 0-70 C at both supply ends, at every corner
-and mismatch sample. The found deck sets each tap and code by `alter` on the one parsed
-circuit, so the sample's mismatch is kept without a reset. The same file runs
+and mismatch sample. The found deck sets each tap, code and supply by `alter` after a
+reset before every analysis, because the extracted Q1's thermal node otherwise carries its
+state from one analysis into the next. The same file runs
 `trim_ctrl` in ngspice through d_cosim (bench `mixed`).
 
 ## Trim logic
