@@ -33,13 +33,15 @@ class Parameters:
     k_ptat: np.ndarray        # I_PTAT copy into R3, MP5 against MN2's branch
     k_ntc: np.ndarray         # I_NTC copy into R3, MP6 against MP3
     tap_share: np.ndarray     # V(tap) / V(top) of R3 at the code in force, one row a tap
+    v_r1_leak: np.ndarray = 0.0   # V(R1) with the enabled pwrdn and startup, less the core's
+    v_os_leak: np.ndarray = 0.0   # V(R2) - V_BE with the enabled pwrdn and startup, less v_os
 
     def check(self):
         temps = np.asarray(self.temps, dtype=float)
         if temps.ndim != 1 or temps.size < 2 or np.any(np.diff(temps) <= 0):
             raise ModelError("temps must rise and hold at least two points")
         for name in ("v_r1", "r1", "r2", "r3", "v_be_ref", "v_be_slope", "v_os", "k4",
-                     "k_ptat", "k_ntc", "tap_share"):
+                     "k_ptat", "k_ntc", "tap_share", "v_r1_leak", "v_os_leak"):
             shape = (2,) + temps.shape if name == "tap_share" else temps.shape
             try:
                 value = np.broadcast_to(np.asarray(getattr(self, name), dtype=float), shape)
@@ -88,8 +90,14 @@ def tap_units(units, tap, code):
 
 
 # currents
+def v_r1(p):
+    """V(R1) in the whole: the core's, shifted by the current that the off clamps draw
+    from MN1's branch."""
+    return p.v_r1 + p.v_r1_leak
+
+
 def i_ptat(p):
-    return p.v_r1 / p.r1
+    return v_r1(p) / p.r1
 
 
 def v_be(p, current, index):
@@ -97,12 +105,14 @@ def v_be(p, current, index):
 
 
 def i_ntc(p):
-    """I(R2) = (V_BE at k4 I(R2) + offset) / R2, solved at each temperature."""
+    """I(R2) = (V_BE at k4 I(R2) + offset + clamp offset) / R2, solved at each
+    temperature."""
     r2 = p.r2
     currents = np.empty_like(p.temps)
     for index in range(p.temps.size):
         def balance(current):
-            return current * r2[index] - v_be(p, p.k4[index] * current, index) - p.v_os[index]
+            return (current * r2[index] - v_be(p, p.k4[index] * current, index)
+                    - p.v_os[index] - p.v_os_leak[index])
         low, high = p.i_ref * 1e-3, p.i_ref * 1e3
         if balance(low) * balance(high) > 0:
             raise ModelError(f"no NTC current between {low:g} and {high:g} A at {p.temps[index]:g} C")
@@ -136,11 +146,14 @@ def error_terms(p):
     share_ptat = p.k_ptat * current_ptat / total
     share_ntc = 1 - share_ptat
     r2 = p.r2
+    v_r1_whole = v_r1(p)
     return {
-        "pair_excess": share_ptat * (p.v_r1 - u_t * math.log(PAIR_RATIO)) / p.v_r1 * 100,
+        "pair_excess": share_ptat * (p.v_r1 - u_t * math.log(PAIR_RATIO)) / v_r1_whole * 100,
+        "clamp_ptat": share_ptat * p.v_r1_leak / v_r1_whole * 100,
         "mirror_ptat": (p.k_ptat - 1) * current_ptat / total * 100,
         "mirror_ntc": (p.k_ntc - 1) * current_ntc / total * 100,
         "ota_offset": share_ntc * p.v_os / (current_ntc * r2) * 100,
+        "clamp_ntc": share_ntc * p.v_os_leak / (current_ntc * r2) * 100,
         "v_be_mirror": share_ntc * p.v_be_slope * np.log(p.k4) / (current_ntc * r2) * 100,
     }
 

@@ -16,7 +16,7 @@ I_REF = 100e-9
 R2_TEST = 100e-9
 R3_TEST = 200e-9
 UNIT = (1.0, 20.0)  # rhigh unit segment, um
-BLOCKS = ("core", "bipolar", "resistors", "loop", "whole")
+BLOCKS = ("core", "bipolar", "resistors", "loop", "live", "whole")
 PLACEHOLDER = re.compile(r"\$([A-Z][A-Z0-9_]*)")
 
 UNITS = model.string_units()
@@ -103,9 +103,8 @@ def write_decks(folder, header, netlist, root):
         "core": {},
         "bipolar": {},
         "resistors": {"LADDER": " ".join(ladder_nodes("w"))},
-        "loop": {"LADDER_PTAT": " ".join(ladder_nodes("p")),
-                 "LADDER_NTC": " ".join(ladder_nodes("n")),
-                 "LIVE_STATE": _live_state(root, "")},
+        "loop": {"LIVE_STATE": _live_state(root, "")},
+        "live": {"LADDER": " ".join(ladder_nodes("w")), "LIVE_STATE": _live_state(root, "")},
         "whole": {"REFERENCES": references,
                   "LIVE_STATES": "\n".join(_live_state(root, name) for name in instances)},
     }
@@ -189,25 +188,30 @@ def parameters(folder, code=CODES["reset"]):
     bipolar = read_table(folder / "bipolar.dat", "temp-sweep", ["vbea", "vbeb"])
     resistors = read_table(folder / "resistors.dat", "temp-sweep",
                            ["v2", "v3"] + ladder_nodes("w"))
-    loop = read_table(folder / "loop.dat", "temp-sweep", ["ipt", "vbe", "vr2", "topp", "topn"])
+    loop = read_table(folder / "loop.dat", "temp-sweep", ["ipt", "vbe", "vr2"])
+    live = read_table(folder / "live.dat", "temp-sweep",
+                      ["ipt", "vr1", "vbe", "vr2", "icopyp", "icopyn"])
     temps = core["temp-sweep"]
-    for table in (bipolar, resistors, loop):
+    for table in (bipolar, resistors, loop, live):
         if not np.allclose(table["temp-sweep"], temps):
             raise BenchError("block sweeps disagree on temperature")
 
     # liveness of the blocks
     if np.any(core["vr1"] < 0.03) or np.any(np.abs(core["ipt"]) < 30e-9):
         raise BenchError("ptat core dead: V(R1) under 30 mV or I_PTAT under 30 nA")
-    if np.any(loop["vbe"] < 0.4) or np.any(loop["vr2"] < 0.4):
-        raise BenchError("ntc branch dead: V_BE or V(R2) under 0.4 V")
+    for table in (loop, live):
+        if np.any(table["vbe"] < 0.4) or np.any(table["vr2"] < 0.4):
+            raise BenchError("ntc branch dead: V_BE or V(R2) under 0.4 V")
+    if np.any(live["icopyp"] <= 0) or np.any(live["icopyn"] <= 0):
+        raise BenchError("an output copy sources no current at the top of R3")
 
     r1 = core["vr1"] / np.abs(core["ipt"])
     r2 = resistors["v2"] / R2_TEST
     r3 = resistors["v3"] / R3_TEST
     slope = (bipolar["vbeb"] - bipolar["vbea"]) / math.log(2)
-    i_ntc = loop["vr2"] / r2
-    i_q1 = I_REF * np.exp((loop["vbe"] - bipolar["vbea"]) / slope)
-    i_ptat_loop = np.abs(loop["ipt"])
+    v_os = loop["vr2"] - loop["vbe"]
+    i_ntc = live["vr2"] / r2
+    i_q1 = I_REF * np.exp((live["vbe"] - bipolar["vbea"]) / slope)
     return model.Parameters(
         temps=temps,
         v_r1=core["vr1"],
@@ -217,11 +221,13 @@ def parameters(folder, code=CODES["reset"]):
         v_be_ref=bipolar["vbea"],
         i_ref=I_REF,
         v_be_slope=slope,
-        v_os=loop["vr2"] - loop["vbe"],
+        v_os=v_os,
         k4=i_q1 / i_ntc,
-        k_ptat=loop["topp"] / r3 / i_ptat_loop,
-        k_ntc=loop["topn"] / r3 / i_ntc,
+        k_ptat=live["icopyp"] / np.abs(live["ipt"]),
+        k_ntc=live["icopyn"] / i_ntc,
         tap_share=tap_share(resistors, code),
+        v_r1_leak=live["vr1"] - core["vr1"],
+        v_os_leak=live["vr2"] - live["vbe"] - v_os,
     ).check()
 
 
@@ -275,9 +281,17 @@ def main():
             figures.append((f"vref{tap}_{label}_code_model_v", at(predicted)))
 
     terms = model.error_terms(p)
-    for name in ("pair_excess", "mirror_ptat", "mirror_ntc", "ota_offset", "v_be_mirror"):
+    for name in ("pair_excess", "clamp_ptat", "mirror_ptat", "mirror_ntc", "ota_offset",
+                 "clamp_ntc", "v_be_mirror"):
         figures.append((f"term_{name}_pct", at(terms[name])))
     figures.append(("ota_offset_mv", at(p.v_os * 1e3)))
+    figures.append(("v_r1_leak_uv", at(p.v_r1_leak * 1e6)))
+    figures.append(("ota_offset_leak_mv", at(p.v_os_leak * 1e3)))
+
+    # the same model without the clamps' leakage, for the share of the drift they hold
+    alone = model.Parameters(**{**p.__dict__, "v_r1_leak": 0.0, "v_os_leak": 0.0}).check()
+    figures.append(("drift0_model_without_leak_ppm_c",
+                    box_drift_ppm(p.temps, model.vref(alone, 0))))
 
     ratio, least = model.optimum_r2_r1(p, 0)
     figures.append(("r2_r1_optimum", ratio))

@@ -1,4 +1,4 @@
-arete-ref model: ntc generator on the core, and each output copy alone
+arete-ref model: ntc generator on the core
 .include $HEADER
 .include $NETLIST
 .include $ROOT/cells/rhigh_strings.sp
@@ -6,11 +6,6 @@ vsup vdd 0 dc {vdd}
 vam pg dc2 dc 0
 xcore vdd 0 pg pcas ncas ng dc2 0 ptat_gen
 xntc vdd 0 pg pcas ng gn gn vbe vr2 ntc_gen
-* one r3 fed by the ptat copy only, one by the ntc copy only
-xsp vdd 0 pg pcas vdd topp sum_out
-xrp topp 0 $LADDER_PTAT 0 r3_ladder
-xsn vdd 0 vdd pcas gn topn sum_out
-xrn topn 0 $LADDER_NTC 0 r3_ladder
 * the live state of benches/live_state.sp, on these top-level nodes
 $LIVE_STATE
 
@@ -23,8 +18,6 @@ dc temp 0 70 5
 let ipt = i(vam)
 let vbe = v(vbe)
 let vr2 = v(vr2)
-let topp = v(topp)
-let topn = v(topn)
-wrdata loop.dat ipt vbe vr2 topp topn
+wrdata loop.dat ipt vbe vr2
 .endc
 .end

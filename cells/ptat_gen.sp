@@ -14,18 +14,20 @@ xmp2b pb pg pb1 vdd sg13_lv_pmos w=4u l=8u
 xmpc1 pg pcas pa vdd sg13_lv_pmos w=4u l=2u
 xmpc2 ncas pcas pb vdd sg13_lv_pmos w=4u l=2u
 
-* nmos cascodes, a copy of the pair at its own inversion level
-* mnx is a diode on mn1 and mnc2 is mnx units with the same gate, so mn2's drain sits
-* one v(r1) above mn1's and both pair devices see one vds, within 7 mv at every corner
-* six units, not eight: mnc2's larger vds adds 10 mv through drain-induced lowering,
-* which mn1 at 2 u_t of vds at ff_hot cannot absorb
-xmnx ncas ncas ng vss sg13_lv_nmos w=4.25u l=2.9u
-xmnc2a dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=2.9u
-xmnc2b dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=2.9u
-xmnc2c dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=2.9u
-xmnc2d dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=2.9u
-xmnc2e dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=2.9u
-xmnc2f dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=2.9u
+* nmos cascodes
+* mnx is a diode on mn1 and mnc2 six units on the same gate, so mn2's drain sits one
+* v(r1) above mn1's
+* mn1's vds is only 2 u_t at ff and 70 c, where a few mv between the pair's drains bend
+* vref up by 2.4 mv from 50 to 70 c: mnx 12 % wider than a unit meets the drains there
+* (7 mv apart at ss_cold, where both are saturated), and the pair's length keeps mnc2's
+* drain-induced lowering from lifting d2 with vdd
+xmnx ncas ncas ng vss sg13_lv_nmos w=4.75u l=5.8u
+xmnc2a dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
+xmnc2b dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
+xmnc2c dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
+xmnc2d dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
+xmnc2e dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
+xmnc2f dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
 
 * pair, N = 8
 * 49 um2 units keep the pair offset near 0.55 mv sigma; w/l of 1.5 keeps mn1 at ic 0.14

@@ -7,13 +7,13 @@ UNIT = "rhigh w=1u l=20u"
 
 # unit counts
 R1_UNITS = 21
-R2_UNITS = 182
+R2_UNITS = 186
 
 # r3 ladder: each tap has a window of TRIM_POINTS points a quarter unit apart, a quarter
 # being QUARTER units in parallel, never a shorter segment; at the code TRIM_RESET the taps
 # sit R3_TAP_LOW and R3_TAP_HIGH units above vss, and the high window's last point is the top
-R3_TAP_LOW = 101
-R3_TAP_HIGH = 118
+R3_TAP_LOW = 102
+R3_TAP_HIGH = 119
 TRIM_POINTS = 32
 TRIM_RESET = 16
 QUARTER = 4

@@ -694,3 +694,60 @@ Two drawings at once taking each other's kit files
    parallel, so one drawing deleted the file that another was loading.
 :Fix: Every klayout call in the Makefile runs with a temporary folder of its own under
    build/. Checked by make layout alone; the race itself is checked only by the CI run.
+
+Hot bend at ff from the pair's drain voltage
+--------------------------------------------
+
+:Case: The 0.6 V tap rose 2.4 mV from 50 to 70 C at ff, 1.32 V with wcs passives, and
+   box drift was 74.6 / 74.2 ppm/C at ff_hot and 79.9 / 79.4 ppm/C at
+   ff_hot_passives_wcs, 0.6 / 0.7 V tap (vref bench, extracted, revision 41b59d6).
+:Cause: Leakage stays under 0.3 % of either branch. In a leakage operating point at 50,
+   60 and 70 C at ff_hot_passives_wcs, the largest paths at 70 C are MPSW's gate
+   tunnelling (0.27 nA out of MN2's branch), the off ng and ncas clamps (0.10 and
+   0.13 nA out of MN1's branch) and each off PMOS clamp (0.10 nA), against 97 nA of
+   I_PTAT and 80 nA of I_NTC. The mux's off switches and junctions carry under 10 pA and
+   the rhigh bodies none. In copies of the extracted deck, removing the ng and ncas
+   clamps raised the 50-70 C rise to 2.62 mV and four of each lowered it to 1.89 mV,
+   while removing the start-up or doubling MPSW's or the mux's gate leakage moved it by
+   0.05 mV at most. The rise comes from the pair. MN1's VDS, which is its VGS, falls
+   from 73 to 61 mV (2.6 to 2.1 U_T) over 50-70 C, and MN2's drain sat 6 to 7 mV higher,
+   so the ratio of their drain factors grew with temperature and V(R1)/U_T rose 1.2 %.
+   With MN2's drain lowered 7 mV by an ideal source the rise was 0.76 mV.
+:Fix: MNX is 12 % wider than a cascode unit (4.75u), which meets the pair's drains
+   within 0.3 mV at ff and 70 C with wcs passives (7 mV apart at ss_cold, where both
+   are saturated). MNX and MNC2 take the pair's length (5.8u), against the
+   drain-induced lowering of MNC2 at 0.84 V of VDS, which lifts d2 with vdd. In a
+   copy of the extracted deck at ff_hot_passives_wcs the length alone lowered the
+   50-70 C rise to 1.90 mV and the line error from 0.71 to 0.67 %. Both shift
+   V(R1) down slightly at every corner, so R2 is 186 units and R3's taps sit one unit
+   higher (102 and 119). Box drift is then 31.4 / 31.6 ppm/C at tt, 63.2 / 63.3 at
+   ss_cold, 56.3 / 55.9 at ff_hot, 24.7 / 24.3 at ff_hot_passives_wcs and 17.7 / 17.6
+   at ss_cold_passives_bcs, against 35.3 / 35.4, 81.6 / 81.7, 74.6 / 74.2, 79.9 / 79.4
+   and 11.3 / 11.3 before (vref bench, extracted). Line regulation is 0.22, 0.19, 0.53,
+   0.73 and 0.20 % (0.23, 0.20, 0.53, 0.71 and 0.21 % before). The longer cascode row
+   makes ptat_gen 143.75 um wide (117.65 um before). The benches' nodeset of ncas moved
+   from 0.35 to 0.30 V, its live value at tt, because from 0.35 the first point of the
+   vref sweep at ff_hot_passives_wcs, sel 1, failed gmin stepping and a transient
+   operating point settled at 0.678 V in place of 0.696 V.
+
+Model's box drift at ff_hot
+---------------------------
+
+:Case: The model read 95.0 ppm/C of box drift at ff_hot against the transistors'
+   74.6 ppm/C (model bench, extracted, revision 41b59d6), while it agreed within
+   3.3 ppm/C at tt and ss_cold.
+:Cause: Two error terms were missing from the block decks. The enabled pwrdn and
+   startup, absent from them, leak out of MN1's branch and into gn, which moves V(R1)
+   by +18 uV at 0 C and -55 uV at 70 C and the OTA offset by -0.85 to -1.13 mV. Each
+   output copy fed an R3 of its own, so its top sat at 0.33 to 0.40 V instead of
+   0.72 V, and k_P missed the fall of MP5's copy at the shared top (0.9989 to 0.9980
+   over 0-70 C against a flat 0.9986). Added one at a time to the model at ff_hot on
+   the same netlist, they gave 87.7, 83.6 and 76.7 ppm/C (hand runs of the changed
+   block decks).
+:Fix: A block deck named live runs the loop with pwrdn enabled and startup live, as
+   the whole connects them, and holds each copy at the top voltage of both copies into
+   R3 through an ammeter. The model takes dV_R1 and dV_os from it and prints their
+   shares as term_clamp_ptat and term_clamp_ntc. With the circuit of the entry above,
+   the model reads 30.2, 61.8 and 56.9 ppm/C against the transistors' 31.5, 63.2 and
+   56.3 ppm/C at tt, ss_cold and ff_hot, and 27.9, 62.5 and 70.6 ppm/C without the
+   clamps' leakage (model bench, extracted).

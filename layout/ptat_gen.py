@@ -13,7 +13,7 @@ PORTS = ["vdd", "vss", "pg", "pcas", "ncas", "ng", "dc2", "sb1"]
 
 # pair in common centroid, mn1 in the middle of the eight mn2 units, ringed by dummies
 PAIR = (8.5, 5.8)
-CAS = (4.25, 2.9)
+CAS = (4.25, 5.8)
 
 
 def pair_row(units):
@@ -28,9 +28,9 @@ def mn2(suffix):
 MN1 = mos("mn1", "nmos", *PAIR, "vss", "ng", "ng")
 EDGE = [dummy("nmos", *PAIR) for _ in range(3)]
 
-# cascodes, mnx in the middle of the six mnc2 units
+# cascodes, mnx in the middle of the six mnc2 units and 12 % wider than one
 CASCODES = [mos("mnc2" + suffix, "nmos", *CAS, "d2", "ncas", "dc2") for suffix in "abcdef"]
-MNX = mos("mnx", "nmos", *CAS, "ng", "ncas", "ncas")
+MNX = mos("mnx", "nmos", 4.75, CAS[1], "ng", "ncas", "ncas")
 
 # pmos mirror, the two stacks crossed over two rows
 MIRROR = (4.0, 8.0)

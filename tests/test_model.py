@@ -59,6 +59,20 @@ def test_mirror_ratio_error_of_known_size():
                            1.01 * model.i_ptat(shifted) + model.i_ntc(shifted)), rtol=1e-9)
 
 
+def test_clamp_leak_shifts_v_r1_and_the_offset():
+    leak = -0.5e-3 * TEMPS / 70
+    base = params()
+    p = params(v_r1_leak=leak, v_os_leak=np.full(TEMPS.shape, -1e-3))
+    assert np.allclose(model.i_ptat(p) / model.i_ptat(base), 1 + leak / base.v_r1, rtol=1e-9)
+    assert np.allclose(model.i_ntc(p) * 182 * R_UNIT, 0.6 - 1e-3, rtol=1e-9)
+    terms = model.error_terms(p)
+    share_ptat = model.i_ptat(p) / (model.i_ptat(p) + model.i_ntc(p))
+    assert np.allclose(terms["clamp_ptat"], share_ptat * leak / model.v_r1(p) * 100, rtol=1e-9)
+    assert np.allclose(terms["clamp_ntc"], (1 - share_ptat) * -1e-3 / 0.599 * 100, rtol=1e-9)
+    assert np.allclose(terms["pair_excess"] + terms["clamp_ptat"],
+                       share_ptat * (model.v_r1(p) - base.v_r1) / model.v_r1(p) * 100, atol=1e-12)
+
+
 def test_v_be_follows_its_own_current():
     slope = np.full(TEMPS.shape, 0.026)
     p = params(k_ptat=np.full(TEMPS.shape, 1e-12), v_be_slope=slope,
@@ -141,14 +155,14 @@ def test_tap_share_follows_the_code():
 # parallel units 1 / 64
 def test_tap_units_at_the_reset_code():
     units = model.string_units()
-    assert model.tap_units(units, 0, 16) == pytest.approx(101 ** 2 / (97 + 16 / 64))
-    assert model.tap_units(units, 1, 16) == pytest.approx(118 ** 2 / (97 + 9 + 48 / 64))
+    assert model.tap_units(units, 0, 16) == pytest.approx(102 ** 2 / (98 + 16 / 64))
+    assert model.tap_units(units, 1, 16) == pytest.approx(119 ** 2 / (98 + 9 + 48 / 64))
 
 
 def test_tap_units_at_the_end_codes():
     units = model.string_units()
-    assert model.tap_units(units, 0, 0) == pytest.approx(97.0)
-    assert model.tap_units(units, 1, 31) == pytest.approx(121.75 ** 2 / (106 + 63 / 64))
+    assert model.tap_units(units, 0, 0) == pytest.approx(98.0)
+    assert model.tap_units(units, 1, 31) == pytest.approx(122.75 ** 2 / (107 + 63 / 64))
 
 
 def test_wrong_tap_fails():

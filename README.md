@@ -23,10 +23,13 @@ vdd ─┬──────────────────┬────�
                  branch (dc2) and MNB1's return (sb1)
 ```
 
-MN1 carries a diode-connected cascode unit MNX, and MN2's cascode is six such units
-with the same gate, so the pair's two drains follow one law and sit within a few
-millivolts of each other at every corner. The pair units (8.5u/5.8u) keep MN1 near weak
-inversion while its drain, which is also its gate, stays above 2 U_T at ff and 70 C.
+MN1 carries a diode-connected cascode MNX, and MN2's cascode is six units of the same
+length (4.25u/5.8u) with the same gate, so the pair's two drains follow one law. The
+pair units (8.5u/5.8u) keep MN1 near weak inversion while its drain, which is also its
+gate, stays above 2 U_T at ff and 70 C. There MN1's drain factor still depends on VDS,
+so MNX is 12 % wider than a unit (4.75u), which places both drains within 0.3 mV of
+each other at ff and 70 C with wcs passives, and 7 mV apart at ss_cold, where both
+devices are saturated.
 
 ## Results
 
@@ -116,40 +119,47 @@ datasheet (`doc/datasheet.rst`) shows them with the figures of the table above.
 
 The Python model (`arete_ref/model.py`) sums the two currents into R3:
 
-    VREF = s R3 (k_P V(R1) / R1 + k_N I_NTC),   I_NTC R2 = V_BE(k_4 I_NTC) + V_os
+    VREF = s R3 (k_P (V(R1) + dV_R1) / R1 + k_N I_NTC)
+    I_NTC R2 = V_BE(k_4 I_NTC) + V_os + dV_os
 
-Here s is the tap's share of R3 at the code in force, read from the ladder deck (101
-and 118 of 121.75 units at the reset code).
+Here s is the tap's share of R3 at the code in force, read from the ladder deck (102
+and 119 of 122.75 units at the reset code). dV_R1 and dV_os are the shifts of V(R1) and
+of the OTA offset by the enabled pwrdn and startup cells, whose off clamps leak out of
+MN1's branch (ng, ncas) and into the OTA's output (gn).
 The model bench (`arete_ref/model_bench.py`, bench `model`) takes every parameter from
 block decks at the corner (`benches/model_*.sp`), through signoff's header and netlist:
 the PTAT core alone for V(R1) and I_PTAT over 0-70 C (so R1 = V(R1) / I_PTAT), Q1's
 four npn13G2 at 100 and 200 nA for V_BE(T) and its slope, the R2 and R3 strings for
-their values and the tap share, the NTC generator on the core for the OTA offset V_os
-and MP4's current against MP3's (k_4), and each output copy alone for the mirror ratios
-k_P and k_N. Only then is
+their values and the tap share, and the NTC generator on the core for the OTA offset
+V_os. A last block deck runs the same loop with pwrdn enabled and startup live, as the
+whole connects them, for dV_R1, dV_os and MP4's current against MP3's (k_4), and holds
+each output copy at the top voltage of both copies into R3 for the mirror ratios k_P
+and k_N. Only then is
 the whole circuit simulated, and `err_pct` is the worst |model / transistors - 1| over
 0-70 C at the corner's supply, one figure for each tap. The model's error terms are
-printed as VREF shares: the pair's excess over U_T ln 8, the mirror ratios, the OTA
-offset and MP4's copy into Q1.
+printed as VREF shares: the pair's excess over U_T ln 8, the clamps' leakage on the PTAT
+side (clamp_ptat) and on the NTC side (clamp_ntc), the mirror ratios, the OTA offset and
+MP4's copy into Q1, with the model's box drift without the clamps' leakage beside it.
 
-| figure (CI run on 91c13b9) | tt | ss_cold | ff_hot | ss, passives bcs | ff, passives wcs |
-|---|---|---|---|---|---|
-| model against transistors at the reset code, worst over 0-70 C (%) | 0.048 / 0.051 | 0.035 / 0.036 | 0.075 / 0.085 | 0.034 / 0.035 | 0.153 / 0.141 |
-| the same at code 0 and code 31, 0.6 V tap (%) | 0.048 / 0.049 | 0.035 / 0.036 | 0.072 / 0.078 | | |
-| box drift, model / transistors, 0.6 V tap (ppm/C) | 32.0 / 35.3 | 78.5 / 81.7 | 95.0 / 74.6 | | |
-| pair's excess over U_T ln 8, share of VREF (%) | 4.21 | 3.48 | 6.33 | | |
-| OTA offset (mV) and its share of VREF (%) | -4.7, -0.44 | -5.2, -0.48 | -4.4, -0.40 | | |
-| MP4's copy into Q1, share of VREF (%) | 0.016 | 0.023 | 0.013 | | |
-| optimum R2/R1 for least box drift (netlist 8.67) | 8.81 | 9.13 | 8.16 | | |
-| VREF sigma from the rhigh units, 0.6 V tap (%) | 0.169 | 0.162 | 0.181 | | |
+| figure (model bench, extracted, 41b59d6 with the hot-bend changes) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model against transistors at the reset code, worst over 0-70 C (%) | 0.047 / 0.045 | 0.029 / 0.029 | 0.085 / 0.076 |
+| box drift, model / transistors, 0.6 V tap (ppm/C) | 30.2 / 31.5 | 61.8 / 63.2 | 56.9 / 56.3 |
+| the same, model without the clamps' leakage (ppm/C) | 27.9 | 62.5 | 70.6 |
+| pair's excess over U_T ln 8, share of VREF (%) | 4.17 | 3.45 | 5.99 |
+| clamps' leakage, PTAT side and NTC side, share of VREF (%) | -0.010, -0.051 | -0.007, -0.039 | -0.062, -0.103 |
+| OTA offset (mV) and its share of VREF (%) | -4.4, -0.41 | -4.9, -0.45 | -4.0, -0.37 |
+| OTA offset added by the clamps (mV) | -0.55 | -0.42 | -1.13 |
+| optimum R2/R1 for least box drift (netlist 8.86) | 9.04 | 9.23 | 8.54 |
+| VREF sigma from the rhigh units, 0.6 V tap (%) | 0.169 | 0.162 | 0.181 |
 
-The limit of the model row is 1 % at every corner. At ff_hot the model's box drift is
-95 against 75 ppm/C; the cause was not found. The mirror-ratio and MP4 terms are under
-0.12 % everywhere.
+The limit of the model row is 1 % at every corner. The crossed corners were not rerun
+with the live deck. Without it, the model read 95.0 against 74.6 ppm/C at ff_hot, see
+"Model's box drift at ff_hot" in the design failures notes.
 
 The resistor-ratio budget takes the kit's local mismatch of rhigh (5 %um on the sheet
 resistance, 0.01 um^1.5 on width and length) for one 1u x 20u unit: 1.14 % a unit. With
-21, 182 and 101 independent units in R1, R2 and R3 below the 0.6 V tap, weighted by the
+21, 186 and 102 independent units in R1, R2 and R3 below the 0.6 V tap, weighted by the
 PTAT and NTC shares of the current, VREF's sigma from the resistors is 0.16 to 0.18 %.
 The 100-sample accuracy rows spread about six times wider: (mean + 3 sigma of the
 greatest VREF - mean - 3 sigma of the least) / 6 is 4.9 mV (0.82 %) at tt and 5.2 mV at
@@ -186,7 +196,7 @@ writes its abstract `arete_ref.lef`.
 | leaf | matching as drawn |
 |---|---|
 | ptat_gen | MN1, MN2 (8.5u/5.8u) 3 x 3 common centroid with MN1 in the middle and a ring of 16 dummies; MNX between three MNC2 units on each side; MP1 and MP2 stacks crossed over two rows; R1 of 21 units side by side with a dummy at each end |
-| ntc_gen | the OTA pair split into two fingers each, ABBA between dummies, the tail beside it; the load pair between dummies; MP3 and MP4 stacks crossed over two rows between dummies; Q1's four npn13G2 in one row with a dummy at each end; R2 of 182 units folded into three rows with a dummy unit at each end of every row; Cc (cmim) over R2, bottom plate on go, top plate on vdd |
+| ntc_gen | the OTA pair split into two fingers each, ABBA between dummies, the tail beside it; the load pair between dummies; MP3 and MP4 stacks crossed over two rows between dummies; Q1's four npn13G2 in one row with a dummy at each end; R2 of 186 units folded into three rows with a dummy unit at each end of every row; Cc (cmim) over R2, bottom plate on go, top plate on vdd |
 | sum_out | MP5 and MP6 stacks crossed over two rows between dummies, as MP1 and MP2 in ptat_gen; MPC5 and MPC6 in the row above |
 | trim_ladder | R3's 358 units folded into six rows from the one unit, a dummy unit at each end of every row, both trim windows starting at the same column so that point k of either window lies under one mux column; the 32 mux columns (select inverter and the two windows' transmission gates) in one row under straight select buses, the footer cut by en, and the tap switch |
 | startup | no matched pair: the inverter and the flag's NMOS in one row, the switches and MPU in the PMOS row above, MPE's six long devices in two rows, CL (cmim) over the rows with its top plate on live |
@@ -284,7 +294,7 @@ drawn by `layout/png.py` and framed by `doc/plots.py` under `make floorplan`.
 
 The circuit faults that the locked configuration plants (no_en_gating, cc_to_vss,
 trim_points_swapped) are patches of the layout scripts, because the benches simulate the
-drawn blocks; r2_units_162 patches the strings script, which both the schematic and the
+drawn blocks; r2_units_166 patches the strings script, which both the schematic and the
 drawing of R2 read.
 
 ## Trim
