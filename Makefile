@@ -16,7 +16,7 @@ PLOTS := build/plots
 PLOT_CORNERS := tt ss_cold ff_hot
 PLOT_BENCHES := vref wake ramp psrr
 
-.PHONY: test pytest layout rules signoff typical noise strings cases plots floorplan crossings venv rtl logic flow trim-tables
+.PHONY: test pytest layout rules signoff typical noise strings cases plots floorplan crossings venv rtl logic flow trim-tables op-points
 
 test: pytest layout rules signoff
 
@@ -118,6 +118,10 @@ plots: venv layout floorplan
 	signoff sim signoff/arete_ref.toml noise --corner tt --samples 0 --at sel=0,1 \
 		--out $(PLOTS)/noise.tt
 	$(PYTHON) doc/plots.py $(PLOTS)
+
+# headroom of the mirrors and their cascodes at every corner, outside CI
+op-points: venv
+	$(PYTHON) doc/op_points.py
 
 # the macro's floorplan as drawn, framed with its revision
 floorplan: venv layout
