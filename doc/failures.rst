@@ -751,3 +751,42 @@ Model's box drift at ff_hot
    the model reads 30.2, 61.8 and 56.9 ppm/C against the transistors' 31.5, 63.2 and
    56.3 ppm/C at tt, ss_cold and ff_hot, and 27.9, 62.5 and 70.6 ppm/C without the
    clamps' leakage (model bench, extracted).
+
+Operating points that took a thousand iterations
+------------------------------------------------
+
+:Case: CI took 47.2 to 51.2 min on 8 cores (revisions 730e842 and de3f003), against the
+   30 min wanted once every leaf is extracted. The runs' summed time was 19,400 s: the
+   vref bench 9,400 s in 513 runs, the trim bench 5,000 s in 153 runs, wake 1,900 s,
+   trim_steps 1,070 s and the model bench 770 s. One vref run at tt took 18 s, of which
+   its four operating points took 3.4 s each.
+:Cause: On the extracted blocks the first newton try of an operating point never
+   converged, and ngspice's dynamic gmin stepping then took about 1000 iterations in
+   steps of 10. Nodesets did not shorten it: every node's operating-point value as a
+   nodeset took 1210 iterations and 66 s, because gmin stepping starts from zero and the
+   first try still ended in a NaN from the kit's self-heating models.
+:Fix: Every operating point goes straight to gmin stepping (noopiter) in steps of 3,
+   which took 390 iterations at tt (1.25 s), 590 to 960 at ss_cold and 790 at ff_hot,
+   with VREF the same to 0.4 uV. The trim bench's found deck sets tap, code and supply
+   by alter (4 to 5 s less a run), the model's block decks lost the operating point
+   before each sweep, and every sign-off configuration runs at once so that the faults'
+   and the small blocks' idle cores go to the large runs. A vref run at tt then takes
+   16.0 s against 19.2 s when run alone. Tried and dropped, each on a measured case:
+   KLU (0.6 of Sparse's time an iteration, but no operating point for two of 30 tt
+   samples of the trim bench), nested dc sweeps of supply and temperature (each
+   outer step solved afresh, 16 cold operating points in place of 4), one dc sweep of
+   the trim code in place of 32 operating points (lost the operating point at code 13
+   at ff_hot in whole steps, and settled code 24 in a false state at ss_cold in
+   quarter steps), fixed gmin steps (no operating point at all) and sweeps without
+   resets (the same 100 figures at tt, 4 % less time).
+
+A false state of the whole ladder
+---------------------------------
+
+:Case: With gmin stepping in steps of 3 and KLU, the first point of the trim bench's
+   sweep at 1.08 V and 0 C settled at 0.4445 V for tt sample 3 (V(R1) live at 53.9 mV),
+   where every other set-up gave 0.5994 V.
+:Cause: The start of gmin stepping decides which of the circuit's solutions it reaches,
+   and R3's top had no nodeset, so the ladder could settle low with both currents live.
+:Fix: The benches' nodesets hold R3's top at 0.72 V, and the sample then starts at
+   0.5994 V under every set-up tried. KLU was dropped for the reason above.
