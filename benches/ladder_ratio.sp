@@ -17,8 +17,8 @@ xhigh vdd 0 vdd top1 vdd vref1
 
 .control
 op
-let units_low = 122.75 * v(vref0) / v(top0)
-let units_high = 122.75 * v(vref1) / v(top1)
+let units_low = 123.75 * v(vref0) / v(top0)
+let units_high = 123.75 * v(vref1) / v(top1)
 echo "units_low = $&units_low"
 echo "units_high = $&units_high"
 .endc

@@ -1,5 +1,5 @@
 arete-ref sum_out alone: the sum of its two copies against ideal references
-.param vdd=1.2 iptat=94n intc=104n ibias=42n vtop=0.723
+.param vdd=1.2 iptat=94n intc=104n ibias=42n vtop=0.721
 .include $ROOT/cells/sum_out.sp
 
 vsup vdd 0 dc {vdd}
@@ -24,7 +24,7 @@ xrbe rbe pcas rbd vdd sg13_lv_pmos w=1u l=10u
 xrbf pcas pcas rbe vdd sg13_lv_pmos w=1u l=10u
 ibias pcas 0 dc {ibias}
 
-* top held where r3 puts it with the 0.6 v tap at 0.6 v (121.75 of 101 units)
+* top held where r3 puts it with the 0.6 v tap at 0.6 v (123.75 of 103 units)
 vtop top 0 dc {vtop}
 xdut vdd 0 pg pcas gn top sum_out
 

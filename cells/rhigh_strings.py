@@ -12,8 +12,8 @@ R2_UNITS = 186
 # r3 ladder: each tap has a window of TRIM_POINTS points a quarter unit apart, a quarter
 # being QUARTER units in parallel, never a shorter segment; at the code TRIM_RESET the taps
 # sit R3_TAP_LOW and R3_TAP_HIGH units above vss, and the high window's last point is the top
-R3_TAP_LOW = 102
-R3_TAP_HIGH = 119
+R3_TAP_LOW = 103
+R3_TAP_HIGH = 120
 TRIM_POINTS = 32
 TRIM_RESET = 16
 QUARTER = 4

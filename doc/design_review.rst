@@ -466,3 +466,39 @@ at 1.08 V there leaves the greatest VREF at +1.18 % and +1.23 % at mean + 3 sigm
 the 1 % of the trimmed rows, because the line regulation is 0.72 % at that crossing. It
 is not mended and stands in the pending list. Wake (37.3 / 39.9 us), drift (39 ppm/C)
 and step settling (30.3 us) hold there.
+
+Findings on the margins at the fast, hot corner
+-----------------------------------------------
+
+The plan's stage of margins and CI time was reviewed with the outputs that follow it.
+Of that review's findings, OR-4 bears on this stage; OR-1 to OR-3 and OR-5 concern the
+outputs for the ADC and the bias blocks, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - OR-4
+     - medium
+     - A headroom row on the cascodes alone can be met by raising pcas by 80 mV, which
+       leaves MP1-MP6 at 0.08-0.09 V of VSD at ss_cold, 30-40 mV into triode.
+     - No row judges one device alone. The operating-point table of the mirrors lists
+       VDS against VDSsat for MP1-MP6 and their cascodes at the three locked corners,
+       both crossed corners and every crossing, and the line and PSRR rows judge the
+       whole reference at the locked and crossed corners. pcas's law is unchanged. A
+       rework with single 64 um2 mirror devices, 8u/1u cascodes and a pcas law from a
+       rhigh string met 30 mV for every device but MPC1 at the ff, 70 C corners, and
+       was not landed: it left line and PSRR short at ff and cost 8 to 11 deg of phase
+       margin and 17 ppm/C of drift there. The bias outputs' compliance belongs to the
+       outputs, not built yet.
+     - ``make op-points`` on revision 7079824 (schematics): MPC1 at the ff, 70 C corners,
+       MPC5 and MPC6 at ff, 70 C, 1.08 V and MP1, MP2, MP3, MP5 and MP6 at ss_cold
+       under 30 mV, listed as
+       pending (mirror_headroom). line_regulation_margin and psrr_margin in both
+       configurations: missed at ff_hot and ff_hot_passives_wcs, pending with three
+       recorded attempts.

@@ -527,6 +527,12 @@ Trimmed accuracy at the fast, hot, low-supply crossing
    0.54 %. The low end of the supply range takes the trim and the high end the error.
 :Fix: Not mended. It is listed in the pending list. A search at mid supply, or the line
    regulation at fast and hot (MPC1 in triode), would take it back inside 1 %.
+   After the hot bend was mended (see "Hot bend at ff from the pair's drain voltage"),
+   the same crossing gives -0.69 / +0.76 % and -0.67 / +0.72 % (trim bench, 30
+   samples, revision ccdd782, every block extracted) with the line error unchanged at
+   0.73 %, because the bend that raised VREF from 50 to 70 C is gone. It left the
+   pending list. The line error itself comes from MN2's branch, not from MPC1 (see the
+   pending rows of line regulation).
 
 A mixed-signal run that lost its logic in another folder
 --------------------------------------------------------

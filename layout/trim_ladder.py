@@ -34,7 +34,7 @@ WINDOW_START = 5
 
 # each row: first position, direction and segment count; both windows start at
 # WINDOW_START, so that point k of either window lands under the same mux column
-ROWS = [(1, 1, 46), (46, -1, 47), (0, 1, 21), (68, -1, 24), (1, 1, 17), (68, -1, 15)]
+ROWS = [(0, 1, 47), (46, -1, 47), (0, 1, 21), (68, -1, 24), (1, 1, 17), (68, -1, 15)]
 ROW_SPAN = (-1, 70)
 
 # mux band above the array
@@ -75,7 +75,7 @@ def pad_y(row, side):
 
 def place_array(draw):
     segments = ladder_segments()
-    if sum(units for _, _, units in segments) != 359 or sum(count for _, _, count in ROWS) != len(segments):
+    if sum(units for _, _, units in segments) != 360 or sum(count for _, _, count in ROWS) != len(segments):
         raise RuntimeError("r3 segments do not match the rows")
     bars = {}
     used = {}

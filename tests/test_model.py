@@ -155,14 +155,14 @@ def test_tap_share_follows_the_code():
 # parallel units 1 / 64
 def test_tap_units_at_the_reset_code():
     units = model.string_units()
-    assert model.tap_units(units, 0, 16) == pytest.approx(102 ** 2 / (98 + 16 / 64))
-    assert model.tap_units(units, 1, 16) == pytest.approx(119 ** 2 / (98 + 9 + 48 / 64))
+    assert model.tap_units(units, 0, 16) == pytest.approx(103 ** 2 / (99 + 16 / 64))
+    assert model.tap_units(units, 1, 16) == pytest.approx(120 ** 2 / (99 + 9 + 48 / 64))
 
 
 def test_tap_units_at_the_end_codes():
     units = model.string_units()
-    assert model.tap_units(units, 0, 0) == pytest.approx(98.0)
-    assert model.tap_units(units, 1, 31) == pytest.approx(122.75 ** 2 / (107 + 63 / 64))
+    assert model.tap_units(units, 0, 0) == pytest.approx(99.0)
+    assert model.tap_units(units, 1, 31) == pytest.approx(123.75 ** 2 / (108 + 63 / 64))
 
 
 def test_wrong_tap_fails():

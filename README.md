@@ -122,8 +122,8 @@ The Python model (`arete_ref/model.py`) sums the two currents into R3:
     VREF = s R3 (k_P (V(R1) + dV_R1) / R1 + k_N I_NTC)
     I_NTC R2 = V_BE(k_4 I_NTC) + V_os + dV_os
 
-Here s is the tap's share of R3 at the code in force, read from the ladder deck (102
-and 119 of 122.75 units at the reset code). dV_R1 and dV_os are the shifts of V(R1) and
+Here s is the tap's share of R3 at the code in force, read from the ladder deck (103
+and 120 of 123.75 units at the reset code). dV_R1 and dV_os are the shifts of V(R1) and
 of the OTA offset by the enabled pwrdn and startup cells, whose off clamps leak out of
 MN1's branch (ng, ncas) and into the OTA's output (gn).
 The model bench (`arete_ref/model_bench.py`, bench `model`) takes every parameter from
@@ -159,7 +159,7 @@ with the live deck. Without it, the model read 95.0 against 74.6 ppm/C at ff_hot
 
 The resistor-ratio budget takes the kit's local mismatch of rhigh (5 %um on the sheet
 resistance, 0.01 um^1.5 on width and length) for one 1u x 20u unit: 1.14 % a unit. With
-21, 186 and 102 independent units in R1, R2 and R3 below the 0.6 V tap, weighted by the
+21, 186 and 103 independent units in R1, R2 and R3 below the 0.6 V tap, weighted by the
 PTAT and NTC shares of the current, VREF's sigma from the resistors is 0.16 to 0.18 %.
 The 100-sample accuracy rows spread about six times wider: (mean + 3 sigma of the
 greatest VREF - mean - 3 sigma of the least) / 6 is 4.9 mV (0.82 %) at tt and 5.2 mV at
@@ -198,7 +198,7 @@ writes its abstract `arete_ref.lef`.
 | ptat_gen | MN1, MN2 (8.5u/5.8u) 3 x 3 common centroid with MN1 in the middle and a ring of 16 dummies; MNX between three MNC2 units on each side; MP1 and MP2 stacks crossed over two rows; R1 of 21 units side by side with a dummy at each end |
 | ntc_gen | the OTA pair split into two fingers each, ABBA between dummies, the tail beside it; the load pair between dummies; MP3 and MP4 stacks crossed over two rows between dummies; Q1's four npn13G2 in one row with a dummy at each end; R2 of 186 units folded into three rows with a dummy unit at each end of every row; Cc (cmim) over R2, bottom plate on go, top plate on vdd |
 | sum_out | MP5 and MP6 stacks crossed over two rows between dummies, as MP1 and MP2 in ptat_gen; MPC5 and MPC6 in the row above |
-| trim_ladder | R3's 358 units folded into six rows from the one unit, a dummy unit at each end of every row, both trim windows starting at the same column so that point k of either window lies under one mux column; the 32 mux columns (select inverter and the two windows' transmission gates) in one row under straight select buses, the footer cut by en, and the tap switch |
+| trim_ladder | R3's 360 units folded into six rows from the one unit, a dummy unit at each end of every row, both trim windows starting at the same column so that point k of either window lies under one mux column; the 32 mux columns (select inverter and the two windows' transmission gates) in one row under straight select buses, the footer cut by en, and the tap switch |
 | startup | no matched pair: the inverter and the flag's NMOS in one row, the switches and MPU in the PMOS row above, MPE's six long devices in two rows, CL (cmim) over the rows with its top plate on live |
 | pwrdn | no matched pair: the inverter, the ng and ncas clamps and MNB1's return switch in one NMOS row, the pg, pcas and gn clamps and MN2's branch switch in one PMOS row |
 
@@ -299,7 +299,7 @@ drawing of R2 read.
 
 ## Trim
 
-R3 is one ladder of 358 rhigh units with a window of 32 trim points at each tap, a
+R3 is one ladder of 360 rhigh units with a window of 32 trim points at each tap, a
 quarter unit (four units in parallel) apart. The leaf `trim_ladder` holds the ladder, a
 one-hot mux of transmission gates driven by the select pins tap0 to tap31, and the tap
 switch. At the reset code 16 both taps sit where the untrimmed design had them. The
