@@ -107,12 +107,15 @@ trim-tables: venv layout
 	$(PYTHON) tests/cases/transistor_tables.py build/trim_tables/spec/trim_steps
 
 # one bench at one corner a command, each into its own folder, so that no run
-# empties another's
+# empties another's. signoff sim also fails on a missed row, and the pending margin rows
+# miss at some corners, so a failed command stops the plots only when its bench left no
+# table; doc/plots.py then fails on any run without its data
 plots: venv layout floorplan
 	@for corner in $(PLOT_CORNERS); do \
 		for bench in $(PLOT_BENCHES); do \
 			signoff sim signoff/arete_ref.toml $$bench --corner $$corner --samples 0 \
-				--out $(PLOTS)/$$bench.$$corner || exit 1; \
+				--out $(PLOTS)/$$bench.$$corner \
+				|| test -s $(PLOTS)/$$bench.$$corner/spec/table.md || exit 1; \
 		done; \
 	done
 	signoff sim signoff/arete_ref.toml noise --corner tt --samples 0 --at sel=0,1 \

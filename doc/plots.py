@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "doc"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+LEAVES = {"ptat_gen", "ntc_gen", "sum_out", "trim_ladder", "startup", "pwrdn"}
 TAPS = ((0, 0.6, "-"), (1, 0.7, "--"))
 SIZE = (5, 3.2)
 DPI = 100
@@ -53,15 +54,13 @@ def netlist(run):
     for path in cells:
         with open(path, encoding="ascii") as handle:
             for line in handle:
-                if not line.startswith("*"):
-                    break
-                if line.rstrip().endswith(", extracted by Magic"):
+                if line.startswith("*") and line.rstrip().endswith(", extracted by Magic"):
                     extracted.add(line[1:].split(",")[0].strip())
-    if extracted == {"ptat_gen"}:
-        return "extracted PTAT core, other blocks schematic"
+    if extracted == LEAVES:
+        return "every block extracted"
     if not extracted:
         return "schematic"
-    raise PlotError(f"{run}: unexpected extracted cells {sorted(extracted)}")
+    return f"extracted {', '.join(sorted(extracted))}, other blocks schematic"
 
 
 def figures(run, row):
