@@ -29,6 +29,11 @@ cload vref 0 1p
 * reset, the extracted q1's thermal node carried its state from one analysis into the next,
 * and searches at 17 c and 37 c lost the operating point or settled in a false state
 * (V(R1) 0.106 V against 0.056 V) in 5 to 11 of 60 samples
+* a 1e14 ohm shunt on every node, as in the vref bench: without it the first point of a
+* sweep at 0 C and 1.08 V at ff with wcs passives found a singular matrix at a dummy
+* unit of R2 and no operating point (sample 14 of the crossed trim run on af08a08)
+.option rshunt=1e14
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -20,6 +20,11 @@ cload vref 0 1p
 
 * the mux carries no dc current, so one operating point gives every trim point of both
 * windows, which is the vref that each code would select at each tap
+* a 1e14 ohm shunt on every node, as in the vref bench: without it the first point of a
+* sweep at 0 C and 1.08 V at ff with wcs passives found a singular matrix at a dummy
+* unit of R2 and no operating point (sample 14 of the crossed trim run on af08a08)
+.option rshunt=1e14
+
 .control
 set num_threads=1
 dc temp $&search_temp $&search_temp 1

@@ -35,15 +35,17 @@ devices are saturated.
 
 Every block in every figure below is the netlist extracted from its drawn layout
 (devices with their drawn junction areas and the wiring capacitance from Magic, no
-wiring resistance); signoff labels such runs "configured". All figures come from the
+wiring resistance); signoff labels such runs "configured". The figures come from the
 whole CI run, `.ci/run` in a clean clone with an empty HOME and `/usr/bin` first on
-PATH, on revision 91c13b9, which ended with SIGNOFF PASS on nine configurations and SIGNOFF OPEN on the macro's,
-whose only open item is its area (see Layout): `signoff/arete_ref.toml` (36 of 36 items,
-the four planted circuit faults caught), `signoff/arete_ref_crossed.toml` (17 of 17),
-the six leaves' configurations (DRC, LVS, their own rows and planted layout faults),
-`signoff/arete_ref_macro.toml` and `signoff/trim_ctrl.toml` (8 of 8, the planted logic
-fault caught). That run took 53.7 minutes of wall time on 8 cores, over the 30 minutes
-that CI is planned for (see Sign-off). Every row of
+PATH, on revision af08a08. That run failed, and its failures were then mended or listed
+as pending (see Sign-off): the crossed configuration's trim bench found no operating
+point for one sample at ff with wcs passives (its decks now carry node shunts), the
+planted R2 fault stopped the NTC branch instead of moving VREF (it now plants 216 units),
+the 0.6 V window's range rows missed by 0.02 % and the crossed trimmed rows at ff with
+wcs passives missed at -1.11 / -1.14 % (both pending). The run took 54.7 minutes on 8
+cores; the locked configuration, faults included, ended at 48.3 minutes, and the rest
+waited on the sample without an operating point. Figures of the
+locked limits are met at every corner below; limits marked own are the project's. Every row of
 the specification is judged at the reset code 16, where both taps sit as they did
 untrimmed. Two figures per cell are the 0.6 V and 0.7 V taps. The last two columns are
 the corners where transistors and passives are crossed: ss, 0 C, 1.08 V with res, cap
@@ -51,23 +53,23 @@ and hbt bcs, and ff, 70 C, 1.32 V with res, cap and hbt wcs.
 
 | figure | tt | ss_cold | ff_hot | ss, passives bcs | ff, passives wcs | limit | bench |
 |---|---|---|---|---|---|---|---|
-| VREF error after wake (%) | -0.54 / -0.40 | -0.65 / -0.51 | 0.76 / 0.89 | -0.09 / 0.05 | 0.30 / 0.42 | -5 to 5 | wake |
-| VREF error at tt over 0-70 C and 1.08-1.32 V (%) | -0.83 to -0.16 | | | | | -5 to 5 | wake |
-| least VREF at mean - 3 sigma, 0.6 V tap, 100 samples (V) | 0.5807 | 0.5780 | 0.5850 | 0.5846 | 0.5808 | at least 0.57 | vref |
-| greatest VREF at mean + 3 sigma, 0.6 V tap, 100 samples (V) | 0.6122 | 0.6118 | 0.6166 | 0.6140 | 0.6144 | at most 0.63 | vref |
-| drift, box 0-70 C (ppm/C) | 35.3 / 35.4 | 81.7 / 81.8 | 74.6 / 74.2 | 11.3 / 11.3 | 79.9 / 79.4 | 150 | vref |
-| wake from en (us) | 20.3 / 25.5 | 40.0 / 44.5 | 19.7 / 21.5 | 32.6 / 33.6 | 31.3 / 34.1 | 200 | wake |
-| wake from en, worst of 30 mismatch samples, 0.6 V tap (us) | 27.9 | 44.9 | 20.8 | | | 200 (own) | wake |
-| wake from the supply ramp (us) | 19.0 / 25.2 | 52.9 / 54.7 | 17.3 / 18.9 | | | 200 | ramp |
-| restart after a 2 us supply drop, 0.6 V tap (us) | 12.4 | 51.8 | 15.4 | | | 200 (own) | restart |
-| PSRR at 1 kHz (dB) | 42.1 / 40.8 | 40.7 / 39.5 | 37.7 / 36.5 | | | 30 | psrr |
-| OTA loop phase margin (deg) | 67.5 | 70.4 | 65.0 | 71.2 | 63.0 | 45 | loop |
-| supply current (uA) | 0.65 | | | | | 1.8 at tt | idd |
+| VREF error after wake (%) | 0.13 / -0.01 | -0.05 / -0.19 | 1.25 / 1.10 | 0.54 / 0.40 | 0.42 / 0.26 | -5 to 5 | wake |
+| VREF error at tt over 0-70 C and 1.08-1.32 V (%) | -0.36 to 0.30 | | | | | -5 to 5 | wake |
+| least VREF at mean - 3 sigma, 0.6 V tap, 100 samples (V) | 0.5843 | 0.5823 | 0.5889 | 0.5886 | 0.5833 | at least 0.57 | vref |
+| greatest VREF at mean + 3 sigma, 0.6 V tap, 100 samples (V) | 0.6166 | 0.6162 | 0.6206 | 0.6192 | 0.6171 | at most 0.63 | vref |
+| drift, box 0-70 C (ppm/C) | 31.4 / 31.6 | 63.2 / 63.3 | 56.3 / 55.9 | 17.5 / 17.4 | 24.6 / 24.3 | 150; 75 at ff, 70 C (own) | vref |
+| wake from en (us) | 20.1 / 24.8 | 38.2 / 43.4 | 19.8 / 21.6 | 32.7 / 33.8 | 31.4 / 34.2 | 200 | wake |
+| wake from en, worst of 30 mismatch samples, 0.6 V tap (us) | 27.6 | 41.8 | 20.7 | | | 200 (own) | wake |
+| wake from the supply ramp (us) | 18.6 / 25.2 | 52.9 / 54.8 | 17.3 / 19.0 | | | 200 | ramp |
+| restart after a 2 us supply drop, 0.6 V tap (us) | 12.3 | 52.8 | 15.5 | | | 200 (own) | restart |
+| PSRR at 1 kHz (dB) | 42.0 / 40.8 | 40.5 / 39.3 | 37.5 / 36.4 | 43.3 / 42.1 | 34.3 / 33.2 | 30; 40 (own, pending) | psrr |
+| OTA loop phase margin (deg) | 66.8 | 69.8 | 64.3 | 70.5 | 62.4 | 45 | loop |
+| supply current (uA) | 0.64 | | | | | 1.8 at tt | idd |
 | power-down current (nA) | 0.62 | 0.13 | 6.7 | | | 10 at tt (own) | idd |
 | start-up current when live (nA) | 1.18 | | | | | 5 at tt (own) | idd |
-| line regulation 1.08-1.32 V, 0.6 V tap (%) | 0.23 | 0.20 | 0.53 | | | 1 (stretch) | vref |
-| model against transistors, worst over 0-70 C (%) | 0.048 / 0.051 | 0.035 / 0.036 | 0.075 / 0.085 | 0.034 / 0.035 | 0.153 / 0.141 | 1 | model |
-| V(R1) of the extracted core alone (mV) | 59.0 | 53.3 | 69.5 | | | 45 to 80 (own) | core |
+| line regulation 1.08-1.32 V (%) | 0.22 / 0.22 | 0.19 / 0.19 | 0.53 / 0.52 | 0.20 / 0.20 | 0.73 / 0.71 | 1 (stretch); 0.3 (own, pending) | vref |
+| model against transistors, worst over 0-70 C (%) | 0.047 / 0.045 | 0.029 / 0.029 | 0.084 / 0.076 | 0.026 / 0.026 | 0.097 / 0.083 | 1 | model |
+| V(R1) of the extracted core alone (mV) | 58.9 | 53.2 | 68.9 | | | 45 to 80 (own) | core |
 | LU.b, farthest N+ from a substrate tie, worst cell (um) | 19.31 | | | | | 20 (own check) | make rules |
 
 The trim rows are the project's own. Trimmed errors are the least and greatest VREF over
@@ -294,7 +296,7 @@ drawn by `layout/png.py` and framed by `doc/plots.py` under `make floorplan`.
 
 The circuit faults that the locked configuration plants (no_en_gating, cc_to_vss,
 trim_points_swapped) are patches of the layout scripts, because the benches simulate the
-drawn blocks; r2_units_166 patches the strings script, which both the schematic and the
+drawn blocks; r2_units_216 patches the strings script, which both the schematic and the
 drawing of R2 read.
 
 ## Trim
@@ -430,20 +432,17 @@ Layout); the trimmed accuracy at one crossing outside CI; a planted fault that n
 catches; and, under a reason that starts with 'tool:', the self-heating switch of Q1
 that the extraction drops, with the own check that stands in for it.
 
-CI time is not met. The whole run on revision 91c13b9 took 53.7 minutes on 8 cores
-against the 30 minutes planned (33.2 minutes on ce7605a, with only the PTAT core
-drawn). The locked configuration took 26.5 minutes for its rows and 4.3 for its faults,
-and the crossed one 15.5 minutes. The locked configuration's runs summed to 3.4 hours
-of one core (each run's deck to its last file): 309 runs of the vref bench at 17 s on
-average, 93 trim runs at 37 s and 104 wake runs at 17 s. With the ladder's coupling
-capacitors removed from a scratch netlist, one vref run took 14 s against 19 s, so most
-of the cost is the extracted devices themselves. The CI run on revision 730e842, the
-same circuits with the drawings built in folders of their own, took 47.2 minutes: 22.6
-for the locked configuration's rows, 4.5 for its faults and 13.9 for the crossed
-configuration; its locked rows spent 309 vref runs at 15.2 s on average, 93 trim runs at
-31 s, 104 wake runs at 15.2 s, 6 trim step runs at 106 s and 3 model runs at 130 s (from
-each run's deck, or for trim and model its folder's first file, to its last file). Cutting it is left to the work on the margins and
-CI's time that comes next.
+CI time is not met. Runs on revision 91c13b9 and 730e842 took 53.7 and 47.2 minutes on
+8 cores against the 30 minutes planned; the locked configuration's runs summed to 3.3
+hours of one core, chiefly 309 vref runs, 93 trim runs and 104 wake runs. The cuts of
+this revision are in the design failures note "Operating points that took a thousand
+iterations": operating points straight to gmin stepping in steps of 3, the trim's found
+deck by alter, the model's decks without a separate operating point, and every
+configuration at once. After each configuration `make signoff` prints its benches' runs,
+wall span, summed run time and longest run. The CI run on af08a08 took 54.7 minutes, of
+which the locked configuration with its faults took 48.3; a vref run alone takes 16.0 s
+against 19.2 s before. The figures do not reach 30 minutes without dropping rows,
+corners or samples, and CI's time stays in the pending list.
 
 ## Layout of the project
 
