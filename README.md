@@ -78,11 +78,12 @@ as mean - 3 sigma and mean + 3 sigma of 30 samples.
 
 | trim figure | tt | ss_cold | ff_hot | ss, passives bcs | ff, passives wcs | limit (own) | bench |
 |---|---|---|---|---|---|---|---|
-| trimmed error, 0.6 V tap (%) | -0.72 / +0.37 | -0.85 / +0.57 | -0.63 / +0.67 | -0.49 / +0.46 | -0.78 / +0.83 | -1 to 1 | trim |
-| trimmed error, 0.7 V tap (%) | -0.73 / +0.34 | -0.82 / +0.56 | -0.59 / +0.63 | -0.42 / +0.40 | -0.72 / +0.76 | -1 to 1 | trim |
-| codes found, 0.6 / 0.7 V tap, 30 samples | 11-23 / 9-24 | 12-24 / 11-26 | 8-19 / 6-19 | 9-21 / 8-21 | 9-22 / 8-23 | 1 to 30, also at 3 sigma | trim |
-| step, 0.6 / 0.7 V tap (%) | 0.2473 / 0.2117 least | 0.2474 / 0.2118 | 0.2473 / 0.2117 | 0.2474 / 0.2117 | 0.2471 / 0.2115 | 0.24 to 0.25 / 0.205 to 0.22 | trim_steps |
-| settling of a 16-code step, 0.7 V tap, to 0.05 % (us) | 26.1 | 34.8 | 17.7 | | | 40 at ss_cold | trim_settle |
+| trimmed error, 0.6 V tap (%) | -0.76 / +0.31 | -0.69 / +0.44 | -0.71 / +0.42 | -0.41 / +0.53 | -1.11 / +0.29 (29 samples, pending) | -1 to 1 | trim |
+| trimmed error, 0.7 V tap (%) | -0.78 / +0.28 | -0.71 / +0.48 | -0.62 / +0.47 | -0.38 / +0.48 | -1.14 / +0.32 (29 samples, pending) | -1 to 1 | trim |
+| codes found, 0.6 / 0.7 V tap, 30 samples | 7-22 / 7-23 | 8-23 / 8-25 | 4-18 / 3-19 | 6-19 / 5-21 | 6-21 / 6-23 | 1 to 30, also at 3 sigma | trim |
+| step, 0.6 / 0.7 V tap (%) | 0.2425 / 0.2082 least | 0.2426 / 0.2082 | 0.2425 / 0.2081 | 0.2427 / 0.2083 | 0.2423 / 0.2079 | 0.24 to 0.25 / 0.205 to 0.22 | trim_steps |
+| range of the 0.6 V window below / above the reset code (%) | -3.883 / +3.640 | -3.883 / +3.641 | -3.880 / +3.638 | | | -3.9 / +3.65 (pending) | trim_steps |
+| settling of a 16-code step, 0.7 V tap, to 0.05 % (us) | 26.5 | 35.3 | 17.9 | | | 40 at ss_cold | trim_settle |
 | off-switch leakage into a window's output (nA) | | | 0.0083 | | | 0.1 at ff_hot | mux_leak |
 | trim_ctrl in d_cosim against the dc search, final code difference | 0 | | | | | 0 | mixed |
 
