@@ -123,17 +123,18 @@ Electrical characteristics
 --------------------------
 
 Every figure in the table below comes from the whole CI run (``.ci/run`` in a clean
-clone) on revision 91c13b9, at the trim's reset code 16. In that run every block is the
+clone) on revision af08a08, at the trim's reset code 16. In that run every block is the
 netlist extracted from its drawn layout, with drawn junction areas and wiring
-capacitance and no wiring resistance. The corners are those of the specification (tt,
-1.2 V, 27 C; ss_cold, ss, 1.08 V, 0 C, passives wcs; ff_hot, ff, 1.32 V, 70 C, passives
-bcs). Rows with five corners add the two corners where transistors and passives are
-crossed (ss, 0 C, 1.08 V with res, cap and hbt bcs; ff, 70 C, 1.32 V with res, cap and
-hbt wcs). Typical is tt, and two figures in one cell are the 0.6 V and 0.7 V taps. The
-corner that gives the least or greatest value is in parentheses. vref is loaded by 1 pF
-in every bench.
+capacitance and no wiring resistance. The run failed on rows that are not in this table
+(see the README's Results); every figure below met its limit there, except those marked
+pending. The corners are those of the specification (tt, 1.2 V, 27 C; ss_cold, ss,
+1.08 V, 0 C, passives wcs; ff_hot, ff, 1.32 V, 70 C, passives bcs). Rows with five
+corners add the two corners where transistors and passives are crossed (ss, 0 C, 1.08 V
+with res, cap and hbt bcs; ff, 70 C, 1.32 V with res, cap and hbt wcs). Typical is tt,
+and two figures in one cell are the 0.6 V and 0.7 V taps. The corner that gives the
+least or greatest value is in parentheses. vref is loaded by 1 pF in every bench.
 
-.. list-table:: Electrical characteristics, CI run on revision 91c13b9, every block
+.. list-table:: Electrical characteristics, CI run on revision af08a08, every block
    extracted from its layout
    :header-rows: 1
    :widths: 27 8 15 10 15 6 10 9
@@ -148,65 +149,65 @@ in every bench.
      - Bench
    * - VREF after wake, error against 0.6 V
      - 5
-     - -0.65 (ss_cold)
-     - -0.54
-     - 0.76 (ff_hot)
+     - -0.05 (ss_cold)
+     - 0.13
+     - 1.25 (ff_hot)
      - %
      - -5 to 5
      - wake
    * - VREF after wake, error against 0.7 V
      - 5
-     - -0.51 (ss_cold)
-     - -0.40
-     - 0.89 (ff_hot)
+     - -0.19 (ss_cold)
+     - -0.01
+     - 1.10 (ff_hot)
      - %
      - -5 to 5
      - wake
    * - VREF after wake at tt over 0 to 70 C and 1.08 to 1.32 V, both taps
      - tt
-     - -0.83
+     - -0.36
      -
-     - -0.16
+     - 0.30
      - %
      - -5 to 5
      - wake
    * - VREF at mean - 3 sigma, 0.6 V tap, 100 mismatch samples, over 0 to 70 C and
        1.08 to 1.32 V
      - 5
-     - 0.5780 (ss_cold)
-     - 0.5807
-     - 0.5850 (ff_hot)
+     - 0.5823 (ss_cold)
+     - 0.5843
+     - 0.5889 (ff_hot)
      - V
      - at least 0.57
      - vref
    * - VREF at mean + 3 sigma, as above
      - 5
-     - 0.6118 (ss_cold)
-     - 0.6122
-     - 0.6166 (ff_hot)
+     - 0.6162 (ss_cold)
+     - 0.6166
+     - 0.6206 (ff_hot)
      - V
      - at most 0.63
      - vref
    * - Drift, box method over 0 to 70 C at the corner's supply
      - 5
-     - 11.3 / 11.3 (ss, passives bcs)
-     - 35.3 / 35.4
-     - 81.7 / 81.8 (ss_cold)
+     - 17.5 / 17.4 (ss, passives bcs)
+     - 31.4 / 31.6
+     - 63.2 / 63.3 (ss_cold)
      - ppm/C
-     - 150
+     - 150; 75 at ff, 70 C (own)
      - vref
-   * - Line regulation, 1.08 to 1.32 V, 0.6 V tap
-     - 3
-     - 0.20 (ss_cold)
-     - 0.23
-     - 0.53 (ff_hot)
+   * - Line regulation, 1.08 to 1.32 V
+     - 5
+     - 0.19 / 0.19 (ss_cold)
+     - 0.22 / 0.22
+     - 0.73 / 0.71 (ff, passives wcs)
      - %
-     - 1 (stretch)
+     - 1 (stretch); 0.3 (own, pending)
      - vref
    * - Supply current
      - tt
      -
-     - 0.65
+     - 0.64
      -
      - uA
      - 1.8
@@ -229,57 +230,57 @@ in every bench.
      - idd
    * - Wake from en to VREF within 1 %
      - 5
-     - 19.7 (ff_hot, 0.6 V)
-     - 20.3 / 25.5
-     - 44.5 (ss_cold, 0.7 V)
+     - 19.8 (ff_hot, 0.6 V)
+     - 20.1 / 24.8
+     - 43.4 (ss_cold, 0.7 V)
      - us
      - 200
      - wake
    * - Wake from en, worst of 30 mismatch samples, 0.6 V tap
      - 3
-     - 20.8 (ff_hot)
-     - 27.9
-     - 44.9 (ss_cold)
+     - 20.7 (ff_hot)
+     - 27.6
+     - 41.8 (ss_cold)
      - us
      - 200 (own)
      - wake
    * - Wake from vdd crossing 1.08 V on a 10 us ramp, en tied high
      - 3
      - 17.3 (ff_hot, 0.6 V)
-     - 19.0 / 25.2
-     - 54.7 (ss_cold, 0.7 V)
+     - 18.6 / 25.2
+     - 54.8 (ss_cold, 0.7 V)
      - us
      - 200
      - ramp
    * - Restart after a 2 us supply drop to 0 V, 0.6 V tap
      - 3
-     - 12.4 (tt)
-     - 12.4
-     - 51.8 (ss_cold)
+     - 12.3 (tt)
+     - 12.3
+     - 52.8 (ss_cold)
      - us
      - 200 (own)
      - restart
    * - PSRR at 1 kHz, vdd to vref
-     - 3
-     - 36.5 (ff_hot, 0.7 V)
-     - 42.1 / 40.8
-     - 42.1 (tt, 0.6 V)
+     - 5
+     - 33.2 (ff, passives wcs, 0.7 V)
+     - 42.0 / 40.8
+     - 43.3 (ss, passives bcs, 0.6 V)
      - dB
-     - at least 30
+     - at least 30; 40 (own, pending)
      - psrr
    * - OTA loop phase margin
      - 5
-     - 63.0 (ff, passives wcs)
-     - 67.5
-     - 71.2 (ss, passives bcs)
+     - 62.4 (ff, passives wcs)
+     - 66.8
+     - 70.5 (ss, passives bcs)
      - deg
      - at least 45
      - loop
    * - Python model against the transistors, worst over 0-70 C
      - 5
-     - 0.034 (ss, passives bcs)
-     - 0.048 / 0.051
-     - 0.153 (ff, passives wcs)
+     - 0.026 (ss, passives bcs)
+     - 0.047 / 0.045
+     - 0.097 (ff, passives wcs)
      - %
      - at most 1
      - model
@@ -287,23 +288,23 @@ in every bench.
 The accuracy rows take the mean and 3 sigma of 100 samples of transistor, resistor and
 bipolar mismatch at each corner, and the least or greatest VREF of each sample over the
 temperature sweeps at 1.08 V, the corner's supply and 1.32 V and over the supply sweep.
-Against 0.6 V, the least and greatest of these (0.5780 V and 0.6166 V) are -3.7 % and
-+2.8 %. Wake, ramp and restart times run to the last exit of VREF from a 1 % band
+Against 0.6 V, the least and greatest of these (0.5823 V and 0.6206 V) are -2.9 % and
++3.4 %. Wake, ramp and restart times run to the last exit of VREF from a 1 % band
 around the live operating point of the same run. Limits marked own are the project's
-rows, and a stretch row gates nothing. Supply, power-down and start-up current at the
-other corners, and every block's shortest bench at thirteen crossing corners, are given
-in the crossing corners document, from one run with the extracted core on revision
-fbc1d55, outside CI.
+rows, and a stretch row gates nothing; pending ones are listed in the pending list with
+their attempts. Supply, power-down and start-up current at the other corners, and every
+block's shortest bench at thirteen crossing corners, are given in the crossing corners
+document, from one run with every block extracted on revision 2235b52, outside CI.
 
 Curves
 ------
 
 The curves are drawn by ``doc/plots.py`` from the runs of ``make plots``, which
-simulated the cells and benches of revision b6059e7 at tt, ss_cold and ff_hot without
-mismatch, with the extracted PTAT core. That revision predates the trim ladder and mux,
-and the curves were not redrawn since. The footer of each plot names the revision of
-its run and marks a tree with changes. The drift and settling times in the legends are
-those of that run, not of the table above.
+simulated the cells and benches of revision 2235b52 at tt, ss_cold and ff_hot without
+mismatch, with every block extracted. The footer of each plot names the revision it was
+drawn on (422e4eb, whose cells and benches are those of 2235b52) and marks a tree with
+changes. The drift and settling times in the legends are those of
+that run.
 
 .. figure:: vref_corners.png
 
@@ -340,16 +341,17 @@ Model and noise
 The Python model sums the PTAT and NTC currents into R3, with each parameter taken
 from a block simulation at the same corner (the PTAT core alone for V(R1) and I_PTAT,
 Q1 for V_BE and its slope, the R2 and R3 strings, the NTC generator on the core for the
-OTA offset and MP4's copy, and each output mirror alone). Each tap's share of R3 is read
-from the ladder deck at the code in force. Its VREF agrees with the whole circuit within
-0.05 % at tt, 0.04 % at ss_cold and 0.09 % at ff_hot over 0-70 C at the reset code, and
-within 0.09 % at codes 0 and 31 (model bench, CI run on revision 91c13b9, every block
-extracted). Its error terms, as shares of VREF at tt, are 4.2 % for the pair's excess
-over U_T ln 8, -0.44 % for the OTA's systematic offset of -4.7 mV, and under 0.04 % for
-each mirror ratio. Its
-optimum R2/R1 is 8.81 at tt, 9.13 at ss_cold and 8.16 at ff_hot, against the netlist's
-8.67. The rhigh units alone give VREF a sigma of
-0.17 % at tt, about a fifth of the sigma in the 100-sample rows.
+OTA offset, and the same loop with power-down and start-up live for the clamps' leakage,
+MP4's copy and each output mirror at the shared top of R3). Each tap's share of R3 is
+read from the ladder deck at the code in force. Its VREF agrees with the whole circuit
+within 0.05 % at tt, 0.03 % at ss_cold and 0.08 % at ff_hot over 0-70 C at the reset
+code, and its box drift within 1.4 ppm/C of the transistors' at those corners and
+within 2.9 ppm/C at the crossed corners (model bench, CI run on revision af08a08, every
+block extracted). Its error terms, as shares of VREF at tt, are 4.2 % for the pair's
+excess over U_T ln 8, -0.41 % for the OTA's systematic offset, -0.06 % for the clamps'
+leakage and under 0.05 % for each mirror ratio. Its optimum R2/R1 is 9.04 at tt, 9.23
+at ss_cold and 8.54 at ff_hot, against the netlist's 8.86. The rhigh units alone give
+VREF a sigma of 0.17 % at tt, about a fifth of the sigma in the 100-sample rows.
 
 .. list-table:: Output noise at tt (``make noise`` on revision ebca3a4; the estimate
    from the devices' thermal and flicker terms)
@@ -499,7 +501,7 @@ target. Each of the five steps takes SETTLE + 2 cycles, so a search lasts 10010 
 step below it. A restore by ``load`` takes one clock edge, and VREF then moves to the new
 code with the settling below, or with the wake if the reference is powered down.
 
-.. list-table:: Trim figures, CI run on revision 91c13b9, every block extracted
+.. list-table:: Trim figures, CI run on revision af08a08, every block extracted
    :header-rows: 1
    :widths: 40 12 12 12 8 10 6
 
@@ -511,78 +513,78 @@ code with the settling below, or with the wake if the reference is powered down.
      - Limit (own)
      - Bench
    * - Step from one code to the next, 0.6 V tap (least to greatest)
-     - 0.2473 to 0.2477
-     - 0.2474 to 0.2476
-     - 0.2473 to 0.2475
+     - 0.2425 to 0.2429
+     - 0.2426 to 0.2428
+     - 0.2425 to 0.2426
      - %
      - 0.24 to 0.25
      - trim_steps
    * - Step, 0.7 V tap
-     - 0.2117 to 0.2120
-     - 0.2118 to 0.2119
-     - 0.2117 to 0.2118
+     - 0.2082 to 0.2085
+     - 0.2082 to 0.2084
+     - 0.2081 to 0.2083
      - %
      - 0.205 to 0.22
      - trim_steps
    * - Range, codes 0 and 31 against code 16, 0.6 V tap
-     - -3.96 / +3.71
-     - -3.96 / +3.71
-     - -3.96 / +3.71
+     - -3.88 / +3.64
+     - -3.88 / +3.64
+     - -3.88 / +3.64
      - %
-     - -3.9 / +3.65
+     - -3.9 / +3.65 (pending)
      - trim_steps
    * - Range, 0.7 V tap
-     - -3.39 / +3.18
-     - -3.39 / +3.18
-     - -3.39 / +3.18
+     - -3.33 / +3.12
+     - -3.33 / +3.12
+     - -3.33 / +3.12
      - %
      - -3.3 / +3.1
      - trim_steps
    * - Trimmed error over 0 to 70 C and 1.08 to 1.32 V, 0.6 V tap, mean - 3 sigma / mean + 3 sigma
-     - -0.72 / +0.37
-     - -0.85 / +0.57
-     - -0.63 / +0.67
+     - -0.76 / +0.31
+     - -0.69 / +0.44
+     - -0.71 / +0.42
      - %
      - -1 to 1
      - trim
    * - Trimmed error, 0.7 V tap
-     - -0.73 / +0.34
-     - -0.82 / +0.56
-     - -0.59 / +0.63
+     - -0.78 / +0.28
+     - -0.71 / +0.48
+     - -0.62 / +0.47
      - %
      - -1 to 1
      - trim
    * - Code found, 0.6 V tap, least to greatest of 30 samples (mean -/+ 3 sigma)
-     - 11 to 23 (8.5 to 26.1)
-     - 12 to 24 (9.4 to 27.6)
-     - 8 to 19 (5.9 to 22.5)
-     - 
+     - 7 to 22 (5.4 to 25.3)
+     - 8 to 23 (6.3 to 26.4)
+     - 4 to 18 (2.9 to 21.2)
+     -
      - 1 to 30
      - trim
    * - Code found, 0.7 V tap
-     - 9 to 24 (6.4 to 27.8)
-     - 11 to 26 (7.6 to 29.3)
-     - 6 to 19 (3.5 to 23.1)
-     - 
+     - 7 to 23 (4.5 to 27.2)
+     - 8 to 25 (5.7 to 28.8)
+     - 3 to 19 (1.4 to 23.1)
+     -
      - 1 to 30
      - trim
    * - VREF through the mux against its trim point, 27 C, 0.6 / 0.7 V tap
-     - 0.0000 / -0.0016
-     - 0.0000 / -0.0004
-     - 0.0003 / -0.0060
+     - 0.0002 / -0.0016
+     - 0.0000 / -0.0003
+     - 0.0007 / -0.0059
      - %
      - -0.05 to 0.05
      - trim
    * - Settling of a 16-code step (8 to 24), 0.7 V tap, to 0.05 %
-     - 26.1
-     - 34.8
-     - 17.7
+     - 26.5
+     - 35.3
+     - 17.9
      - us
      - 40 at ss_cold
      - trim_settle
    * - Leakage of the off trim switches into a window's output
-     - 
-     - 
+     -
+     -
      - 0.0083
      - nA
      - 0.1 at ff_hot
@@ -624,7 +626,7 @@ each of 30 mismatch samples against the target 0.6 V or 0.7 V. The trim bench re
 model of the search, then sets that code through the mux and sweeps 0 to 70 C at 1.08 V
 and 1.32 V. Trimmed errors are the mean -/+ 3 sigma over those samples of the least and
 greatest VREF of each sample against its target. Both crossed corners hold the
-trimmed, code and step rows as well (ss, 0 C, 1.08 V with passives bcs: -0.49 / +0.46 % and -0.42 / +0.40 %; ff, 70 C, 1.32 V with passives wcs: -0.78 / +0.83 % and -0.72 / +0.76 %, CI run on 91c13b9). The controller's comparison and target
+trimmed, code and step rows as well, except the least trimmed VREF at ff, 70 C, 1.32 V with passives wcs, which is pending (ss, 0 C, 1.08 V with passives bcs: -0.41 / +0.53 % and -0.38 / +0.48 %; ff, 70 C, 1.32 V with passives wcs: -1.11 / +0.29 % and -1.14 / +0.32 % from 29 of 30 samples, CI run on af08a08). The controller's comparison and target
 belong to the bench and not to the reference.
 
 .. list-table:: VREF at each code, tt, 27 C, 1.2 V, without mismatch (trim_steps bench,
@@ -807,7 +809,7 @@ In one mixed-signal transient at tt (bench ``mixed``), ``trim_ctrl`` runs in Ica
 through ngspice's d_cosim and drives the mux of the whole reference: a wake from
 power-down at the reset code, a search against the bench's comparison, the code stored
 when done rises, power-down, a reset of the logic, a restore by load and a second
-wake. The search took 200.3 us and ended on code 18, the dc search's code, and the restore by load gave code 18 again. VREF at the end lay 0.048 % below 0.6 V and within 0.0002 % of the dc table's VREF at code 18 (CI run on 91c13b9, every block extracted).
+wake. The search took 200.3 us and ended on code 15, the dc search's code, and the restore by load gave code 15 again. VREF at the end lay 0.11 % below 0.6 V and within 0.0003 % of the dc table's VREF at code 15 (CI run on af08a08, every block extracted).
 
 Enable and start-up
 -------------------
@@ -928,8 +930,8 @@ and a channel of Metal4 tracks and rails above them. Its pins stand on the top e
 
    The macro as drawn by ``make layout``, each block framed with its size in um.
 
-The macro measures 517.65 x 169.61 um, 0.0878 mm2, over the budget of 0.06 mm2 for the
-whole reference (CI run on revision 91c13b9). The blocks alone cover 0.0516 mm2, of which
+The macro measures 546.83 x 169.61 um, 0.0927 mm2, over the budget of 0.06 mm2 for the
+whole reference (CI run on revision af08a08). The blocks alone cover 0.0548 mm2, of which
 the trim ladder and its mux take 0.0222 mm2; a smaller macro needs smaller resistor
 arrays, not another floorplan. The macro is DRC clean in the kit's deck, its LVS
 matches the schematic of the whole, and its own wake and function at the 0.6 V tap at

@@ -87,7 +87,7 @@ as mean - 3 sigma and mean + 3 sigma of 30 samples.
 | off-switch leakage into a window's output (nA) | | | 0.0083 | | | 0.1 at ff_hot | mux_leak |
 | trim_ctrl in d_cosim against the dc search, final code difference | 0 | | | | | 0 | mixed |
 
-| trim logic figure (CI run on 91c13b9) | value | limit (own) |
+| trim logic figure (CI run on af08a08) | value | limit (own) |
 |---|---|---|
 | testbench mismatches against the model, 14 tables, 3 999 919 cycle checks | 0 | 0 |
 | reset test failures, 108 checks | 0 | 0 |
@@ -231,10 +231,11 @@ drawn), and the wake from en at ss_cold takes 40.0 / 44.5 us on the two taps (51
 to 51.8 us, still inside its 200 us. All from the CI run on 91c13b9.
 
 At the fast, hot, low-supply crossing with passives wcs (ff, 70 C, 1.08 V), which CI does
-not run, the drawn blocks give a wake of 34.0 / 36.7 us, a restart of 25.6 us, 0.60 uA
-and 4.9 nA in power-down, 63.4 deg of phase margin, 34.3 dB of PSRR at 1 kHz on the
-0.6 V tap, and trim steps of 0.2474 to 0.2475 % and 0.2117 to 0.2119 % (signoff sim of
-the crossings configuration on revision a9433af, one run each without mismatch).
+not run, the drawn blocks give a wake of 34.2 / 36.9 us, a restart of 25.5 us, 0.59 uA
+and 4.9 nA in power-down, 62.8 deg of phase margin and 34.1 dB of PSRR at 1 kHz on the
+0.6 V tap (make crossings on revision 2235b52, one run each without mismatch), and a
+trimmed VREF of -0.69 / +0.76 % and -0.67 / +0.72 % at mean -/+ 3 sigma of 30 samples
+(trim bench in the crossings configuration on ccdd782, the trim points as now).
 
 ### The macro
 
@@ -249,14 +250,15 @@ two leaves. Each port rises on Metal3 to its track, and the macro's pins rise on
 to the top edge. The script refuses a riser that comes within 1 um of a leaf that it
 passes. Every leaf ties its own substrate and wells.
 
-The macro measures 517.65 x 169.61 um, 87,799 um2 (0.0878 mm2), over the budget of
-0.06 mm2. The leaves alone cover 51,624 um2, and the band that the mirror copies need
-(ptat_gen, sum_out and ntc_gen side by side) bounds 39,870 um2 into which the ladder
-does not fit, so no floorplan of these leaves meets the budget; the row
-`arete_ref_macro:spec:macro_area` stands in `signoff/pending` with the three floorplans
-tried. On the extracted macro, whose wiring adds up to 3,657 fF, the wake at the 0.6 V
-tap takes 20.2, 42.9 and 20.4 us at tt, ss_cold and ff_hot, and VREF settles -0.54,
--0.65 and +0.76 % from 0.6 V. The figures are from the CI run on revision 91c13b9.
+The macro measures 546.83 x 169.61 um, 92,748 um2 (0.0927 mm2), over the budget of
+0.06 mm2; ptat_gen grew from 117.65 to 143.75 um wide when its NMOS cascodes took the
+pair's length. The leaves alone cover 54,791 um2 (their bounding boxes in their own
+sign-off runs), and the band that the mirror copies need (ptat_gen, sum_out and ntc_gen
+side by side) leaves no gap that takes the ladder, so no floorplan of these leaves meets
+the budget; the row `arete_ref_macro:spec:macro_area` stands in `signoff/pending` with
+the three floorplans tried. On the extracted macro the wake at the 0.6 V tap takes 19.9,
+41.3 and 20.5 us at tt, ss_cold and ff_hot, and VREF settles +0.13, -0.05 and +1.25 %
+from 0.6 V. The figures are from the CI run on revision af08a08.
 
 | pin | layer | direction | use |
 |---|---|---|---|
@@ -277,14 +279,14 @@ Each leaf has its own configuration of kind analog, `signoff/<leaf>.toml`: the k
 deck, LVS against its schematic, extraction, one row on the extracted leaf alone and,
 where one catches a real slip, a planted fault in its layout script:
 
-| configuration | own row | tt / ss_cold / ff_hot (CI run on 91c13b9) | planted fault, caught by LVS |
+| configuration | own row | tt / ss_cold / ff_hot (CI run on af08a08) | planted fault, caught by LVS |
 |---|---|---|---|
-| ptat_gen | V(R1) of the core alone (mV) | 59.0 / 53.3 / 69.5 | MN1's source on ns |
+| ptat_gen | V(R1) of the core alone (mV) | 58.9 / 53.2 / 68.9 | MN1's source on ns |
 | ntc_gen | the OTA's offset as a share of VREF, block alone (%) | -0.43 / -0.44 / -0.45 | the OTA's inputs swapped at the gates |
 | sum_out | the current into top against the sum of its two inputs (%) | -0.053 / -0.028 / -0.112 | MP6's upper half gated from pg |
 | startup | the live current at tt (nA) | 1.18 | MPJ2 gated from en in place of enb |
 | pwrdn | the clamped nodes' greatest distance from their rails in power-down (mV) | 0.12 / 0.14 / 0.12 | MNCNC gated from en in place of enb |
-| trim_ladder | both taps' heights at the reset code, 0.6 / 0.7 V tap (units) | 101.000 / 118.000, 101.000 / 118.000, 101.011 / 118.002 | a quarter group of three units |
+| trim_ladder | both taps' heights at the reset code, 0.6 / 0.7 V tap (units) | 103.000 / 120.000, 103.000 / 120.000, 103.010 / 120.002 | a quarter group of three units |
 
 `signoff/arete_ref_macro.toml` lists the macro alone, because a listed parent hides its
 children's layout: DRC, LVS of the whole against `cells/arete_ref.sp`, its LEF
