@@ -784,7 +784,9 @@ Operating points that took a thousand iterations
    the trim code in place of 32 operating points (lost the operating point at code 13
    at ff_hot in whole steps, and settled code 24 in a false state at ss_cold in
    quarter steps), fixed gmin steps (no operating point at all) and sweeps without
-   resets (the same 100 figures at tt, 4 % less time).
+   resets (the same 100 figures at tt, 4 % less time). The CI run on af08a08 then took
+   54.7 minutes, the locked configuration with its faults 48.3, so CI's time stays in the
+   pending list.
 
 A false state of the whole ladder
 ---------------------------------
