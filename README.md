@@ -431,9 +431,12 @@ abstract, the wake and function at the 0.6 V tap and its area (see Layout).
 `signoff/trim_ctrl.toml` holds the trim logic to its testbench, its reset test and the
 flow's violations and slack. Its limits are its own, because no locked limits file names
 the trim logic yet. `signoff/pending` lists the macro's area, over its budget (see
-Layout); the trimmed accuracy at one crossing outside CI; a planted fault that no row
-catches; and, under a reason that starts with 'tool:', the self-heating switch of Q1
-that the extraction drops, with the own check that stands in for it.
+Layout); the project's margin rows of line regulation (0.3 %) and PSRR (40 dB), missed
+at ff with three attempts recorded; the mirrors' headroom; the 0.6 V window's range
+rows, missed by 0.02 %; the crossed trimmed rows at ff with wcs passives, which the line
+error now sets; CI's time; a planted fault that no row catches; and, under a reason that
+starts with 'tool:', the self-heating switch of Q1 that the extraction drops, with the
+own check that stands in for it.
 
 CI time is not met. Runs on revision 91c13b9 and 730e842 took 53.7 and 47.2 minutes on
 8 cores against the 30 minutes planned; the locked configuration's runs summed to 3.3
