@@ -447,7 +447,8 @@ deck by alter, the model's decks without a separate operating point, and every
 configuration at once. After each configuration `make signoff` prints its benches' runs,
 wall span, summed run time and longest run. The CI run on af08a08 took 54.7 minutes, of
 which the locked configuration with its faults took 48.3; a vref run alone takes 16.0 s
-against 19.2 s before. The figures do not reach 30 minutes without dropping rows,
+against 19.2 s before. The CI run on 16e6716, with the trim decks' node shunts, took 48.4
+minutes and ended with SIGNOFF PASS or OPEN on every configuration, each open item pending. The figures do not reach 30 minutes without dropping rows,
 corners or samples, and CI's time stays in the pending list.
 
 ## Layout of the project
