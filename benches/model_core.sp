@@ -4,7 +4,7 @@ arete-ref model: ptat core alone
 vsup vdd 0 dc {vdd}
 * mn2's branch through an ammeter, as pwrdn returns it to pg when enabled
 vam pg dc2 dc 0
-xcore vdd 0 pg pcas ncas ng dc2 0 ptat_gen
+xcore vdd 0 pg pcas ncas ng dc2 0 ncas2 ptat_gen
 .nodeset v(ng)=0.15 v(ncas)=0.35
 
 .control

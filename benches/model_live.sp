@@ -5,10 +5,10 @@ arete-ref model: the loop with pwrdn enabled and startup live, and the copies at
 vsup vdd 0 dc {vdd}
 * mn2's branch through an ammeter below pwrdn's switch
 vam dcs dc2 dc 0
-xcore vdd 0 pg pcas ncas ng dc2 sb1 ptat_gen
+xcore vdd 0 pg pcas ncas ng dc2 sb1 ncas2 ptat_gen
 xntc vdd 0 pg pcas ng gn gn vbe vr2 ntc_gen
 xoff vdd 0 vdd pg pcas ncas ng gn dcs sb1 pwrdn
-xstart vdd 0 vdd pg ncas gn vr2 startup
+xstart vdd 0 vdd pg ncas2 gn vr2 startup
 * both copies into r3, and each copy alone held at that top through an ammeter
 xsum vdd 0 pg pcas gn top sum_out
 xr3 top 0 $LADDER 0 r3_ladder

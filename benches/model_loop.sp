@@ -4,7 +4,7 @@ arete-ref model: ntc generator on the core
 .include $ROOT/cells/rhigh_strings.sp
 vsup vdd 0 dc {vdd}
 vam pg dc2 dc 0
-xcore vdd 0 pg pcas ncas ng dc2 0 ptat_gen
+xcore vdd 0 pg pcas ncas ng dc2 0 ncas2 ptat_gen
 xntc vdd 0 pg pcas ng gn gn vbe vr2 ntc_gen
 * the live state of benches/live_state.sp, on these top-level nodes
 $LIVE_STATE

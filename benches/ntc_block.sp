@@ -7,7 +7,7 @@ vsup vdd 0 dc {vdd}
 vntc vdd_ntc 0 dc {vdd}
 
 * the core as in its own bench, go and gn joined as in the macro
-xcore vdd 0 pg pcas ncas ng pg 0 ptat_gen
+xcore vdd 0 pg pcas ncas ng pg 0 ncas2 ptat_gen
 xdut vdd_ntc 0 pg pcas ng go go vbe vr2 ntc_gen
 
 * i_ntc read from a copy of r2 held at v(r2)

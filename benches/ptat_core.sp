@@ -5,7 +5,7 @@ arete-ref ptat core alone: v(r1) and supply current at the operating point
 vsup vdd 0 dc {vdd}
 
 * mn2's cascode returned straight to the mirror and mnb1 to ground, as pwrdn does when enabled
-xdut vdd 0 pg pcas ncas ng pg 0 ptat_gen
+xdut vdd 0 pg pcas ncas ng pg 0 ncas2 ptat_gen
 
 * the core also rests at zero current: start from the live state
 .nodeset v(ng)=0.15 v(ncas)=0.35

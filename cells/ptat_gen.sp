@@ -1,6 +1,6 @@
 .include rhigh_strings.sp
 
-.subckt ptat_gen vdd vss pg pcas ncas ng dc2 sb1
+.subckt ptat_gen vdd vss pg pcas ncas ng dc2 sb1 ncas2
 
 * pmos mirror
 * 64 um2 for a 1 % copy at 3 sigma; 16 um long as two 8 um devices, the models' range ends at 10 um
@@ -12,22 +12,34 @@ xmp2b pb pg pb1 vdd sg13_lv_pmos w=4u l=8u
 * low-voltage pmos cascodes
 * short and as wide as the mirror, so their vsg sits well below the bias diode's
 xmpc1 pg pcas pa vdd sg13_lv_pmos w=4u l=2u
-xmpc2 ncas pcas pb vdd sg13_lv_pmos w=4u l=2u
+xmpc2 ncas2 pcas pb vdd sg13_lv_pmos w=4u l=2u
 
 * nmos cascodes
 * mnx is a diode on mn1 and mnc2 six units on the same gate, so mn2's drain sits one
 * v(r1) above mn1's
 * mn1's vds is only 2 u_t at ff and 70 c, where a few mv between the pair's drains bend
-* vref up by 2.4 mv from 50 to 70 c: mnx 12 % wider than a unit meets the drains there
-* (7 mv apart at ss_cold, where both are saturated), and the pair's length keeps mnc2's
-* drain-induced lowering from lifting d2 with vdd
-xmnx ncas ncas ng vss sg13_lv_nmos w=4.75u l=5.8u
-xmnc2a dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
-xmnc2b dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
-xmnc2c dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
-xmnc2d dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
-xmnc2e dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
-xmnc2f dc2 ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
+* vref with temperature: mnx at 3.8u meets the drains there, with mnc2's drain held
+* about 0.2 v above d2 by mnd2
+xmnx ncas ncas ng vss sg13_lv_nmos w=3.8u l=5.8u
+xmnc2a dc2b ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
+xmnc2b dc2b ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
+xmnc2c dc2b ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
+xmnc2d dc2b ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
+xmnc2e dc2b ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
+xmnc2f dc2b ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
+
+* second nmos cascode over mnc2
+* with one cascode, dc2 follows vdd and d2 moved 3.5 mv from 1.08 to 1.32 v at ff and
+* 70 c, 0.75 % of vref; mnd2 holds mnc2's drain so d2 moves 0.4 mv
+* mnx2 is the diode above mnx, 3u so that mpc2 keeps 59 mv over its vdssat at ss_cold
+* with bcs passives; the start-up injects at its top
+xmnx2 ncas2 ncas2 ncas vss sg13_lv_nmos w=3u l=5.8u
+xmnd2a dc2 ncas2 dc2b vss sg13_lv_nmos w=4.25u l=5.8u
+xmnd2b dc2 ncas2 dc2b vss sg13_lv_nmos w=4.25u l=5.8u
+xmnd2c dc2 ncas2 dc2b vss sg13_lv_nmos w=4.25u l=5.8u
+xmnd2d dc2 ncas2 dc2b vss sg13_lv_nmos w=4.25u l=5.8u
+xmnd2e dc2 ncas2 dc2b vss sg13_lv_nmos w=4.25u l=5.8u
+xmnd2f dc2 ncas2 dc2b vss sg13_lv_nmos w=4.25u l=5.8u
 
 * pair, N = 8
 * 49 um2 units keep the pair offset near 0.55 mv sigma; w/l of 1.5 keeps mn1 at ic 0.14

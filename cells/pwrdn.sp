@@ -18,8 +18,10 @@ xmncng ng enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmncnc ncas enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * mn2's branch cut from pg, which the clamp holds at vdd, so the pair's leakage has no
-* source in power-down; under 2 mv across it at ss_cold with bcs passives, the most current
-xmpsw dc2 enb pg vdd sg13_lv_pmos w=4u l=0.5u
+* source in power-down
+* small, because its channel tunnels into the grounded gate: at 4u/0.5u that took 0.1 to
+* 0.3 na from mn2's branch between 1.08 and 1.32 v at ff and 70 c, 0.2 % of vref
+xmpsw dc2 enb pg vdd sg13_lv_pmos w=0.5u l=0.5u
 
 * footer under mnb1, which leaks from the pcas clamp otherwise; minimum length for the
 * kit's least leakage

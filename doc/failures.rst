@@ -841,3 +841,59 @@ Trimmed accuracy at ff with wcs passives after the hot bend
    search; with drift at 24.6 ppm/C the whole line error shows.
 :Fix: Not mended. Both rows are pending until the line error at ff comes down (pending
    rows of line regulation and their attempts).
+
+Line error at ff and 70 C from MN2's branch
+-------------------------------------------
+
+:Case: Line regulation was 0.53 % at ff_hot and 0.73 % at ff, 70 C with wcs passives,
+   and PSRR at 1 kHz 37.5 and 34.3 dB there (CI run on 16e6716), against the project's
+   0.3 % and 40 dB. tt and ss_cold held 0.19 to 0.22 %.
+:Cause: Two currents in the branch of MN2 follow the supply. First, MNC2's drain (dc2)
+   sits a switch drop below pg and so moves with vdd; from 1.08 to 1.32 V at ff, 70 C
+   with wcs passives, d2 rose 3.5 mV, and with MN2 at only 2 U_T of VDS the pair's
+   current ratio moved, V(R1) by 0.88 % (operating points of the schematics on 88f474b).
+   Second, the power-down switch MPSW (4u/0.5u, gate on 0 V) loses channel current to
+   its gate by tunnelling, 0.11 nA at 1.08 V and 0.30 nA at 1.32 V, so the current that
+   MP1 mirrors grew 0.2 % more than I(R1); a 0 V source in its place took the line error
+   at that corner from 0.36 to 0.18 % (schematics, a trial with the second cascode below
+   and the OTA pair at 8u/8u).
+:Fix: A second NMOS cascode (MND2, six units over MNC2) biased by a diode MNX2 stacked on
+   MNX holds MNC2's drain, and MPSW is 0.5u/0.5u, an eighth of the gate area. MNX is
+   3.8u and MNX2 3u, to meet the pair's drains at ff and 70 C and keep MPC2 saturated at
+   ss_cold with bcs passives. Line regulation is 0.17 and 0.19 % at ff_hot and at ff with
+   wcs passives, PSRR 45.1 and 42.2 dB there (vref and psrr benches, every block
+   extracted, working tree on 88f474b). What remains at ff is mostly the OTA's offset,
+   which moves by about 1 mV from 1.08 to 1.32 V because its pair's drains sit 137 mV
+   apart (V(R2) 0.19 to 0.23 % against V(R1) 0.09 %); at 1.08 V and ss_cold there is no
+   room to cascode the pair.
+
+A wake that waited on the second cascode
+----------------------------------------
+
+:Case: With the second NMOS cascode in place, the wake at ss_cold took 92 to 130 us
+   from en (schematics, both supplies and temperatures), against 23 to 38 us before.
+:Cause: The start-up injected into ncas, below the new diode MNX2, so MND2's gate
+   (ncas2) rose only as MP2 turned on, and MP2 waits on MN2's branch, which MND2 held
+   off.
+:Fix: ptat_gen brings out ncas2 and the start-up injects there, into the top of the
+   diode stack, so both cascodes open together. The wake at ss_cold is 21 to 41 us on
+   the schematics and 22 to 55 us with every block extracted.
+
+Cascode headroom taken by the stacked diode
+-------------------------------------------
+
+:Case: With MNX2 at 1.5u, MPC2 sat 25 mV above its saturation voltage at ss_cold with
+   bcs passives (make op-points on the schematics, in a copy of 88f474b), where it had
+   364 mV with one NMOS cascode.
+:Cause: MNX2's gate-source voltage at ss, 0 C and bcs currents came out near 0.34 V.
+:Fix: MNX2 is 3u wide, which leaves MPC2 59 mV above its saturation voltage there. MNX
+   went from 3.9u to 3.8u with it, to keep the pair's drains together at ff and 70 C.
+
+A leaf placed on its host's riser clearance
+-------------------------------------------
+
+:Case: After pwrdn lost 3 um of height, the macro script stopped with "the riser of vdd
+   at x = 190.77 comes within 1.0 um of pwrdn".
+:Cause: The script places each small leaf exactly one clearance left of its host's first
+   riser, and floating-point rounding put pwrdn's edge a hair inside it.
+:Fix: The small leaves are placed 10 nm further left.

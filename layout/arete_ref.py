@@ -15,14 +15,14 @@ PINS = ["vdd", "vss", "en", "sel", "vref"] + TAPS
 # own supply and the ota output are vdd and gn here
 WIRING = {
     "ptat_gen": {"vdd": "vdd", "vss": "vss", "pg": "pg", "pcas": "pcas", "ncas": "ncas",
-                 "ng": "ng", "dc2": "dc2", "sb1": "sb1"},
+                 "ng": "ng", "dc2": "dc2", "sb1": "sb1", "ncas2": "ncas2"},
     "ntc_gen": {"vdd": "vdd", "vss": "vss", "pg": "pg", "pcas": "pcas", "ng": "ng",
                 "go": "gn", "gn": "gn", "vr2": "vr2"},
     "sum_out": {"vdd": "vdd", "vss": "vss", "pg": "pg", "pcas": "pcas", "gn": "gn",
                 "top": "top"},
     "trim_ladder": {"vdd": "vdd", "vss": "vss", "en": "en", "top": "top", "sel": "sel",
                     "vref": "vref", **{tap: tap for tap in TAPS}},
-    "startup": {"vdd": "vdd", "vss": "vss", "en": "en", "pg": "pg", "ncas": "ncas",
+    "startup": {"vdd": "vdd", "vss": "vss", "en": "en", "pg": "pg", "ncas": "ncas2",
                 "gn": "gn", "vr2": "vr2"},
     "pwrdn": {"vdd": "vdd", "vss": "vss", "en": "en", "pg": "pg", "pcas": "pcas",
               "ncas": "ncas", "ng": "ng", "gn": "gn", "dc2": "dc2", "sb1": "sb1"},
@@ -35,7 +35,7 @@ WIRING = {
 ROW = ["ptat_gen", "sum_out", "ntc_gen", "trim_ladder"]
 ABOVE = {"startup": "ptat_gen", "pwrdn": "sum_out"}
 ORDER = ROW + list(ABOVE)
-MIRROR_Y = {"ptat_gen": 72.69, "ntc_gen": 44.64, "sum_out": 5.09}
+MIRROR_Y = {"ptat_gen": 81.13, "ntc_gen": 44.64, "sum_out": 5.09}
 LEAF_GAP = 2.0
 
 # channel above the leaves: metal4 tracks, metal3 risers from the leaves' ports
@@ -126,7 +126,9 @@ def draw(layout, macro, folder):
     for name, host in ABOVE.items():
         box, hx, hy = leaves[name].dbbox(), *origin[host]
         first = min(left for spans in own[host].values() for left, _ in spans) + hx
-        origin[name] = (first - RISER_CLEAR - box.right,
+        # 10 nm more than the clearance, so that rounding never puts the leaf's edge on
+        # the host's first riser's clearance line
+        origin[name] = (first - RISER_CLEAR - 0.01 - box.right,
                         leaves[host].dbbox().top + hy + LEAF_GAP - box.bottom)
     shift = -min(leaves[name].dbbox().left + dx for name, (dx, _) in origin.items())
     origin = {name: (dx + max(shift, 0.0), dy) for name, (dx, dy) in origin.items()}

@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from rows import (RES_LENGTH, RES_PITCH, STACK_PAD, VIA, Drawing, draw_leaf, dummy,
                   mos, nwell, place_rows, raise_buses, tie)
 
-PORTS = ["vdd", "vss", "pg", "pcas", "ncas", "ng", "dc2", "sb1"]
+PORTS = ["vdd", "vss", "pg", "pcas", "ncas", "ng", "dc2", "sb1", "ncas2"]
 
 
 # pair in common centroid, mn1 in the middle of the eight mn2 units, ringed by dummies
@@ -28,9 +28,11 @@ def mn2(suffix):
 MN1 = mos("mn1", "nmos", *PAIR, "vss", "ng", "ng")
 EDGE = [dummy("nmos", *PAIR) for _ in range(3)]
 
-# cascodes, mnx in the middle of the six mnc2 units and 12 % wider than one
-CASCODES = [mos("mnc2" + suffix, "nmos", *CAS, "d2", "ncas", "dc2") for suffix in "abcdef"]
-MNX = mos("mnx", "nmos", 4.75, CAS[1], "ng", "ncas", "ncas")
+# cascodes, each diode in the middle of the six units it biases
+CASCODES = [mos("mnc2" + suffix, "nmos", *CAS, "d2", "ncas", "dc2b") for suffix in "abcdef"]
+MNX = mos("mnx", "nmos", 3.8, CAS[1], "ng", "ncas", "ncas")
+UPPER = [mos("mnd2" + suffix, "nmos", *CAS, "dc2b", "ncas2", "dc2") for suffix in "abcdef"]
+MNX2 = mos("mnx2", "nmos", 3.0, CAS[1], "ncas", "ncas2", "ncas2")
 
 # pmos mirror, the two stacks crossed over two rows
 MIRROR = (4.0, 8.0)
@@ -52,13 +54,15 @@ ROWS = [
     [tie("ptap1", CAS[0]), dummy("nmos", *CAS)] + CASCODES[:3] + [MNX] + CASCODES[3:]
     + [dummy("nmos", *CAS), tie("ptap1", CAS[0]),
        mos("mnb1", "nmos", 4.25, 5.8, "sb1", "ng", "pcas"), tie("ptap1", CAS[0])],
+    [tie("ptap1", CAS[0]), dummy("nmos", *CAS)] + UPPER[:3] + [MNX2] + UPPER[3:]
+    + [dummy("nmos", *CAS), tie("ptap1", CAS[0])],
     [tie("ntap1", MIRROR[0]), dummy("pmos", *MIRROR), MP1A, MP2A,
      dummy("pmos", *MIRROR), tie("ntap1", MIRROR[0])],
     [tie("ntap1", MIRROR[0]), dummy("pmos", *MIRROR), MP2B, MP1B,
      dummy("pmos", *MIRROR), tie("ntap1", MIRROR[0])],
     [tie("ntap1", PCAS[0]), dummy("pmos", *PCAS),
      mos("mpc1", "pmos", *PCAS, "pa", "pcas", "pg"),
-     mos("mpc2", "pmos", *PCAS, "pb", "pcas", "ncas"),
+     mos("mpc2", "pmos", *PCAS, "pb", "pcas", "ncas2"),
      dummy("pmos", *PCAS), tie("ntap1", PCAS[0])],
     [tie("ntap1", BIAS[0])]
     + [mos(f"mpb1{suffix}", "pmos", *BIAS, MPB1[index], "pcas", MPB1[index + 1])

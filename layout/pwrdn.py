@@ -23,7 +23,7 @@ ROWS = [
      mos("mpcpg", "pmos", *CLAMP, "vdd", "en", "pg"),
      mos("mpcpc", "pmos", *CLAMP, "vdd", "en", "pcas"),
      mos("mpcgn", "pmos", *CLAMP, "vdd", "en", "gn"),
-     mos("mpsw", "pmos", 4.0, 0.5, "pg", "enb", "dc2"),
+     mos("mpsw", "pmos", 0.5, 0.5, "pg", "enb", "dc2"),
      tie("ntap1", 1.0)],
 ]
 

@@ -10,8 +10,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from rows import RES_LENGTH, RES_PITCH, VIA, Drawing, draw_leaf
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-# the trim point count is the strings script's, as the schematic's
-POINTS = runpy.run_path(os.path.join(ROOT, "cells", "rhigh_strings.py"))["TRIM_POINTS"]
+# the trim point count and the quarter are the strings script's, as the schematic's
+STRINGS = runpy.run_path(os.path.join(ROOT, "cells", "rhigh_strings.py"))
+POINTS = STRINGS["TRIM_POINTS"]
+QUARTER = STRINGS["QUARTER"]
 
 
 def ladder_segments():
@@ -25,17 +27,56 @@ def ladder_segments():
     return [segments[index] for index in sorted(segments)]
 
 
-# r3 array: unit positions 2 um apart, rows 23 um apart, serpentine from the bottom row
+def fitting(widths, room):
+    """How many of the first segments fit in room positions."""
+    count = 0
+    while count < len(widths) and sum(widths[:count + 1]) <= room:
+        count += 1
+    return count
+
+
+def ladder_rows(segments, start):
+    """Each row's first position, direction and segment count, both windows from start, or
+    None where the segments below them do not fit. Each window rises in one row and falls in
+    the next; the segments below window 0 rise and fall in the two rows under it and end its
+    rising row, those below window 1 fill the end of window 0's falling row and end its own."""
+    widths = [units for _, _, units in segments]
+    highs = [high for _, high, _ in segments]
+    half = POINTS // 2
+    top = start + QUARTER * half - 1
+    first = [highs.index(f"w{window}_0") for window in (0, 1)]
+    windows = widths[first[0] + 1:first[0] + POINTS] + widths[first[1] + 1:]
+    if windows != [QUARTER] * (2 * POINTS - 2):
+        raise RuntimeError("r3's windows are not quarters from point to point")
+    foot = widths[:first[0] + 1]
+    gap = widths[first[0] + POINTS:first[1] + 1]
+    foot_tail = fitting(foot[::-1], start)
+    head = foot[:len(foot) - foot_tail]
+    gap_head = fitting(gap, start + QUARTER)
+    lower = next(count for count in range(len(head) + 1) if 2 * sum(head[:count]) >= sum(head))
+    reach = sum(head[:lower])
+    if sum(gap[gap_head:]) > start or reach > top:
+        return None
+    return [(0, 1, lower), (reach - 1, -1, len(head) - lower),
+            (start - sum(foot[len(head):]), 1, foot_tail + half),
+            (top, -1, half - 1 + gap_head),
+            (start - sum(gap[gap_head:]), 1, len(gap) - gap_head + half),
+            (top, -1, half - 1)]
+
+
+# r3 array: unit positions 2 um apart, rows 23 um apart, serpentine from the bottom row;
+# both windows start at WINDOW_START, so that point k of either window lands under the
+# same mux column, five positions in, or further where the segments below them need the room
 ARRAY_X = 4.0
 ARRAY_Y = 1.0
 ROW_PITCH = 23.0
 PITCH = RES_PITCH
-WINDOW_START = 5
-
-# each row: first position, direction and segment count; both windows start at
-# WINDOW_START, so that point k of either window lands under the same mux column
-ROWS = [(0, 1, 47), (46, -1, 47), (0, 1, 21), (68, -1, 24), (1, 1, 17), (68, -1, 15)]
-ROW_SPAN = (-1, 70)
+SEGMENTS = ladder_segments()
+WINDOW_START = next((start for start in range(5, 21) if ladder_rows(SEGMENTS, start)), None)
+if WINDOW_START is None:
+    raise RuntimeError("the segments below r3's windows fit at no window start")
+ROWS = ladder_rows(SEGMENTS, WINDOW_START)
+ROW_SPAN = (-1, WINDOW_START + QUARTER * (POINTS // 2) + 1)
 
 # mux band above the array
 PTAP_Y = 137.4
@@ -74,8 +115,8 @@ def pad_y(row, side):
 
 
 def place_array(draw):
-    segments = ladder_segments()
-    if sum(units for _, _, units in segments) != 360 or sum(count for _, _, count in ROWS) != len(segments):
+    segments = SEGMENTS
+    if sum(count for _, _, count in ROWS) != len(segments):
         raise RuntimeError("r3 segments do not match the rows")
     bars = {}
     used = {}
@@ -87,7 +128,9 @@ def place_array(draw):
             index += 1
             places = [position + step * k for k in range(units)]
             position += step * units
-            sides = ("bottom", "top") if order % 2 == 0 else ("top", "bottom")
+            # a row leaves its right end on its top side and enters there from its bottom
+            turn = count - 1 - order if step > 0 else order
+            sides = ("bottom", "top") if turn % 2 == 0 else ("top", "bottom")
             for node, side in zip((low, high), sides):
                 bars.setdefault((row, node, side), []).extend(places)
             for place in places:
@@ -111,15 +154,17 @@ def place_array(draw):
         draw.box("Metal1", x1, y1, x2, y2)
         spans.setdefault(node, []).append((row, side, x1, x2))
 
-    # row ends: straight across the channel, or around the dummies on metal2
+    # row ends: straight across the channel, or around the dummies on metal2 (left ends only)
     for node, places in spans.items():
         if len(places) != 2:
             continue
         (row_a, side_a, a1, a2), (row_b, side_b, b1, b2) = sorted(places)
-        if side_a == "top" and side_b == "bottom":
+        if side_a == "top" and side_b == "bottom" and max(a1, b1) < min(a2, b2):
             x1, x2 = max(a1, b1), min(a2, b2)
             draw.box("Metal1", x1, pad_y(row_a, "top")[0], x2, pad_y(row_b, "bottom")[1])
         else:
+            if max(a1, b1) > MUX_X + 0.5:
+                raise RuntimeError(f"r3's rows turn at {node} away from their left ends")
             ya = sum(pad_y(row_a, side_a)) / 2
             yb = sum(pad_y(row_b, side_b)) / 2
             side_x = unit_x(ROW_SPAN[0]) - 1.0

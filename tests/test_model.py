@@ -155,13 +155,13 @@ def test_tap_share_follows_the_code():
 # parallel units 1 / 64
 def test_tap_units_at_the_reset_code():
     units = model.string_units()
-    assert model.tap_units(units, 0, 16) == pytest.approx(103 ** 2 / (99 + 16 / 64))
-    assert model.tap_units(units, 1, 16) == pytest.approx(120 ** 2 / (99 + 9 + 48 / 64))
+    assert model.tap_units(units, 0, 16) == pytest.approx(102.25 ** 2 / (98 + 17 / 64))
+    assert model.tap_units(units, 1, 16) == pytest.approx(120 ** 2 / (98 + 10 + 48 / 64))
 
 
 def test_tap_units_at_the_end_codes():
     units = model.string_units()
-    assert model.tap_units(units, 0, 0) == pytest.approx(99.0)
+    assert model.tap_units(units, 0, 0) == pytest.approx(98.25 ** 2 / (98 + 1 / 64))
     assert model.tap_units(units, 1, 31) == pytest.approx(123.75 ** 2 / (108 + 63 / 64))
 
 
