@@ -862,7 +862,7 @@ Line error at ff and 70 C from MN2's branch
    3.8u and MNX2 3u, to meet the pair's drains at ff and 70 C and keep MPC2 saturated at
    ss_cold with bcs passives. Line regulation is 0.17 and 0.19 % at ff_hot and at ff with
    wcs passives, PSRR 45.1 and 42.2 dB there (vref and psrr benches, every block
-   extracted, working tree on 88f474b). What remains at ff is mostly the OTA's offset,
+   extracted, 9c76bf4 as committed). What remains at ff is mostly the OTA's offset,
    which moves by about 1 mV from 1.08 to 1.32 V because its pair's drains sit 137 mV
    apart (V(R2) 0.19 to 0.23 % against V(R1) 0.09 %); at 1.08 V and ss_cold there is no
    room to cascode the pair.
@@ -897,3 +897,11 @@ A leaf placed on its host's riser clearance
 :Cause: The script places each small leaf exactly one clearance left of its host's first
    riser, and floating-point rounding put pwrdn's edge a hair inside it.
 :Fix: The small leaves are placed 10 nm further left.
+
+Transistor tables from a file the trim decks no longer write
+------------------------------------------------------------
+
+:Case: ``make trim-tables`` on 9c76bf4 stopped with "steps.dat: file not found".
+:Cause: Since the trim decks became plain decks, the trim_steps bench writes each code's
+   VREF as a scalar in steps.txt, and the tables' script still read the old sweep table.
+:Fix: The script reads steps.txt, as the bench's post does.
