@@ -49,8 +49,10 @@ Findings on the plan
      - medium
      - Power-down leaves pcas at vdd as a third zero state, injection into pg never reaches
        ng, and a precharge driven by the level of en has no edge on the ramp.
-     - Injection goes into ncas, which MNX carries into MN1 and which opens MN2's
-       cascodes. MNB1 feeds pcas from ng, so the injected current also opens the PMOS
+     - Injection goes into ncas2, the top of the diode stack MNX2 on MNX, which carries it
+       into MN1 and opens both of MN2's cascodes (into ncas until the second cascode came
+       in 9c76bf4, see "A wake that waited on the second cascode" in the design failures
+       notes). MNB1 feeds pcas from ng, so the injected current also opens the PMOS
        cascodes. gn is tied to pg by the start-up flag, never by en.
      - wake_supply at every corner: met. The idd bench prints the start-up's live current
        (row istart_live at tt): met.
@@ -88,7 +90,9 @@ Findings on the plan
      - With PMOS cascodes only, MN2's drain moves with vdd, giving about 34 dB PSRR and
        0.8 % line.
      - MN2 is cascoded by MNC2, six units of the diode MNX that sits on MN1, so both
-       pair drains follow one law (A-4).
+       pair drains follow one law (A-4). Since 9c76bf4 a second cascode MND2 on a diode
+       MNX2 stacked on MNX holds MNC2's drain, because with MNC2 alone the line error
+       reached 0.73 % at ff, 70 C with wcs passives.
      - psrr at every corner and both taps: met. line_regulation (stretch): met.
    * - DR-9
      - high

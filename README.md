@@ -13,23 +13,24 @@ vdd ─┬──────────────────┬────�
      │ ptat_gen         │ ntc_gen              │ sum_out            │
      │ MP1/MP2 + casc   │ OTA (5T), tail from  │ MP5 + casc (PTAT)  │
      │ MN1 x1, MN2 x8   │   a PTAT copy        │ MP6 + casc (NTC)   │
-     │ MNX on MN1,      │ MP3 + casc -> R2     ├── top ─────────────┤
-     │ MNC2 x6 on MN2   │ MP4 (simple) -> Q1   │ trim_ladder        │
-     │ R1, pcas bias    │ Q1: 4 x npn13G2      │ R3, 2 x 32 points  │──► vref
-     │                  │ Cc on go, to vdd     │ mux (tap0-31), sel │
+     │ MNX, MNX2 on MN1 │ MP3 + casc -> R2     ├── top ─────────────┤
+     │ MNC2, MND2 x6    │ MP4 (simple) -> Q1   │ trim_ladder        │
+     │   on MN2         │ Q1: 4 x npn13G2      │ R3, 2 x 32 points  │──► vref
+     │ R1, pcas bias    │ Cc on go, to vdd     │ mux (tap0-31), sel │
      └─ pg pcas ncas ng ┴─ go/gn, vbe, vr2 ────┴────────────────────┘
-        startup: senses pg and V(R2); injects into ncas, ties gn to pg until both are live
+        startup: senses pg and V(R2); injects into ncas2, ties gn to pg until both are live
         pwrdn:   en = 0 clamps pg, pcas, gn to vdd and ng, ncas to vss, and opens MN2's
                  branch (dc2) and MNB1's return (sb1)
 ```
 
-MN1 carries a diode-connected cascode MNX, and MN2's cascode is six units of the same
-length (4.25u/5.8u) with the same gate, so the pair's two drains follow one law. The
-pair units (8.5u/5.8u) keep MN1 near weak inversion while its drain, which is also its
-gate, stays above 2 U_T at ff and 70 C. There MN1's drain factor still depends on VDS,
-so MNX is 12 % wider than a unit (4.75u), which places both drains within 0.3 mV of
-each other at ff and 70 C with wcs passives, and 7 mV apart at ss_cold, where both
-devices are saturated.
+MN1 carries two stacked diodes, MNX and MNX2, and MN2 two cascodes of six units each,
+MNC2 on MNX's gate and MND2 on MNX2's, all 5.8 um long. The pair units (8.5u/5.8u) keep
+MN1 near weak inversion while its drain, which is also its gate, stays above 2 U_T at ff
+and 70 C. There MN1's drain factor still depends on VDS, so MNX (3.8u) is sized to place
+both drains within a few millivolts of each other at ff and 70 C, and the second cascode
+holds MN2's drain when the supply moves: with MNC2 alone, its drain followed vdd and d2
+rose 3.5 mV from 1.08 to 1.32 V at ff and 70 C, 0.75 % of VREF. The start-up injects at
+the top of the diode stack (ncas2), so that both cascodes open together.
 
 ## Results
 
@@ -125,7 +126,7 @@ The Python model (`arete_ref/model.py`) sums the two currents into R3:
     VREF = s R3 (k_P (V(R1) + dV_R1) / R1 + k_N I_NTC)
     I_NTC R2 = V_BE(k_4 I_NTC) + V_os + dV_os
 
-Here s is the tap's share of R3 at the code in force, read from the ladder deck (103
+Here s is the tap's share of R3 at the code in force, read from the ladder deck (102.25
 and 120 of 123.75 units at the reset code). dV_R1 and dV_os are the shifts of V(R1) and
 of the OTA offset by the enabled pwrdn and startup cells, whose off clamps leak out of
 MN1's branch (ng, ncas) and into the OTA's output (gn).
@@ -162,7 +163,7 @@ with the live deck. Without it, the model read 95.0 against 74.6 ppm/C at ff_hot
 
 The resistor-ratio budget takes the kit's local mismatch of rhigh (5 %um on the sheet
 resistance, 0.01 um^1.5 on width and length) for one 1u x 20u unit: 1.14 % a unit. With
-21, 186 and 103 independent units in R1, R2 and R3 below the 0.6 V tap, weighted by the
+21, 186 and about 102 independent units in R1, R2 and R3 below the 0.6 V tap, weighted by the
 PTAT and NTC shares of the current, VREF's sigma from the resistors is 0.16 to 0.18 %.
 The 100-sample accuracy rows spread about six times wider: (mean + 3 sigma of the
 greatest VREF - mean - 3 sigma of the least) / 6 is 4.9 mV (0.82 %) at tt and 5.2 mV at
@@ -198,7 +199,7 @@ writes its abstract `arete_ref.lef`.
 
 | leaf | matching as drawn |
 |---|---|
-| ptat_gen | MN1, MN2 (8.5u/5.8u) 3 x 3 common centroid with MN1 in the middle and a ring of 16 dummies; MNX between three MNC2 units on each side; MP1 and MP2 stacks crossed over two rows; R1 of 21 units side by side with a dummy at each end |
+| ptat_gen | MN1, MN2 (8.5u/5.8u) 3 x 3 common centroid with MN1 in the middle and a ring of 16 dummies; MNX between three MNC2 units on each side and MNX2 between three MND2 units on each side in the row above; MP1 and MP2 stacks crossed over two rows; R1 of 21 units side by side with a dummy at each end |
 | ntc_gen | the OTA pair split into two fingers each, ABBA between dummies, the tail beside it; the load pair between dummies; MP3 and MP4 stacks crossed over two rows between dummies; Q1's four npn13G2 in one row with a dummy at each end; R2 of 186 units folded into three rows with a dummy unit at each end of every row; Cc (cmim) over R2, bottom plate on go, top plate on vdd |
 | sum_out | MP5 and MP6 stacks crossed over two rows between dummies, as MP1 and MP2 in ptat_gen; MPC5 and MPC6 in the row above |
 | trim_ladder | R3's 360 units folded into six rows from the one unit, a dummy unit at each end of every row, both trim windows starting at the same column so that point k of either window lies under one mux column; the 32 mux columns (select inverter and the two windows' transmission gates) in one row under straight select buses, the footer cut by en, and the tap switch |
