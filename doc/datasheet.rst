@@ -353,7 +353,7 @@ leakage and under 0.05 % for each mirror ratio. Its optimum R2/R1 is 9.04 at tt,
 at ss_cold and 8.54 at ff_hot, against the netlist's 8.86. The rhigh units alone give
 VREF a sigma of 0.17 % at tt, about a fifth of the sigma in the 100-sample rows.
 
-.. list-table:: Output noise at tt (``make noise`` on revision ebca3a4; the estimate
+.. list-table:: Output noise at tt (``make noise`` on revision 79c4db7; the estimate
    from the devices' thermal and flicker terms)
    :header-rows: 1
 
@@ -362,20 +362,20 @@ VREF a sigma of 0.17 % at tt, about a fifth of the sigma in the 100-sample rows.
      - Estimate, 0.6 / 0.7 V tap
      - Unit
    * - Density at 1 kHz
-     - 1953 / 2279
-     - 2406 / 2808
+     - 1968 / 2307
+     - 2433 / 2853
      - nV/sqrt(Hz)
    * - rms, 0.1 to 10 Hz
-     - 80.6 / 94.2
-     - 127 / 149
+     - 81.1 / 95.2
+     - 129 / 151
      - uV
    * - rms, 10 Hz to 100 kHz
-     - 344 / 387
-     - 399 / 446
+     - 281 / 322
+     - 402 / 451
      - uV
 
 The flicker noise of the PMOS mirrors makes most of it (78 % of the power at 1 kHz and
-87 % at 1 Hz in a per-device summary of .noise at tt). A user who needs less low-frequency
+87 % at 1 Hz in a per-device summary of .noise at tt on revision ebca3a4). A user who needs less low-frequency
 noise must filter vref, for example with a larger capacitor on a buffered copy.
 
 Output

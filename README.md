@@ -173,19 +173,19 @@ carry the rest.
 The output noise comes from .noise of the whole circuit at tt (`make noise`, bench
 `noise`), with the hand estimate of `arete_ref/noise.py` beside it:
 
-| figure at tt (`make noise` on ebca3a4) | .noise, 0.6 / 0.7 V tap | estimate, 0.6 / 0.7 V tap |
+| figure at tt (`make noise` on 79c4db7) | .noise, 0.6 / 0.7 V tap | estimate, 0.6 / 0.7 V tap |
 |---|---|---|
-| output noise density at 1 kHz (nV/sqrt(Hz)) | 1953 / 2279 | 2406 / 2808 |
-| rms noise, 0.1 to 10 Hz (uV) | 80.6 / 94.2 | 127 / 149 |
-| rms noise, 10 Hz to 100 kHz (uV) | 344 / 387 | 399 / 446 |
+| output noise density at 1 kHz (nV/sqrt(Hz)) | 1968 / 2307 | 2433 / 2853 |
+| rms noise, 0.1 to 10 Hz (uV) | 81.1 / 95.2 | 129 / 151 |
+| rms noise, 10 Hz to 100 kHz (uV) | 281 / 322 | 402 / 451 |
 
-The PMOS mirrors make most of it. In a per-device summary of .noise at tt on the same
-cells (one run of a scratch deck outside the project), MP1/MP2/MP5 and MP3/MP4/MP6 gave 78 %
+The PMOS mirrors make most of it. In a per-device summary of .noise at tt on the cells
+of ebca3a4 (one run of a scratch deck outside the project, not rerun since), MP1/MP2/MP5 and MP3/MP4/MP6 gave 78 %
 of the output noise power at 1 kHz and 87 % at 1 Hz, nearly all flicker at 1 Hz. The
 rhigh strings do make noise: R1, R3 and R2 gave 6.7, 1.3 and 0.8 % at 1 kHz, each within
 5 % of its 4kT/R. The estimate takes the mirrors' flicker from the kit's PSP
 coefficients in the weak-inversion limit, which reads 1.65 times too high in amplitude
-for mirrors in moderate inversion, hence its 58 % excess from 0.1 to 10 Hz.
+for mirrors in moderate inversion, hence its 59 % excess from 0.1 to 10 Hz.
 
 ## Layout
 
