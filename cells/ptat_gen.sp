@@ -19,7 +19,7 @@ xmpc2 ncas2 pcas pb vdd sg13_lv_pmos w=4u l=2u
 * v(r1) above mn1's
 * mn1's vds is only 2 u_t at ff and 70 c, where a few mv between the pair's drains bend
 * vref with temperature: mnx at 3.8u meets the drains there, with mnc2's drain held
-* about 0.2 v above d2 by mnd2
+* 0.15 to 0.24 v above d2 by mnd2
 xmnx ncas ncas ng vss sg13_lv_nmos w=3.8u l=5.8u
 xmnc2a dc2b ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
 xmnc2b dc2b ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
@@ -30,7 +30,7 @@ xmnc2f dc2b ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
 
 * second nmos cascode over mnc2
 * with one cascode, dc2 follows vdd and d2 moved 3.5 mv from 1.08 to 1.32 v at ff and
-* 70 c, 0.75 % of vref; mnd2 holds mnc2's drain so d2 moves 0.4 mv
+* 70 c, 0.75 % of vref; mnd2 holds mnc2's drain, and d2 moves 0.14 mv
 * mnx2 is the diode above mnx, 3u so that mpc2 keeps 59 mv over its vdssat at ss_cold
 * with bcs passives; the start-up injects at its top
 xmnx2 ncas2 ncas2 ncas vss sg13_lv_nmos w=3u l=5.8u
