@@ -25,6 +25,7 @@ echo "pg $&v(xdut.xcore.pg)" >> op_points.txt
 echo "pcas $&v(xdut.xcore.pcas)" >> op_points.txt
 echo "gn $&v(xdut.gn)" >> op_points.txt
 echo "top $&v(xdut.xcore.top)" >> op_points.txt
+echo "dc2 $&v(xdut.xcore.dc2)" >> op_points.txt
 echo "vref $&v(vref)" >> op_points.txt
 echo "xptat.xmp1a $&@n.xdut.xcore.xptat.xmp1a.nsg13_lv_pmos[ids] $&@n.xdut.xcore.xptat.xmp1a.nsg13_lv_pmos[vds] $&@n.xdut.xcore.xptat.xmp1a.nsg13_lv_pmos[vgs] $&@n.xdut.xcore.xptat.xmp1a.nsg13_lv_pmos[vdss]" >> op_points.txt
 echo "xptat.xmp1b $&@n.xdut.xcore.xptat.xmp1b.nsg13_lv_pmos[ids] $&@n.xdut.xcore.xptat.xmp1b.nsg13_lv_pmos[vds] $&@n.xdut.xcore.xptat.xmp1b.nsg13_lv_pmos[vgs] $&@n.xdut.xcore.xptat.xmp1b.nsg13_lv_pmos[vdss]" >> op_points.txt
@@ -47,5 +48,7 @@ echo "xptat.xmn1 $&@n.xdut.xcore.xptat.xmn1.nsg13_lv_nmos[ids] $&@n.xdut.xcore.x
 echo "xptat.xmn2a $&@n.xdut.xcore.xptat.xmn2a.nsg13_lv_nmos[ids] $&@n.xdut.xcore.xptat.xmn2a.nsg13_lv_nmos[vds] $&@n.xdut.xcore.xptat.xmn2a.nsg13_lv_nmos[vgs] $&@n.xdut.xcore.xptat.xmn2a.nsg13_lv_nmos[vdss]" >> op_points.txt
 echo "xptat.xmnx $&@n.xdut.xcore.xptat.xmnx.nsg13_lv_nmos[ids] $&@n.xdut.xcore.xptat.xmnx.nsg13_lv_nmos[vds] $&@n.xdut.xcore.xptat.xmnx.nsg13_lv_nmos[vgs] $&@n.xdut.xcore.xptat.xmnx.nsg13_lv_nmos[vdss]" >> op_points.txt
 echo "xptat.xmnc2a $&@n.xdut.xcore.xptat.xmnc2a.nsg13_lv_nmos[ids] $&@n.xdut.xcore.xptat.xmnc2a.nsg13_lv_nmos[vds] $&@n.xdut.xcore.xptat.xmnc2a.nsg13_lv_nmos[vgs] $&@n.xdut.xcore.xptat.xmnc2a.nsg13_lv_nmos[vdss]" >> op_points.txt
+echo "xptat.xmnx2 $&@n.xdut.xcore.xptat.xmnx2.nsg13_lv_nmos[ids] $&@n.xdut.xcore.xptat.xmnx2.nsg13_lv_nmos[vds] $&@n.xdut.xcore.xptat.xmnx2.nsg13_lv_nmos[vgs] $&@n.xdut.xcore.xptat.xmnx2.nsg13_lv_nmos[vdss]" >> op_points.txt
+echo "xptat.xmnd2a $&@n.xdut.xcore.xptat.xmnd2a.nsg13_lv_nmos[ids] $&@n.xdut.xcore.xptat.xmnd2a.nsg13_lv_nmos[vds] $&@n.xdut.xcore.xptat.xmnd2a.nsg13_lv_nmos[vgs] $&@n.xdut.xcore.xptat.xmnd2a.nsg13_lv_nmos[vdss]" >> op_points.txt
 .endc
 .end

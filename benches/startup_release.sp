@@ -1,5 +1,5 @@
 arete-ref startup alone: injection while pg is dead, then its current once the loops are live
-.param vdd=1.2 iptat=94n intc=104n vncas=0.35
+.param vdd=1.2 iptat=94n intc=104n vncas2=0.7
 .include $ROOT/cells/startup.sp
 
 vsup vdd 0 dc {vdd}
@@ -24,14 +24,15 @@ intc vdd vbe dc {intc}
 bpg pg 0 v = v(vdd) - (v(vdd) - v(pgref)) * min(max((time - 40u) / 2u, 0), 1)
 bvr2 vr2 0 v = v(vbe) * min(max((time - 40u) / 2u, 0), 1)
 egn gn 0 pg 0 1
-vncas ncas 0 dc {vncas}
+* ncas2 at its live level at ss_cold (0.68 V); the injection falls as the stack rises
+vncas2 ncas2 0 dc {vncas2}
 
-xdut vdd_start 0 en pg ncas gn vr2 startup
+xdut vdd_start 0 en pg ncas2 gn vr2 startup
 
 .control
-save vstart#branch vncas#branch pg vr2
+save vstart#branch vncas2#branch pg vr2
 tran 0.1u 200u 0 0.5u
-meas tran inject avg i(vncas) from=25u to=35u
+meas tran inject avg i(vncas2) from=25u to=35u
 meas tran ilive avg i(vstart) from=180u to=200u
 let inject_na = inject * 1e9
 let istart_live_na = -ilive * 1e9

@@ -1,4 +1,4 @@
-.subckt startup vdd vss en pg ncas gn vr2
+.subckt startup vdd vss en pg ncas2 gn vr2
 
 * enable inverter
 * minimum-length nmos, which has the kit's highest threshold and leaks least
@@ -28,12 +28,13 @@ xmnc live enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 * holds live low while vdd ramps, against the well and gate coupling of mpu and mpj1
 xcl live vss cap_cmim w=10u l=10u
 
-* injection into ncas, cut by en
-* ncas feeds mn1 through mnx and opens mn2's cascodes, so both pair branches start
+* injection into ncas2, cut by en
+* ncas2 feeds mn1 through mnx2 and mnx and opens both of mn2's cascodes, so both pair
+* branches start
 * mpj1 is long to limit the current, and narrow because its gate leaks into the flag
 * all through power-down
 xmpj1 j1 live vdd vdd sg13_lv_pmos w=0.15u l=4u
-xmpj2 ncas enb j1 vdd sg13_lv_pmos w=0.5u l=0.5u
+xmpj2 ncas2 enb j1 vdd sg13_lv_pmos w=0.5u l=0.5u
 
 * gn follows pg until both loops are live
 xmpt gn live pg vdd sg13_lv_pmos w=1u l=0.5u

@@ -1,5 +1,5 @@
-"""Writes doc/op_points.rst: the headroom of the PMOS mirrors and their cascodes at every
-corner, from the op_points bench run by signoff sim on the schematics.
+"""Writes doc/op_points.rst: the headroom of the PMOS mirrors, their cascodes and MN2's
+NMOS cascodes at every corner, from the op_points bench run by signoff sim on the schematics.
 
     python doc/op_points.py          runs the bench at each corner, then writes the table
     python doc/op_points.py --read   writes the table from the runs already in build/op_points
@@ -36,6 +36,8 @@ DEVICES = [
     ("MPC5", ("xsum.xmpc5",), "cascode"),
     ("MP6", ("xsum.xmp6a", "xsum.xmp6b"), "NTC copy into R3"),
     ("MPC6", ("xsum.xmpc6",), "cascode"),
+    ("MNC2", ("xptat.xmnc2a",), "MN2's cascode, one of six units"),
+    ("MND2", ("xptat.xmnd2a",), "MNC2's cascode, one of six units"),
 ]
 
 # the pair and its cascodes, listed for their VDS; MN1 is a diode
@@ -43,7 +45,7 @@ PAIR = [
     ("MN1", ("xptat.xmn1",), "pair diode"),
     ("MN2", ("xptat.xmn2a",), "pair, one of eight units"),
     ("MNX", ("xptat.xmnx",), "cascode diode on MN1"),
-    ("MNC2", ("xptat.xmnc2a",), "MN2's cascode, one of six units"),
+    ("MNX2", ("xptat.xmnx2",), "cascode diode on MNX"),
 ]
 
 
@@ -138,7 +140,8 @@ def main():
         margins.append(row)
 
     conditions = [["corner", "process", "vdd (V)", "temp (C)", "passives", "pg (V)",
-                   "pcas (V)", "top (V)", "vdd - top (V)", "MN1 VDS (mV)", "MN2 - MN1 VDS (mV)"]]
+                   "pcas (V)", "top (V)", "vdd - top (V)", "MN1 VDS (mV)", "MN2 - MN1 VDS (mV)",
+                   "MPSW drop (mV)"]]
     for name, (_, corner) in found.items():
         nodes, devices = points[name]
         passives = "/".join(corner.get(kind, "typ") for kind in ("res", "cap", "hbt"))
@@ -147,7 +150,8 @@ def main():
                            passives, f"{nodes['pg']:.3f}", f"{nodes['pcas']:.3f}",
                            f"{nodes['top']:.3f}", f"{nodes['vdd'] - nodes['top']:.3f}",
                            f"{mn1 * 1000:.1f}",
-                           f"{(devices['xptat.xmn2a'][1] - mn1) * 1000:+.1f}"])
+                           f"{(devices['xptat.xmn2a'][1] - mn1) * 1000:+.1f}",
+                           f"{(nodes['pg'] - nodes['dc2']) * 1000:.1f}"])
 
     lines = [
         "Operating points of the mirrors",
@@ -157,8 +161,8 @@ def main():
         "(signoff sim on the schematics, no mismatch, 0.6 V tap, trim code 16); edit the",
         "script, not this file.",
         "",
-        "Every mirror device and cascode should sit at least 30 mV above its saturation",
-        "voltage. The first table gives VDS - VDSsat in mV, with VDSsat as PSP prints it",
+        "Every mirror device and cascode, MN2's NMOS cascodes among them, should sit at",
+        "least 30 mV above its saturation voltage. The first table gives VDS - VDSsat in mV, with VDSsat as PSP prints it",
         "(vdss) and magnitudes for PMOS. Each mirror is two devices in series whose upper",
         "half runs in triode, so its VDS and VDSsat are taken across both, with the lower",
         "half's VDSsat. MP4 feeds Q1 without a cascode and holds far more.",

@@ -22,7 +22,7 @@ WIRING = {
                 "top": "top"},
     "trim_ladder": {"vdd": "vdd", "vss": "vss", "en": "en", "top": "top", "sel": "sel",
                     "vref": "vref", **{tap: tap for tap in TAPS}},
-    "startup": {"vdd": "vdd", "vss": "vss", "en": "en", "pg": "pg", "ncas": "ncas2",
+    "startup": {"vdd": "vdd", "vss": "vss", "en": "en", "pg": "pg", "ncas2": "ncas2",
                 "gn": "gn", "vr2": "vr2"},
     "pwrdn": {"vdd": "vdd", "vss": "vss", "en": "en", "pg": "pg", "pcas": "pcas",
               "ncas": "ncas", "ng": "ng", "gn": "gn", "dc2": "dc2", "sb1": "sb1"},

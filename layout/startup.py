@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from rows import STACK_PAD, VIA, Drawing, draw_leaf, mos, nwell, place_rows, raise_buses, tie
 
-PORTS = ["vdd", "vss", "en", "pg", "ncas", "gn", "vr2"]
+PORTS = ["vdd", "vss", "en", "pg", "ncas2", "gn", "vr2"]
 
 LONG = (0.15, 10.0)
 STACK = ["vdd", "e5", "e4", "e3", "e2", "e1", "e"]
@@ -23,7 +23,7 @@ ROWS = [
      tie("ptap1", 1.0)],
     [tie("ntap1", 1.0),
      mos("mpi", "pmos", 0.15, 0.5, "vdd", "en", "enb"),
-     mos("mpj2", "pmos", 0.5, 0.5, "j1", "enb", "ncas"),
+     mos("mpj2", "pmos", 0.5, 0.5, "j1", "enb", "ncas2"),
      mos("mpj1", "pmos", 0.15, 4.0, "vdd", "live", "j1"),
      mos("mpt", "pmos", 1.0, 0.5, "pg", "live", "gn"),
      mos("mpub", "pmos", 1.0, 8.0, "vdd", "pg", "u1"),
