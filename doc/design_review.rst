@@ -506,3 +506,51 @@ outputs for the ADC and the bias blocks, which are not built yet.
        pending (mirror_headroom). line_regulation_margin and psrr_margin in both
        configurations: missed at ff_hot and ff_hot_passives_wcs, pending with three
        recorded attempts.
+
+Review of the second NMOS cascode
+---------------------------------
+
+The second NMOS cascode over MNC2 (9c76bf4), with the start-up's injection moved to the
+new node ncas2, the smaller power-down switch MPSW and the 0.6 V tap at 102.25 units,
+was reviewed by one fresh reviewer with the specification, the plan, this table and the
+changed cells. Its runs were on the schematics of 888c7f8. It found no fault of high or
+medium severity: from a zero state the operating point came live at six corners, ncas2
+rests at about 1 mV in power-down, idd_off was unchanged, the wake under 30 mismatch
+samples took 36 to 46 us at ss_cold, and putting MPSW back to 4u raised the line error
+at ff, 70 C with wcs passives from 0.20 to 0.35 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - AR-1
+     - low
+     - The start-up's port and comment still named ncas, and its block bench held the
+       port at 0.35 V, ncas's level, where ncas2 lives at 0.31 to 0.73 V. The printed
+       injection read 21 to 55 % high at ss_cold; no row judges it.
+     - The port is named ncas2 in the cell, its drawing and the macro's wiring, and the
+       bench holds it at 0.7 V, ncas2's live level at ss_cold.
+     - ``signoff run signoff/startup.toml`` on the cells of 856d2ce: SIGNOFF PASS (DRC, LVS,
+       its rows and its planted fault).
+   * - AR-2
+     - low
+     - The pending list still held the line, PSRR and trim rows that the change met.
+     - Those rows left the pending list in b37ceb2.
+     - The CI run at the end of the margins work (README).
+   * - AR-3
+     - low
+     - The operating-point table left out the NMOS cascodes. One diode MNX2 sets MND2's
+       gate for every corner, so MND2 sits 12 mV into triode at ss_cold with bcs
+       passives (MPSW drops 12 mV there) and MNC2 only 6 to 10 mV above its saturation
+       voltage at ff, 70 C with wcs passives. No figure fails: line is 0.13 % and PSRR
+       49 dB at the first corner.
+     - The table now judges MNC2 and MND2 under the 30 mV rule and prints MPSW's drop.
+       Raising ncas2 helps MNC2 and costs MND2 and MPC2, so the two are listed with the
+       mirrors as pending (mirror_headroom) rather than traded.
+     - ``make op-points`` on 7f55259 (schematics): MNC2 +6 to +29 mV at the ff, 70 C
+       corners with wcs passives or 1.08 V, MND2 -12 mV at ss_cold with bcs passives.
