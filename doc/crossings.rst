@@ -17,14 +17,15 @@ and the error is that of the settled VREF after wake against its tap. Supply,
 power-down and start-up currents bind at tt only and are printed here for the record.
 
 Every corner meets every limit that the specification states for it. The drift is
-largest with the resistor corner alone at tt, 82.9 ppm/C with wcs resistors, and at
-ss, 0 C, where VREF falls by about 2.7 mV over 0-70 C (63.2 ppm/C at 1.08 V). At ff,
-70 C the bend between 50 and 70 C that the table showed before is gone (24.6 ppm/C at
-1.32 V with wcs passives). PSRR is lowest at ff, 70 C with wcs passives, 34.1 dB at
-1.08 V and 34.3 dB at 1.32 V, and the slowest settling is the wake at ss, 0 C, 1.32 V
-(44.7 us on the 0.6 V tap). The resistor corner alone moves the least VREF at tt to
--1.3 % and the greatest to +1.7 %, through V_BE's and the pair's dependence on the
-current that the resistors set.
+largest with the resistor corner alone at tt, 75.8 ppm/C with wcs resistors, and at
+ss, 0 C (51.7 ppm/C at 1.08 V). At ff, 70 C with wcs passives it is 40.2 ppm/C at
+1.32 V and 45.5 ppm/C at 1.08 V. PSRR is lowest at ss, 0 C, 41.8 dB at 1.08 V, and
+43.0 to 43.1 dB at ff, 70 C with wcs passives, where it was 34.1 to 34.3 dB with one
+NMOS cascode on MN2. The slowest settling is the ramp at ss, 0 C (58.8 us) and the wake
+there (52.4 us on the 0.6 V tap). The resistor corner alone moves the least VREF at tt
+to -1.85 % and the greatest to +1.0 % of the 0.6 V tap, through V_BE's and the pair's
+dependence on the current that the resistors set; untrimmed, the 0.6 V tap sits 0.5 %
+low at tt since it moved to 102.25 units, and the trim takes both out.
 
 Before the changes of the design failures note "PTAT pair in moderate inversion", the
 vref bench at the same corners on revision c36fc4e gave 172 and 256 ppm/C at the two

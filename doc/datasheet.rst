@@ -294,17 +294,16 @@ around the live operating point of the same run. Limits marked own are the proje
 rows, and a stretch row gates nothing; pending ones are listed in the pending list with
 their attempts. Supply, power-down and start-up current at the other corners, and every
 block's shortest bench at thirteen crossing corners, are given in the crossing corners
-document, from one run with every block extracted on revision 2235b52, outside CI.
+document, from one run with every block extracted on revision 9c76bf4, outside CI.
 
 Curves
 ------
 
 The curves are drawn by ``doc/plots.py`` from the runs of ``make plots``, which
-simulated the cells and benches of revision 2235b52 at tt, ss_cold and ff_hot without
+simulated the cells and benches of revision 9c76bf4 at tt, ss_cold and ff_hot without
 mismatch, with every block extracted. The footer of each plot names the revision it was
-drawn on (422e4eb, whose cells and benches are those of 2235b52) and marks a tree with
-changes. The drift and settling times in the legends are those of
-that run.
+drawn on (7570403, whose cells and benches are those of 9c76bf4). The drift and
+settling times in the legends are those of that run.
 
 .. figure:: vref_corners.png
 
@@ -952,8 +951,8 @@ What is not verified
 - The macro covers 0.0878 mm2, over the 0.06 mm2 budget (listed as pending).
 - No silicon has been built or measured.
 - Nine of the thirteen corners of the crossing corners document are not run by CI.
-  They were run once, outside CI, on revision fbc1d55 with the extracted core, without
-  mismatch.
+  They were run once, outside CI, on revision 9c76bf4 with every block extracted,
+  without mismatch.
 - Accuracy under mismatch and wake under mismatch were simulated on the 0.6 V tap only,
   with 100 and 30 samples. The 3 sigma figures assume a normal spread of those samples.
 - Supply and start-up current are held and reported at tt only. Line regulation,

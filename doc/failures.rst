@@ -905,3 +905,13 @@ Transistor tables from a file the trim decks no longer write
 :Cause: Since the trim decks became plain decks, the trim_steps bench writes each code's
    VREF as a scalar in steps.txt, and the tables' script still read the old sweep table.
 :Fix: The script reads steps.txt, as the bench's post does.
+
+Latch-up distance in the second cascode row
+-------------------------------------------
+
+:Case: The first CI run on eb3e2ac stopped at ``make rules``: LU.b found N+ of ptat_gen's
+   MND2 row 23.85 um from the nearest substrate tie, against 20 um, in the leaf and in
+   the macro.
+:Cause: The new row had ties only at its two ends, 58 um apart, and the row above it is
+   the PMOS mirrors' well, so the middle units had no tie within reach.
+:Fix: Two ptap ties stand beside MNX2 in the middle of the row.

@@ -54,7 +54,8 @@ ROWS = [
     [tie("ptap1", CAS[0]), dummy("nmos", *CAS)] + CASCODES[:3] + [MNX] + CASCODES[3:]
     + [dummy("nmos", *CAS), tie("ptap1", CAS[0]),
        mos("mnb1", "nmos", 4.25, 5.8, "sb1", "ng", "pcas"), tie("ptap1", CAS[0])],
-    [tie("ptap1", CAS[0]), dummy("nmos", *CAS)] + UPPER[:3] + [MNX2] + UPPER[3:]
+    [tie("ptap1", CAS[0]), dummy("nmos", *CAS)] + UPPER[:3]
+    + [tie("ptap1", CAS[0]), MNX2, tie("ptap1", CAS[0])] + UPPER[3:]
     + [dummy("nmos", *CAS), tie("ptap1", CAS[0])],
     [tie("ntap1", MIRROR[0]), dummy("pmos", *MIRROR), MP1A, MP2A,
      dummy("pmos", *MIRROR), tie("ntap1", MIRROR[0])],

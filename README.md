@@ -71,7 +71,7 @@ and hbt bcs, and ff, 70 C, 1.32 V with res, cap and hbt wcs.
 | line regulation 1.08-1.32 V (%) | 0.22 / 0.22 | 0.19 / 0.19 | 0.53 / 0.52 | 0.20 / 0.20 | 0.73 / 0.71 | 1 (stretch); 0.3 (own, pending) | vref |
 | model against transistors, worst over 0-70 C (%) | 0.047 / 0.045 | 0.029 / 0.029 | 0.084 / 0.076 | 0.026 / 0.026 | 0.097 / 0.083 | 1 | model |
 | V(R1) of the extracted core alone (mV) | 58.9 | 53.2 | 68.9 | | | 45 to 80 (own) | core |
-| LU.b, farthest N+ from a substrate tie, worst cell (um) | 19.31 | | | | | 20 (own check) | make rules |
+| LU.b, farthest N+ from a substrate tie, worst cell (um) | 18.20 | | | | | 20 (own check) | make rules |
 
 The trim rows are the project's own. Trimmed errors are the least and greatest VREF over
 0-70 C and 1.08-1.32 V at the code that the search found at 27 C, against 0.6 or 0.7 V,
@@ -101,7 +101,7 @@ The accuracy rows take the mean and 3 sigma of 100 samples at each corner, and t
 row under mismatch takes the worst of 30 samples at each corner. Supply and start-up
 current at the other corners, and each block's shortest bench at thirteen corners that
 cross process, supply, temperature and passives, are in `doc/crossings.rst` (from `make
-crossings` on revision fbc1d55 with the extracted core, outside CI, before the trim).
+crossings` on revision 9c76bf4 with every block extracted, outside CI).
 
 The blocks draw 0.65 uA at tt (idd bench). In a hand-run operating point at tt with the
 extracted core (cells of revision fbc1d55, a scratch deck outside CI), the PTAT core
@@ -114,10 +114,9 @@ takes two branches of 94 nA and its pcas bias 42 nA, the NTC generator two branc
 ![wake from enable at each corner](doc/wake_enable.png)
 
 The plots are drawn by `doc/plots.py` from the runs of `make plots` at tt, ss_cold and
-ff_hot, with the extracted PTAT core, and each names its revision in a footer. They
-predate the trim ladder and mux and the drawing of the other blocks, and were not
-redrawn since. The
-datasheet (`doc/datasheet.rst`) shows them with the figures of the table above.
+ff_hot on revision 7570403 (the cells and benches of 9c76bf4), with every block
+extracted, and each names its revision in a footer. The datasheet (`doc/datasheet.rst`)
+shows them with the figures of the table above.
 
 ## Model
 
@@ -232,11 +231,12 @@ drawn), and the wake from en at ss_cold takes 40.0 / 44.5 us on the two taps (51
 to 51.8 us, still inside its 200 us. All from the CI run on 91c13b9.
 
 At the fast, hot, low-supply crossing with passives wcs (ff, 70 C, 1.08 V), which CI does
-not run, the drawn blocks give a wake of 34.2 / 36.9 us, a restart of 25.5 us, 0.59 uA
-and 4.9 nA in power-down, 62.8 deg of phase margin and 34.1 dB of PSRR at 1 kHz on the
-0.6 V tap (make crossings on revision 2235b52, one run each without mismatch), and a
-trimmed VREF of -0.69 / +0.76 % and -0.67 / +0.72 % at mean -/+ 3 sigma of 30 samples
-(trim bench in the crossings configuration on ccdd782, the trim points as now).
+not run, the drawn blocks give a wake of 35.0 / 37.7 us, a restart of 26.1 us, 0.59 uA
+and 4.5 nA in power-down, 62.8 deg of phase margin and 43.0 dB of PSRR at 1 kHz on the
+0.6 V tap (make crossings on revision 9c76bf4, one run each without mismatch). Its
+trimmed VREF was -0.69 / +0.76 % and -0.67 / +0.72 % at mean -/+ 3 sigma of 30 samples
+on ccdd782 (trim bench in the crossings configuration), with one NMOS cascode on MN2 and
+the 0.6 V tap at 103 units; it was not rerun on the present circuit.
 
 ### The macro
 
