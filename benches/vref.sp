@@ -15,12 +15,17 @@ xdut vdd 0 en sel vref
 .include $ROOT/benches/trim_code.sp
 cload vref 0 1p
 
-.include $ROOT/benches/live_state.sp
+.include $ROOT/benches/live_state_0c.sp
 
 * a 1e14 ohm shunt on every node, 6 fa at 0.6 v, because with the trim ladder one tt
 * sample solved the first point of a sweep with the ntc branch half off (0.466 v) and
 * left it at the next point; it moves vref by 13 uv
 .option rshunt=1e14
+
+* reltol 1e-6, because newton from the nodesets stopped the first point of a sweep up to
+* 12 uv short at 1e-4 and 7 uv short at 1e-5 (ff_hot with wcs passives, 0 c), and the
+* supply sweep's later points carried up to 10 uv at 1e-4
+.option reltol=1e-6
 
 .control
 set wr_singlescale
@@ -31,27 +36,44 @@ option numdgt=7
 * afresh. started from the end of the sweep before (70 c, another supply), some mismatch
 * samples fell back to a transient operating point, which hung or settled in a false
 * state with the ntc branch half off
+* alterparam sets the supply, so that the nodesets follow it
 
 * box at the corner supply and at both supply ends
 dc temp 0 70 5
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata temp_mid.dat vref vr1
 
-reset
-alter vsup dc = 1.08
-dc temp 0 70 5
-let vr1 = v(xdut.xcore.xptat.ns)
-wrdata temp_lo.dat vref vr1
+* a corner at a supply end has already swept that end, and its sweep is written twice
+let at_low = abs(v(vdd)[0] - 1.08) lt 1e-6
+let at_high = abs(v(vdd)[0] - 1.32) lt 1e-6
+set at_low = $&at_low
+set at_high = $&at_high
+if $at_low
+  wrdata temp_lo.dat vref vr1
+end
+if $at_high
+  wrdata temp_hi.dat vref vr1
+end
 
-reset
-alter vsup dc = 1.32
-dc temp 0 70 5
-let vr1 = v(xdut.xcore.xptat.ns)
-wrdata temp_hi.dat vref vr1
+if $at_low = 0
+  alterparam vdd = 1.08
+  reset
+  dc temp 0 70 5
+  let vr1 = v(xdut.xcore.xptat.ns)
+  wrdata temp_lo.dat vref vr1
+end
+
+if $at_high = 0
+  alterparam vdd = 1.32
+  reset
+  dc temp 0 70 5
+  let vr1 = v(xdut.xcore.xptat.ns)
+  wrdata temp_hi.dat vref vr1
+end
 
 * line at the corner temperature
+alterparam vdd = 1.08
 reset
-alter vsup dc = 1.08
 dc vsup 1.08 1.32 0.04
 let vr1 = v(xdut.xcore.xptat.ns)
 wrdata supply.dat vref vr1

@@ -915,3 +915,25 @@ Latch-up distance in the second cascode row
 :Cause: The new row had ties only at its two ends, 58 um apart, and the row above it is
    the PMOS mirrors' well, so the middle units had no tie within reach.
 :Fix: Two ptap ties stand beside MNX2 in the middle of the row.
+
+Cold points of the vref bench
+-----------------------------
+
+:Case: The vref bench took 14.6 to 16.4 s of CPU a run (single runs on eb3e2ac), and its
+   513 runs over the locked and crossed corners were about 60 % of CI's time.
+:Cause: Each of its four sweeps starts from a cold point. ngspice tries Newton once at a
+   sweep's first point whatever noopiter says, and from the old nodesets that try never
+   converged, so every cold point went through gmin stepping (about 735 iterations).
+   The corners at 1.08 V or 1.32 V also swept their own supply end twice.
+:Fix: The vref bench takes its nodesets from a live state at 0 C (benches/live_state_0c.sp,
+   31 nodes written in vdd), and sets the supply by alterparam so that they follow it.
+   The three temperature sweeps start at 0 C, where the try now converges in 38 to 60
+   iterations (297 of 300 cold points over 30 samples at five corners; the other three
+   fall back to gmin stepping). Above about 20 C the try still fails on the extracted
+   blocks, so the supply sweep at 27 or 70 C keeps gmin stepping. A corner at a supply
+   end writes its own sweep for that end, and reltol is 1e-6 in this deck, because from
+   the nodesets Newton stopped up to 12 uV short at 1e-4. A run takes 4.7 to 8.9 s (39
+   to 70 % less), and 10 samples at four corners and in the crossed configuration gave
+   every figure within 4 uV and 0.02 ppm/C of the old deck. The wake bench kept its
+   deck: a longer time step moved its settling times by up to 1 us, and any change of
+   its starting point by up to 0.2 us.
