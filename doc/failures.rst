@@ -937,3 +937,14 @@ Cold points of the vref bench
    every figure within 4 uV and 0.02 ppm/C of the old deck. The wake bench kept its
    deck: a longer time step moved its settling times by up to 1 us, and any change of
    its starting point by up to 0.2 us.
+
+A planted fault whose patch no longer applied
+---------------------------------------------
+
+:Case: The CI run on df79092 failed the locked configuration's faults check: the patch
+   of no_en_gating was refused (one hunk failed in layout/startup.py), so the fault was
+   never planted.
+:Cause: The start-up's port was renamed from ncas to ncas2 after the fault patches had
+   been checked against the tree, and the patch's lines still named ncas.
+:Fix: The patch names ncas2. Planted in a copy of df79092, it gives 1348 nA in power-down
+   at tt (idd bench), against the 10 nA budget.
