@@ -123,18 +123,16 @@ Electrical characteristics
 --------------------------
 
 Every figure in the table below comes from the whole CI run (``.ci/run`` in a clean
-clone) on revision af08a08, at the trim's reset code 16. In that run every block is the
+clone) on revision 918e7b1, at the trim's reset code 16. In that run every block is the
 netlist extracted from its drawn layout, with drawn junction areas and wiring
-capacitance and no wiring resistance. The run failed on rows that are not in this table
-(see the README's Results); every figure below met its limit there, except those marked
-pending. The corners are those of the specification (tt, 1.2 V, 27 C; ss_cold, ss,
+capacitance and no wiring resistance, and every figure below met its limit. The corners are those of the specification (tt, 1.2 V, 27 C; ss_cold, ss,
 1.08 V, 0 C, passives wcs; ff_hot, ff, 1.32 V, 70 C, passives bcs). Rows with five
 corners add the two corners where transistors and passives are crossed (ss, 0 C, 1.08 V
 with res, cap and hbt bcs; ff, 70 C, 1.32 V with res, cap and hbt wcs). Typical is tt,
 and two figures in one cell are the 0.6 V and 0.7 V taps. The corner that gives the
 least or greatest value is in parentheses. vref is loaded by 1 pF in every bench.
 
-.. list-table:: Electrical characteristics, CI run on revision af08a08, every block
+.. list-table:: Electrical characteristics, CI run on revision 918e7b1, every block
    extracted from its layout
    :header-rows: 1
    :widths: 27 8 15 10 15 6 10 9
@@ -149,128 +147,128 @@ least or greatest value is in parentheses. vref is loaded by 1 pF in every bench
      - Bench
    * - VREF after wake, error against 0.6 V
      - 5
-     - -0.05 (ss_cold)
-     - 0.13
-     - 1.25 (ff_hot)
+     - -0.82 (ff, passives wcs)
+     - -0.57
+     - 0.38 (ff_hot)
      - %
      - -5 to 5
      - wake
    * - VREF after wake, error against 0.7 V
      - 5
-     - -0.19 (ss_cold)
-     - -0.01
-     - 1.10 (ff_hot)
+     - -0.24 (ff, passives wcs)
+     - 0.02
+     - 0.96 (ff_hot)
      - %
      - -5 to 5
      - wake
    * - VREF after wake at tt over 0 to 70 C and 1.08 to 1.32 V, both taps
      - tt
-     - -0.36
-     -
-     - 0.30
+     - -0.72
+     - 
+     - 0.15
      - %
      - -5 to 5
      - wake
    * - VREF at mean - 3 sigma, 0.6 V tap, 100 mismatch samples, over 0 to 70 C and
        1.08 to 1.32 V
      - 5
-     - 0.5823 (ss_cold)
-     - 0.5843
-     - 0.5889 (ff_hot)
+     - 0.5800 (ss_cold)
+     - 0.5821
+     - 0.5860 (ss, passives bcs)
      - V
      - at least 0.57
      - vref
    * - VREF at mean + 3 sigma, as above
      - 5
-     - 0.6162 (ss_cold)
-     - 0.6166
-     - 0.6206 (ff_hot)
+     - 0.6105 (ss_cold)
+     - 0.6107
+     - 0.6140 (ff_hot)
      - V
      - at most 0.63
      - vref
    * - Drift, box method over 0 to 70 C at the corner's supply
      - 5
-     - 17.5 / 17.4 (ss, passives bcs)
-     - 31.4 / 31.6
-     - 63.2 / 63.3 (ss_cold)
+     - 22.0 / 22.1 (tt)
+     - 22.0 / 22.1
+     - 51.7 / 51.8 (ss_cold)
      - ppm/C
      - 150; 75 at ff, 70 C (own)
      - vref
    * - Line regulation, 1.08 to 1.32 V
      - 5
-     - 0.19 / 0.19 (ss_cold)
-     - 0.22 / 0.22
-     - 0.73 / 0.71 (ff, passives wcs)
+     - 0.12 / 0.12 (ss_cold)
+     - 0.13 / 0.13
+     - 0.19 / 0.17 (ff, passives wcs)
      - %
-     - 1 (stretch); 0.3 (own, pending)
+     - 1 (stretch); 0.3 (own)
      - vref
    * - Supply current
      - tt
-     -
+     - 
      - 0.64
-     -
+     - 
      - uA
      - 1.8
      - idd
    * - Power-down current, en low
      - 3
      - 0.13 (ss_cold)
-     - 0.62
-     - 6.7 (ff_hot)
+     - 0.61
+     - 6.3 (ff_hot)
      - nA
      - 10 at tt (own)
      - idd
    * - Start-up current when live
      - tt
-     -
+     - 
      - 1.18
-     -
+     - 
      - nA
      - 5 at tt (own)
      - idd
    * - Wake from en to VREF within 1 %
      - 5
-     - 19.8 (ff_hot, 0.6 V)
-     - 20.1 / 24.8
-     - 43.4 (ss_cold, 0.7 V)
+     - 20.4 (ff_hot, 0.6 V)
+     - 26.0 / 31.6
+     - 55.0 (ss_cold, 0.7 V)
      - us
      - 200
      - wake
    * - Wake from en, worst of 30 mismatch samples, 0.6 V tap
      - 3
-     - 20.7 (ff_hot)
-     - 27.6
-     - 41.8 (ss_cold)
+     - 21.3 (ff_hot)
+     - 31.6
+     - 55.7 (ss_cold)
      - us
      - 200 (own)
      - wake
    * - Wake from vdd crossing 1.08 V on a 10 us ramp, en tied high
      - 3
-     - 17.3 (ff_hot, 0.6 V)
-     - 18.6 / 25.2
-     - 54.8 (ss_cold, 0.7 V)
+     - 17.5 (ff_hot, 0.6 V)
+     - 26.9 / 30.5
+     - 60.5 (ss_cold, 0.7 V)
      - us
      - 200
      - ramp
    * - Restart after a 2 us supply drop to 0 V, 0.6 V tap
      - 3
-     - 12.3 (tt)
-     - 12.3
-     - 52.8 (ss_cold)
+     - 15.7 (ff_hot)
+     - 20.9
+     - 26.6 (ss_cold)
      - us
      - 200 (own)
      - restart
    * - PSRR at 1 kHz, vdd to vref
      - 5
-     - 33.2 (ff, passives wcs, 0.7 V)
-     - 42.0 / 40.8
-     - 43.3 (ss, passives bcs, 0.6 V)
+     - 40.6 (ss_cold, 0.7 V)
+     - 44.4 / 43.2
+     - 46.0 (ff_hot, 0.6 V)
      - dB
-     - at least 30; 40 (own, pending)
+     - at least 30; 40 (own)
      - psrr
    * - OTA loop phase margin
      - 5
-     - 62.4 (ff, passives wcs)
+     - 62.6 (ff, passives wcs)
      - 66.8
      - 70.5 (ss, passives bcs)
      - deg
@@ -280,7 +278,7 @@ least or greatest value is in parentheses. vref is loaded by 1 pF in every bench
      - 5
      - 0.026 (ss, passives bcs)
      - 0.047 / 0.045
-     - 0.097 (ff, passives wcs)
+     - 0.098 (ff, passives wcs)
      - %
      - at most 1
      - model
@@ -288,8 +286,8 @@ least or greatest value is in parentheses. vref is loaded by 1 pF in every bench
 The accuracy rows take the mean and 3 sigma of 100 samples of transistor, resistor and
 bipolar mismatch at each corner, and the least or greatest VREF of each sample over the
 temperature sweeps at 1.08 V, the corner's supply and 1.32 V and over the supply sweep.
-Against 0.6 V, the least and greatest of these (0.5823 V and 0.6206 V) are -2.9 % and
-+3.4 %. Wake, ramp and restart times run to the last exit of VREF from a 1 % band
+Against 0.6 V, the least and greatest of these (0.5800 V and 0.6140 V) are -3.3 % and
++2.3 %. Wake, ramp and restart times run to the last exit of VREF from a 1 % band
 around the live operating point of the same run. Limits marked own are the project's
 rows, and a stretch row gates nothing; pending ones are listed in the pending list with
 their attempts. Supply, power-down and start-up current at the other corners, and every
@@ -344,12 +342,12 @@ OTA offset, and the same loop with power-down and start-up live for the clamps' 
 MP4's copy and each output mirror at the shared top of R3). Each tap's share of R3 is
 read from the ladder deck at the code in force. Its VREF agrees with the whole circuit
 within 0.05 % at tt, 0.03 % at ss_cold and 0.08 % at ff_hot over 0-70 C at the reset
-code, and its box drift within 1.4 ppm/C of the transistors' at those corners and
-within 2.9 ppm/C at the crossed corners (model bench, CI run on revision af08a08, every
+code, and its box drift within 1.3 ppm/C of the transistors' at those corners and
+within 0.9 ppm/C at the crossed corners (model bench, CI run on revision 918e7b1, every
 block extracted). Its error terms, as shares of VREF at tt, are 4.2 % for the pair's
-excess over U_T ln 8, -0.41 % for the OTA's systematic offset, -0.06 % for the clamps'
-leakage and under 0.05 % for each mirror ratio. Its optimum R2/R1 is 9.04 at tt, 9.23
-at ss_cold and 8.54 at ff_hot, against the netlist's 8.86. The rhigh units alone give
+excess over U_T ln 8, -0.41 % for the OTA's systematic offset, -0.07 % for the clamps'
+leakage and under 0.06 % for each mirror ratio. Its optimum R2/R1 is 8.97 at tt, 9.15
+at ss_cold and 8.58 at ff_hot, against the netlist's 8.86. The rhigh units alone give
 VREF a sigma of 0.17 % at tt, about a fifth of the sigma in the 100-sample rows.
 
 .. list-table:: Output noise at tt (``make noise`` on revision 79c4db7; the estimate
@@ -500,7 +498,7 @@ target. Each of the five steps takes SETTLE + 2 cycles, so a search lasts 10010 
 step below it. A restore by ``load`` takes one clock edge, and VREF then moves to the new
 code with the settling below, or with the wake if the reference is powered down.
 
-.. list-table:: Trim figures, CI run on revision af08a08, every block extracted
+.. list-table:: Trim figures, CI run on revision 918e7b1, every block extracted
    :header-rows: 1
    :widths: 40 12 12 12 8 10 6
 
@@ -512,25 +510,25 @@ code with the settling below, or with the wake if the reference is powered down.
      - Limit (own)
      - Bench
    * - Step from one code to the next, 0.6 V tap (least to greatest)
-     - 0.2425 to 0.2429
-     - 0.2426 to 0.2428
-     - 0.2425 to 0.2426
+     - 0.2444 to 0.2446
+     - 0.2445 to 0.2446
+     - 0.2442 to 0.2444
      - %
      - 0.24 to 0.25
      - trim_steps
    * - Step, 0.7 V tap
-     - 0.2082 to 0.2085
      - 0.2082 to 0.2084
+     - 0.2083 to 0.2085
      - 0.2081 to 0.2083
      - %
      - 0.205 to 0.22
      - trim_steps
    * - Range, codes 0 and 31 against code 16, 0.6 V tap
-     - -3.88 / +3.64
-     - -3.88 / +3.64
-     - -3.88 / +3.64
+     - -3.91 / +3.67
+     - -3.91 / +3.67
+     - -3.91 / +3.66
      - %
-     - -3.9 / +3.65 (pending)
+     - -3.9 / +3.65
      - trim_steps
    * - Range, 0.7 V tap
      - -3.33 / +3.12
@@ -540,43 +538,43 @@ code with the settling below, or with the wake if the reference is powered down.
      - -3.3 / +3.1
      - trim_steps
    * - Trimmed error over 0 to 70 C and 1.08 to 1.32 V, 0.6 V tap, mean - 3 sigma / mean + 3 sigma
-     - -0.76 / +0.31
-     - -0.69 / +0.44
-     - -0.71 / +0.42
+     - -0.56 / +0.28
+     - -0.65 / +0.40
+     - -0.52 / +0.54
      - %
      - -1 to 1
      - trim
    * - Trimmed error, 0.7 V tap
-     - -0.78 / +0.28
-     - -0.71 / +0.48
-     - -0.62 / +0.47
+     - -0.57 / +0.26
+     - -0.67 / +0.37
+     - -0.49 / +0.50
      - %
      - -1 to 1
      - trim
    * - Code found, 0.6 V tap, least to greatest of 30 samples (mean -/+ 3 sigma)
-     - 7 to 22 (5.4 to 25.3)
-     - 8 to 23 (6.3 to 26.4)
-     - 4 to 18 (2.9 to 21.2)
+     - 13 to 24 (9.4 to 27.4)
+     - 13 to 25 (10.2 to 28.5)
+     - 10 to 21 (7.1 to 24.4)
      -
      - 1 to 30
      - trim
    * - Code found, 0.7 V tap
-     - 7 to 23 (4.5 to 27.2)
-     - 8 to 25 (5.7 to 28.8)
-     - 3 to 19 (1.4 to 23.1)
+     - 10 to 23 (5.7 to 26.4)
+     - 10 to 23 (6.2 to 27.7)
+     - 7 to 19 (3.4 to 22.5)
      -
      - 1 to 30
      - trim
    * - VREF through the mux against its trim point, 27 C, 0.6 / 0.7 V tap
-     - 0.0002 / -0.0016
+     - 0.0000 / -0.0014
      - 0.0000 / -0.0003
-     - 0.0007 / -0.0059
+     - 0.0003 / -0.0061
      - %
      - -0.05 to 0.05
      - trim
    * - Settling of a 16-code step (8 to 24), 0.7 V tap, to 0.05 %
-     - 26.5
-     - 35.3
+     - 26.4
+     - 35.2
      - 17.9
      - us
      - 40 at ss_cold
@@ -593,7 +591,8 @@ code with the settling below, or with the wake if the reference is powered down.
    sigma of 30 samples over 0-70 C and 1.08-1.32 V, 0.6 V tap and 0.7 V tap (trim bench,
    ``signoff sim ... --at search_temp=17,27,37`` on revision ccdd782, every block
    extracted, before the taps moved up one unit, which shifts every code found by 4 and
-   leaves the trim points where they were)
+   leaves the trim points where they were, and before the second NMOS cascode and the
+   0.6 V tap at 102.25 units; not rerun since)
    :header-rows: 1
    :widths: 16 28 28 28
 
@@ -625,11 +624,13 @@ each of 30 mismatch samples against the target 0.6 V or 0.7 V. The trim bench re
 model of the search, then sets that code through the mux and sweeps 0 to 70 C at 1.08 V
 and 1.32 V. Trimmed errors are the mean -/+ 3 sigma over those samples of the least and
 greatest VREF of each sample against its target. Both crossed corners hold the
-trimmed, code and step rows as well, except the least trimmed VREF at ff, 70 C, 1.32 V with passives wcs, which is pending (ss, 0 C, 1.08 V with passives bcs: -0.41 / +0.53 % and -0.38 / +0.48 %; ff, 70 C, 1.32 V with passives wcs: -1.11 / +0.29 % and -1.14 / +0.32 % from 29 of 30 samples, CI run on af08a08). The controller's comparison and target
+trimmed, code and step rows as well (ss, 0 C, 1.08 V with passives bcs: -0.41 / +0.37 %
+and -0.35 / +0.41 %; ff, 70 C, 1.32 V with passives wcs: -0.82 / +0.28 % and -0.84 /
++0.25 %, CI run on 918e7b1). The controller's comparison and target
 belong to the bench and not to the reference.
 
 .. list-table:: VREF at each code, tt, 27 C, 1.2 V, without mismatch (trim_steps bench,
-   ``make trim-tables`` on revision 4f09b36, the tables in ``tests/cases/trim``)
+   ``make trim-tables`` on revision 9c76bf4, the tables in ``tests/cases/trim``)
    :header-rows: 1
    :widths: 10 20 20 20 20
 
@@ -639,168 +640,168 @@ belong to the bench and not to the reference.
      - VREF, 0.7 V tap (V)
      - Against code 16 (%)
    * - 0
-     - 0.5731
-     - -3.96
-     - 0.6735
-     - -3.39
+     - 0.5733
+     - -3.91
+     - 0.6768
+     - -3.33
    * - 1
-     - 0.5746
-     - -3.71
-     - 0.6750
-     - -3.18
+     - 0.5747
+     - -3.67
+     - 0.6783
+     - -3.12
    * - 2
-     - 0.5760
-     - -3.46
-     - 0.6765
-     - -2.97
+     - 0.5762
+     - -3.42
+     - 0.6797
+     - -2.92
    * - 3
-     - 0.5775
-     - -3.22
-     - 0.6780
-     - -2.75
+     - 0.5776
+     - -3.18
+     - 0.6812
+     - -2.71
    * - 4
-     - 0.5790
-     - -2.97
-     - 0.6794
-     - -2.54
+     - 0.5791
+     - -2.93
+     - 0.6827
+     - -2.50
    * - 5
-     - 0.5805
-     - -2.72
-     - 0.6809
-     - -2.33
+     - 0.5806
+     - -2.69
+     - 0.6841
+     - -2.29
    * - 6
      - 0.5820
-     - -2.47
-     - 0.6824
-     - -2.12
+     - -2.44
+     - 0.6856
+     - -2.08
    * - 7
-     - 0.5834
-     - -2.23
-     - 0.6839
-     - -1.91
+     - 0.5835
+     - -2.20
+     - 0.6870
+     - -1.87
    * - 8
      - 0.5849
-     - -1.98
-     - 0.6853
-     - -1.69
+     - -1.96
+     - 0.6885
+     - -1.67
    * - 9
      - 0.5864
-     - -1.73
-     - 0.6868
-     - -1.48
+     - -1.71
+     - 0.6899
+     - -1.46
    * - 10
      - 0.5879
-     - -1.48
-     - 0.6883
-     - -1.27
+     - -1.47
+     - 0.6914
+     - -1.25
    * - 11
      - 0.5893
-     - -1.24
-     - 0.6898
-     - -1.06
+     - -1.22
+     - 0.6929
+     - -1.04
    * - 12
      - 0.5908
-     - -0.99
-     - 0.6912
-     - -0.85
+     - -0.98
+     - 0.6943
+     - -0.83
    * - 13
-     - 0.5923
-     - -0.74
-     - 0.6927
-     - -0.64
+     - 0.5922
+     - -0.73
+     - 0.6958
+     - -0.62
    * - 14
-     - 0.5938
+     - 0.5937
      - -0.49
-     - 0.6942
+     - 0.6972
      - -0.42
    * - 15
-     - 0.5952
-     - -0.25
-     - 0.6957
+     - 0.5951
+     - -0.24
+     - 0.6987
      - -0.21
    * - 16
-     - 0.5967
+     - 0.5966
      - +0.00
-     - 0.6971
+     - 0.7002
      - +0.00
    * - 17
-     - 0.5982
-     - +0.25
-     - 0.6986
+     - 0.5981
+     - +0.24
+     - 0.7016
      - +0.21
    * - 18
-     - 0.5997
+     - 0.5995
      - +0.49
-     - 0.7001
+     - 0.7031
      - +0.42
    * - 19
-     - 0.6012
-     - +0.74
-     - 0.7016
-     - +0.64
-   * - 20
-     - 0.6026
-     - +0.99
-     - 0.7031
-     - +0.85
-   * - 21
-     - 0.6041
-     - +1.24
+     - 0.6010
+     - +0.73
      - 0.7045
-     - +1.06
-   * - 22
-     - 0.6056
-     - +1.48
+     - +0.62
+   * - 20
+     - 0.6024
+     - +0.98
      - 0.7060
-     - +1.27
+     - +0.83
+   * - 21
+     - 0.6039
+     - +1.22
+     - 0.7074
+     - +1.04
+   * - 22
+     - 0.6054
+     - +1.47
+     - 0.7089
+     - +1.25
    * - 23
-     - 0.6071
-     - +1.73
-     - 0.7075
-     - +1.48
-   * - 24
-     - 0.6085
-     - +1.98
-     - 0.7090
-     - +1.69
-   * - 25
-     - 0.6100
-     - +2.23
+     - 0.6068
+     - +1.71
      - 0.7104
-     - +1.91
+     - +1.46
+   * - 24
+     - 0.6083
+     - +1.96
+     - 0.7118
+     - +1.67
+   * - 25
+     - 0.6097
+     - +2.20
+     - 0.7133
+     - +1.87
    * - 26
-     - 0.6115
-     - +2.47
-     - 0.7119
-     - +2.12
+     - 0.6112
+     - +2.44
+     - 0.7147
+     - +2.08
    * - 27
-     - 0.6130
-     - +2.72
-     - 0.7134
-     - +2.33
+     - 0.6126
+     - +2.69
+     - 0.7162
+     - +2.29
    * - 28
-     - 0.6144
-     - +2.97
-     - 0.7149
-     - +2.54
+     - 0.6141
+     - +2.93
+     - 0.7177
+     - +2.50
    * - 29
-     - 0.6159
-     - +3.22
-     - 0.7163
-     - +2.75
-   * - 30
-     - 0.6174
-     - +3.46
-     - 0.7178
-     - +2.97
-   * - 31
-     - 0.6189
-     - +3.71
-     - 0.7193
+     - 0.6156
      - +3.18
+     - 0.7191
+     - +2.71
+   * - 30
+     - 0.6170
+     - +3.42
+     - 0.7206
+     - +2.92
+   * - 31
+     - 0.6185
+     - +3.67
+     - 0.7220
+     - +3.12
 
 ``trim_ctrl`` in the stock OpenROAD flow for ihp-sg13g2 (``flow/run.sh``, CI run on
-ce7605a) has 337 cells without fill on a core of 11685 um2, no violation after detailed routing, and a worst setup and hold slack of 12.33 and 0.223 ns at the slow corner and 14.40 and 0.065 ns at the fast corner, at 50 MHz. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V,
+918e7b1) has 337 cells without fill on a core of 11685 um2, no violation after detailed routing, and a worst setup and hold slack of 12.33 and 0.223 ns at the slow corner and 14.40 and 0.065 ns at the fast corner, at 50 MHz. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) Liberty corners with a 5 % derate, and ``above`` and ``rst_n`` are bounded to one
 period without a hold check because both enter synchronisers.
 
@@ -808,7 +809,9 @@ In one mixed-signal transient at tt (bench ``mixed``), ``trim_ctrl`` runs in Ica
 through ngspice's d_cosim and drives the mux of the whole reference: a wake from
 power-down at the reset code, a search against the bench's comparison, the code stored
 when done rises, power-down, a reset of the logic, a restore by load and a second
-wake. The search took 200.3 us and ended on code 15, the dc search's code, and the restore by load gave code 15 again. VREF at the end lay 0.11 % below 0.6 V and within 0.0003 % of the dc table's VREF at code 15 (CI run on af08a08, every block extracted).
+wake. The search took 200.3 us and ended on code 18, the dc search's code, and the
+restore by load gave code 18 again. VREF at the end lay 0.08 % below 0.6 V and within
+0.002 % of the dc table's VREF at code 18 (CI run on 918e7b1, every block extracted).
 
 Enable and start-up
 -------------------
@@ -880,7 +883,7 @@ voltage across R2, and both currents summed into R3. The table lists what change
        improved, for example cascoded, PTAT circuit (sections 10 and 11).
      - Low-voltage PMOS cascodes on MP1/MP2, MP3, MP5 and MP6, and two NMOS cascodes on
        MN2 (MNC2 and MND2, six units each) biased by two diodes stacked on MN1 (MNX, MNX2),
-       which hold both pair drains at one voltage. Line regulation is LINE_RANGE over
+       which hold both pair drains at one voltage. Line regulation is 0.12 to 0.19 % over
        1.08 to 1.32 V.
    * - OTA bias
      - The tail current is to follow I_PTAT, to compensate the OTA's loss of gain with
@@ -930,8 +933,8 @@ and a channel of Metal4 tracks and rails above them. Its pins stand on the top e
 
    The macro as drawn by ``make layout``, each block framed with its size in um.
 
-The macro measures 546.83 x 169.61 um, 0.0927 mm2, over the budget of 0.06 mm2 for the
-whole reference (CI run on revision af08a08). The blocks alone cover 0.0548 mm2, of which
+The macro measures 549.23 x 173.44 um, 0.0953 mm2, over the budget of 0.06 mm2 for the
+whole reference (CI run on revision 918e7b1). The blocks alone cover 0.0562 mm2, of which
 the trim ladder and its mux take 0.0222 mm2; a smaller macro needs smaller resistor
 arrays, not another floorplan. The macro is DRC clean in the kit's deck, its LVS
 matches the schematic of the whole, and its own wake and function at the 0.6 V tap at
@@ -948,21 +951,24 @@ What is not verified
   extracted run simulates Q1 with the kit's self-heating network. The schematics' run
   of the vref bench at tt gives VREF within 0.03 mV and drift within 0.5 ppm/C of the
   extracted one (listed as pending, as a tool item).
-- The macro covers 0.0878 mm2, over the 0.06 mm2 budget (listed as pending).
+- The macro covers 0.0953 mm2, over the 0.06 mm2 budget (listed as pending).
+- Some mirror devices and cascodes sit less than 30 mV above their saturation voltage
+  at the ff, 70 C corners and at ss_cold (the operating-point table of the mirrors,
+  listed as pending); every row that depends on them is met.
 - No silicon has been built or measured.
 - Nine of the thirteen corners of the crossing corners document are not run by CI.
   They were run once, outside CI, on revision 9c76bf4 with every block extracted,
   without mismatch.
 - Accuracy under mismatch and wake under mismatch were simulated on the 0.6 V tap only,
   with 100 and 30 samples. The 3 sigma figures assume a normal spread of those samples.
-- Supply and start-up current are held and reported at tt only. Line regulation,
-  power-down current, ramp, restart and PSRR are judged in CI at the three locked
-  corners only. The crossing runs outside CI give ramp, restart, PSRR and power-down
+- Supply and start-up current are held and reported at tt only. Line regulation and
+  PSRR are judged in CI at the three locked corners and both crossed corners, and
+  power-down current, ramp and restart at the three locked corners only. The crossing runs outside CI give ramp, restart, PSRR and power-down
   current once at the other corners. Line regulation is not in its table.
 - PSRR is judged at 1 kHz only. The curve against frequency is from the runs of
   ``make plots`` without mismatch.
 - Output noise was simulated at tt only and is judged by no row. The hand estimate
-  reads 58 % high from 0.1 to 10 Hz, because it treats the mirrors as weakly inverted.
+  reads 59 % high from 0.1 to 10 Hz, because it treats the mirrors as weakly inverted.
 - The model's error terms are systematic. Its resistor budget covers rhigh mismatch
   only, and the model is compared with the transistors without mismatch.
 - Only a 1 pF load on vref was simulated.
@@ -975,11 +981,13 @@ What is not verified
   the mux. The logic acts on the transistors in one mixed-signal transient at tt only.
 - The trimmed accuracy rows take 30 samples at each corner, and their 3 sigma figures
   assume a normal spread. CI searches at 27 C. Searches at 17 C and 37 C were run at
-  tt, ss_cold and ff_hot only, not at the crossed corners.
-- At ff, 70 C, 1.08 V with passives wcs, outside CI, the trimmed error is -0.69 / +0.76 %
+  tt, ss_cold and ff_hot only, not at the crossed corners, and on revision ccdd782,
+  before the second NMOS cascode and the 0.6 V tap at 102.25 units.
+- At ff, 70 C, 1.08 V with passives wcs, outside CI, the trimmed error was -0.69 / +0.76 %
   (0.6 V tap) and -0.67 / +0.72 % (0.7 V tap) at mean -/+ 3 sigma of 30 samples (trim
-  bench in the crossings configuration, revision ccdd782, every block extracted), although
-  VREF still rises 0.73 % from 1.08 to 1.32 V there.
+  bench in the crossings configuration, revision ccdd782, every block extracted), with
+  one NMOS cascode on MN2 and VREF rising 0.73 % from 1.08 to 1.32 V there. It was not
+  rerun on the present circuit.
 - The step settling was simulated for a step up from code 8 to 24, not for a step down
   or for other codes. The logic bench's transistor tables settle with one time
   constant of 8.5 us, the trim_settle bench's at ss_cold.

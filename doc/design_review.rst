@@ -498,14 +498,15 @@ outputs for the ADC and the bias blocks, which are not built yet.
        rework with single 64 um2 mirror devices, 8u/1u cascodes and a pcas law from a
        rhigh string met 30 mV for every device but MPC1 at the ff, 70 C corners, and
        was not landed: it left line and PSRR short at ff and cost 8 to 11 deg of phase
-       margin and 17 ppm/C of drift there. The bias outputs' compliance belongs to the
-       outputs, not built yet.
-     - ``make op-points`` on revision 7079824 (schematics): MPC1 at the ff, 70 C corners,
-       MPC5 and MPC6 at ff, 70 C, 1.08 V and MP1, MP2, MP3, MP5 and MP6 at ss_cold
-       under 30 mV, listed as
-       pending (mirror_headroom). line_regulation_margin and psrr_margin in both
-       configurations: missed at ff_hot and ff_hot_passives_wcs, pending with three
-       recorded attempts.
+       margin and 17 ppm/C of drift there. Line and PSRR at ff were mended instead in MN2's
+       branch, by a second NMOS cascode and a smaller power-down switch (9c76bf4). The
+       bias outputs' compliance belongs to the outputs, not built yet.
+     - ``make op-points`` on revision 7f55259 (schematics): MPC1 at the ff, 70 C corners,
+       MPC5 and MPC6 at ff, 70 C, 1.08 V, MP1, MP2, MP3, MP5 and MP6 at ss_cold, and
+       MN2's cascodes MNC2 and MND2 at one corner each under 30 mV, listed as pending
+       (mirror_headroom). line_regulation_margin and psrr_margin in both
+       configurations: met at every corner since the second NMOS cascode, at most
+       0.19 % and at least 40.6 dB (CI run on 918e7b1).
 
 Review of the second NMOS cascode
 ---------------------------------

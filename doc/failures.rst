@@ -936,7 +936,9 @@ Cold points of the vref bench
    to 70 % less), and 10 samples at four corners and in the crossed configuration gave
    every figure within 4 uV and 0.02 ppm/C of the old deck. The wake bench kept its
    deck: a longer time step moved its settling times by up to 1 us, and any change of
-   its starting point by up to 0.2 us.
+   its starting point by up to 0.2 us. In the CI run on 918e7b1 the vref bench's summed
+   run time was 5,580 s in the locked configuration and 3,762 s in the crossed one,
+   against 12,545 and 9,976 s on 16e6716, and CI took 31.9 minutes against 48.4.
 
 A planted fault whose patch no longer applied
 ---------------------------------------------

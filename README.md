@@ -38,14 +38,9 @@ Every block in every figure below is the netlist extracted from its drawn layout
 (devices with their drawn junction areas and the wiring capacitance from Magic, no
 wiring resistance); signoff labels such runs "configured". The figures come from the
 whole CI run, `.ci/run` in a clean clone with an empty HOME and `/usr/bin` first on
-PATH, on revision af08a08. That run failed, and its failures were then mended or listed
-as pending (see Sign-off): the crossed configuration's trim bench found no operating
-point for one sample at ff with wcs passives (its decks now carry node shunts), the
-planted R2 fault stopped the NTC branch instead of moving VREF (it now plants 216 units),
-the 0.6 V window's range rows missed by 0.02 % and the crossed trimmed rows at ff with
-wcs passives missed at -1.11 / -1.14 % (both pending). The run took 54.7 minutes on 8
-cores; the locked configuration, faults included, ended at 48.3 minutes, and the rest
-waited on the sample without an operating point. Figures of the
+PATH, on revision 918e7b1, which passed in 31.9 minutes on 8 cores. The run before it,
+on df79092, gave the same figures and failed only because the patch of one planted fault
+no longer applied (see the design failures notes). Figures of the
 locked limits are met at every corner below; limits marked own are the project's. Every row of
 the specification is judged at the reset code 16, where both taps sit as they did
 untrimmed. Two figures per cell are the 0.6 V and 0.7 V taps. The last two columns are
@@ -54,23 +49,23 @@ and hbt bcs, and ff, 70 C, 1.32 V with res, cap and hbt wcs.
 
 | figure | tt | ss_cold | ff_hot | ss, passives bcs | ff, passives wcs | limit | bench |
 |---|---|---|---|---|---|---|---|
-| VREF error after wake (%) | 0.13 / -0.01 | -0.05 / -0.19 | 1.25 / 1.10 | 0.54 / 0.40 | 0.42 / 0.26 | -5 to 5 | wake |
-| VREF error at tt over 0-70 C and 1.08-1.32 V (%) | -0.36 to 0.30 | | | | | -5 to 5 | wake |
-| least VREF at mean - 3 sigma, 0.6 V tap, 100 samples (V) | 0.5843 | 0.5823 | 0.5889 | 0.5886 | 0.5833 | at least 0.57 | vref |
-| greatest VREF at mean + 3 sigma, 0.6 V tap, 100 samples (V) | 0.6166 | 0.6162 | 0.6206 | 0.6192 | 0.6171 | at most 0.63 | vref |
-| drift, box 0-70 C (ppm/C) | 31.4 / 31.6 | 63.2 / 63.3 | 56.3 / 55.9 | 17.5 / 17.4 | 24.6 / 24.3 | 150; 75 at ff, 70 C (own) | vref |
-| wake from en (us) | 20.1 / 24.8 | 38.2 / 43.4 | 19.8 / 21.6 | 32.7 / 33.8 | 31.4 / 34.2 | 200 | wake |
-| wake from en, worst of 30 mismatch samples, 0.6 V tap (us) | 27.6 | 41.8 | 20.7 | | | 200 (own) | wake |
-| wake from the supply ramp (us) | 18.6 / 25.2 | 52.9 / 54.8 | 17.3 / 19.0 | | | 200 | ramp |
-| restart after a 2 us supply drop, 0.6 V tap (us) | 12.3 | 52.8 | 15.5 | | | 200 (own) | restart |
-| PSRR at 1 kHz (dB) | 42.0 / 40.8 | 40.5 / 39.3 | 37.5 / 36.4 | 43.3 / 42.1 | 34.3 / 33.2 | 30; 40 (own, pending) | psrr |
-| OTA loop phase margin (deg) | 66.8 | 69.8 | 64.3 | 70.5 | 62.4 | 45 | loop |
+| VREF error after wake (%) | -0.57 / 0.02 | -0.67 / -0.08 | 0.38 / 0.96 | -0.06 / 0.54 | -0.82 / -0.24 | -5 to 5 | wake |
+| VREF error at tt over 0-70 C and 1.08-1.32 V (%) | -0.72 to 0.15 | | | | | -5 to 5 | wake |
+| least VREF at mean - 3 sigma, 0.6 V tap, 100 samples (V) | 0.5821 | 0.5800 | 0.5857 | 0.5860 | 0.5803 | at least 0.57 | vref |
+| greatest VREF at mean + 3 sigma, 0.6 V tap, 100 samples (V) | 0.6107 | 0.6105 | 0.6140 | 0.6138 | 0.6106 | at most 0.63 | vref |
+| drift, box 0-70 C (ppm/C) | 22.0 / 22.1 | 51.7 / 51.8 | 48.6 / 48.1 | 24.8 / 24.7 | 40.2 / 40.8 | 150; 75 at ff, 70 C (own) | vref |
+| wake from en (us) | 26.0 / 31.6 | 52.4 / 55.0 | 20.4 / 22.1 | 38.2 / 39.0 | 32.0 / 34.9 | 200 | wake |
+| wake from en, worst of 30 mismatch samples, 0.6 V tap (us) | 31.6 | 55.7 | 21.3 | | | 200 (own) | wake |
+| wake from the supply ramp (us) | 26.9 / 30.5 | 58.7 / 60.5 | 17.5 / 19.3 | | | 200 | ramp |
+| restart after a 2 us supply drop, 0.6 V tap (us) | 20.9 | 26.6 | 15.7 | | | 200 (own) | restart |
+| PSRR at 1 kHz (dB) | 44.4 / 43.2 | 41.8 / 40.6 | 46.0 / 45.1 | 45.0 / 43.7 | 43.1 / 42.2 | 30; 40 (own) | psrr |
+| OTA loop phase margin (deg) | 66.8 | 69.7 | 64.4 | 70.5 | 62.6 | 45 | loop |
 | supply current (uA) | 0.64 | | | | | 1.8 at tt | idd |
-| power-down current (nA) | 0.62 | 0.13 | 6.7 | | | 10 at tt (own) | idd |
+| power-down current (nA) | 0.61 | 0.13 | 6.3 | | | 10 at tt (own) | idd |
 | start-up current when live (nA) | 1.18 | | | | | 5 at tt (own) | idd |
-| line regulation 1.08-1.32 V (%) | 0.22 / 0.22 | 0.19 / 0.19 | 0.53 / 0.52 | 0.20 / 0.20 | 0.73 / 0.71 | 1 (stretch); 0.3 (own, pending) | vref |
-| model against transistors, worst over 0-70 C (%) | 0.047 / 0.045 | 0.029 / 0.029 | 0.084 / 0.076 | 0.026 / 0.026 | 0.097 / 0.083 | 1 | model |
-| V(R1) of the extracted core alone (mV) | 58.9 | 53.2 | 68.9 | | | 45 to 80 (own) | core |
+| line regulation 1.08-1.32 V (%) | 0.13 / 0.13 | 0.12 / 0.12 | 0.17 / 0.17 | 0.13 / 0.13 | 0.19 / 0.17 | 1 (stretch); 0.3 (own) | vref |
+| model against transistors, worst over 0-70 C (%) | 0.047 / 0.045 | 0.029 / 0.029 | 0.085 / 0.076 | 0.026 / 0.026 | 0.098 / 0.084 | 1 | model |
+| V(R1) of the extracted core alone (mV) | 59.0 | 53.3 | 68.9 | | | 45 to 80 (own) | core |
 | LU.b, farthest N+ from a substrate tie, worst cell (um) | 18.20 | | | | | 20 (own check) | make rules |
 
 The trim rows are the project's own. Trimmed errors are the least and greatest VREF over
@@ -79,16 +74,16 @@ as mean - 3 sigma and mean + 3 sigma of 30 samples.
 
 | trim figure | tt | ss_cold | ff_hot | ss, passives bcs | ff, passives wcs | limit (own) | bench |
 |---|---|---|---|---|---|---|---|
-| trimmed error, 0.6 V tap (%) | -0.76 / +0.31 | -0.69 / +0.44 | -0.71 / +0.42 | -0.41 / +0.53 | -1.11 / +0.29 (29 samples, pending) | -1 to 1 | trim |
-| trimmed error, 0.7 V tap (%) | -0.78 / +0.28 | -0.71 / +0.48 | -0.62 / +0.47 | -0.38 / +0.48 | -1.14 / +0.32 (29 samples, pending) | -1 to 1 | trim |
-| codes found, 0.6 / 0.7 V tap, 30 samples | 7-22 / 7-23 | 8-23 / 8-25 | 4-18 / 3-19 | 6-19 / 5-21 | 6-21 / 6-23 | 1 to 30, also at 3 sigma | trim |
-| step, 0.6 / 0.7 V tap (%) | 0.2425 / 0.2082 least | 0.2426 / 0.2082 | 0.2425 / 0.2081 | 0.2427 / 0.2083 | 0.2423 / 0.2079 | 0.24 to 0.25 / 0.205 to 0.22 | trim_steps |
-| range of the 0.6 V window below / above the reset code (%) | -3.883 / +3.640 | -3.883 / +3.641 | -3.880 / +3.638 | | | -3.9 / +3.65 (pending) | trim_steps |
-| settling of a 16-code step, 0.7 V tap, to 0.05 % (us) | 26.5 | 35.3 | 17.9 | | | 40 at ss_cold | trim_settle |
+| trimmed error, 0.6 V tap (%) | -0.56 / +0.28 | -0.65 / +0.40 | -0.52 / +0.54 | -0.41 / +0.37 | -0.82 / +0.28 | -1 to 1 | trim |
+| trimmed error, 0.7 V tap (%) | -0.57 / +0.26 | -0.67 / +0.37 | -0.49 / +0.50 | -0.35 / +0.41 | -0.84 / +0.25 | -1 to 1 | trim |
+| codes found, 0.6 / 0.7 V tap, 30 samples | 13-24 / 10-23 | 13-25 / 10-23 | 10-21 / 7-19 | 11-22 / 7-20 | 13-24 / 10-23 | 1 to 30, also at 3 sigma | trim |
+| step, 0.6 / 0.7 V tap (%) | 0.2444 / 0.2082 least | 0.2445 / 0.2083 | 0.2442 / 0.2081 | 0.2445 / 0.2083 | 0.2440 / 0.2079 | 0.24 to 0.25 / 0.205 to 0.22 | trim_steps |
+| range of the 0.6 V window below / above the reset code (%) | -3.911 / +3.667 | -3.912 / +3.667 | -3.909 / +3.664 | | | -3.9 / +3.65 | trim_steps |
+| settling of a 16-code step, 0.7 V tap, to 0.05 % (us) | 26.4 | 35.2 | 17.9 | | | 40 at ss_cold | trim_settle |
 | off-switch leakage into a window's output (nA) | | | 0.0083 | | | 0.1 at ff_hot | mux_leak |
 | trim_ctrl in d_cosim against the dc search, final code difference | 0 | | | | | 0 | mixed |
 
-| trim logic figure (CI run on af08a08) | value | limit (own) |
+| trim logic figure (CI run on 918e7b1) | value | limit (own) |
 |---|---|---|
 | testbench mismatches against the model, 14 tables, 3 999 919 cycle checks | 0 | 0 |
 | reset test failures, 108 checks | 0 | 0 |
@@ -144,20 +139,21 @@ printed as VREF shares: the pair's excess over U_T ln 8, the clamps' leakage on 
 side (clamp_ptat) and on the NTC side (clamp_ntc), the mirror ratios, the OTA offset and
 MP4's copy into Q1, with the model's box drift without the clamps' leakage beside it.
 
-| figure (model bench, extracted, 41b59d6 with the hot-bend changes) | tt | ss_cold | ff_hot |
+| figure (model bench, extracted, CI run on 918e7b1) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | model against transistors at the reset code, worst over 0-70 C (%) | 0.047 / 0.045 | 0.029 / 0.029 | 0.085 / 0.076 |
-| box drift, model / transistors, 0.6 V tap (ppm/C) | 30.2 / 31.5 | 61.8 / 63.2 | 56.9 / 56.3 |
-| the same, model without the clamps' leakage (ppm/C) | 27.9 | 62.5 | 70.6 |
-| pair's excess over U_T ln 8, share of VREF (%) | 4.17 | 3.45 | 5.99 |
-| clamps' leakage, PTAT side and NTC side, share of VREF (%) | -0.010, -0.051 | -0.007, -0.039 | -0.062, -0.103 |
+| box drift, model / transistors, 0.6 V tap (ppm/C) | 21.1 / 22.1 | 50.4 / 51.7 | 49.1 / 48.5 |
+| the same, model without the clamps' leakage (ppm/C) | 19.9 | 51.3 | 64.0 |
+| pair's excess over U_T ln 8, share of VREF (%) | 4.22 | 3.55 | 5.96 |
+| clamps' leakage, PTAT side and NTC side, share of VREF (%) | -0.017, -0.051 | -0.008, -0.039 | -0.101, -0.104 |
 | OTA offset (mV) and its share of VREF (%) | -4.4, -0.41 | -4.9, -0.45 | -4.0, -0.37 |
 | OTA offset added by the clamps (mV) | -0.55 | -0.42 | -1.13 |
-| optimum R2/R1 for least box drift (netlist 8.86) | 9.04 | 9.23 | 8.54 |
+| optimum R2/R1 for least box drift (netlist 8.86) | 8.97 | 9.15 | 8.58 |
 | VREF sigma from the rhigh units, 0.6 V tap (%) | 0.169 | 0.162 | 0.181 |
 
-The limit of the model row is 1 % at every corner. The crossed corners were not rerun
-with the live deck. Without it, the model read 95.0 against 74.6 ppm/C at ff_hot, see
+The limit of the model row is 1 % at every corner. At the crossed corners the model's
+box drift is 25.7 / 24.8 ppm/C with bcs passives and 39.4 / 40.2 ppm/C with wcs
+passives, model / transistors, in the same run. Without the live deck, the model read 95.0 against 74.6 ppm/C at ff_hot, see
 "Model's box drift at ff_hot" in the design failures notes.
 
 The resistor-ratio budget takes the kit's local mismatch of rhigh (5 %um on the sheet
@@ -251,15 +247,16 @@ two leaves. Each port rises on Metal3 to its track, and the macro's pins rise on
 to the top edge. The script refuses a riser that comes within 1 um of a leaf that it
 passes. Every leaf ties its own substrate and wells.
 
-The macro measures 546.83 x 169.61 um, 92,748 um2 (0.0927 mm2), over the budget of
+The macro measures 549.23 x 173.44 um, 95,258 um2 (0.0953 mm2), over the budget of
 0.06 mm2; ptat_gen grew from 117.65 to 143.75 um wide when its NMOS cascodes took the
-pair's length. The leaves alone cover 54,791 um2 (their bounding boxes in their own
-sign-off runs), and the band that the mirror copies need (ptat_gen, sum_out and ntc_gen
-side by side) leaves no gap that takes the ladder, so no floorplan of these leaves meets
-the budget; the row `arete_ref_macro:spec:macro_area` stands in `signoff/pending` with
-the three floorplans tried. On the extracted macro the wake at the 0.6 V tap takes 19.9,
-41.3 and 20.5 us at tt, ss_cold and ff_hot, and VREF settles +0.13, -0.05 and +1.25 %
-from 0.6 V. The figures are from the CI run on revision af08a08.
+pair's length, and to 146.15 x 117.08 um with the second cascode row. The leaves alone
+cover 56,206 um2 (their bounding boxes in their own sign-off runs), and the band that
+the mirror copies need (ptat_gen, sum_out and ntc_gen side by side) leaves no gap that
+takes the ladder, so no floorplan of these leaves meets the budget; the row
+`arete_ref_macro:spec:macro_area` stands in `signoff/pending` with the three floorplans
+tried. On the extracted macro the wake at the 0.6 V tap takes 25.2, 54.0 and 21.0 us at
+tt, ss_cold and ff_hot, and VREF settles -0.57, -0.67 and +0.38 % from 0.6 V. The
+figures are from the CI run on revision 918e7b1.
 
 | pin | layer | direction | use |
 |---|---|---|---|
@@ -280,14 +277,14 @@ Each leaf has its own configuration of kind analog, `signoff/<leaf>.toml`: the k
 deck, LVS against its schematic, extraction, one row on the extracted leaf alone and,
 where one catches a real slip, a planted fault in its layout script:
 
-| configuration | own row | tt / ss_cold / ff_hot (CI run on af08a08) | planted fault, caught by LVS |
+| configuration | own row | tt / ss_cold / ff_hot (CI run on 918e7b1) | planted fault, caught by LVS |
 |---|---|---|---|
-| ptat_gen | V(R1) of the core alone (mV) | 58.9 / 53.2 / 68.9 | MN1's source on ns |
+| ptat_gen | V(R1) of the core alone (mV) | 59.0 / 53.3 / 68.9 | MN1's source on ns |
 | ntc_gen | the OTA's offset as a share of VREF, block alone (%) | -0.43 / -0.44 / -0.45 | the OTA's inputs swapped at the gates |
 | sum_out | the current into top against the sum of its two inputs (%) | -0.053 / -0.028 / -0.112 | MP6's upper half gated from pg |
 | startup | the live current at tt (nA) | 1.18 | MPJ2 gated from en in place of enb |
 | pwrdn | the clamped nodes' greatest distance from their rails in power-down (mV) | 0.12 / 0.14 / 0.12 | MNCNC gated from en in place of enb |
-| trim_ladder | both taps' heights at the reset code, 0.6 / 0.7 V tap (units) | 103.000 / 120.000, 103.000 / 120.000, 103.010 / 120.002 | a quarter group of three units |
+| trim_ladder | both taps' heights at the reset code, 0.6 / 0.7 V tap (units) | 102.250 / 120.000, 102.250 / 120.000, 102.261 / 120.002 | a quarter group of three units |
 
 `signoff/arete_ref_macro.toml` lists the macro alone, because a listed parent hides its
 children's layout: DRC, LVS of the whole against `cells/arete_ref.sp`, its LEF
@@ -432,24 +429,25 @@ abstract, the wake and function at the 0.6 V tap and its area (see Layout).
 `signoff/trim_ctrl.toml` holds the trim logic to its testbench, its reset test and the
 flow's violations and slack. Its limits are its own, because no locked limits file names
 the trim logic yet. `signoff/pending` lists the macro's area, over its budget (see
-Layout); the project's margin rows of line regulation (0.3 %) and PSRR (40 dB), missed
-at ff with three attempts recorded; the mirrors' headroom; the 0.6 V window's range
-rows, missed by 0.02 %; the crossed trimmed rows at ff with wcs passives, which the line
-error now sets; CI's time; a planted fault that no row catches; and, under a reason that
-starts with 'tool:', the self-heating switch of Q1 that the extraction drops, with the
-own check that stands in for it.
+Layout); the headroom of the mirrors and of MN2's NMOS cascodes, under 30 mV at some ff,
+70 C and ss_cold corners in the operating-point table (`doc/op_points.rst`); CI's time;
+a planted fault that no row catches; and, under a reason that starts with 'tool:', the
+self-heating switch of Q1 that the extraction drops, with the own check that stands in
+for it.
 
 CI time is not met. Runs on revision 91c13b9 and 730e842 took 53.7 and 47.2 minutes on
 8 cores against the 30 minutes planned; the locked configuration's runs summed to 3.3
-hours of one core, chiefly 309 vref runs, 93 trim runs and 104 wake runs. The cuts of
-this revision are in the design failures note "Operating points that took a thousand
-iterations": operating points straight to gmin stepping in steps of 3, the trim's found
-deck by alter, the model's decks without a separate operating point, and every
-configuration at once. After each configuration `make signoff` prints its benches' runs,
-wall span, summed run time and longest run. The CI run on af08a08 took 54.7 minutes, of
-which the locked configuration with its faults took 48.3; a vref run alone takes 16.0 s
-against 19.2 s before. The CI run on 16e6716, with the trim decks' node shunts, took 48.4
-minutes and ended with SIGNOFF PASS or OPEN on every configuration, each open item pending. The figures do not reach 30 minutes without dropping rows,
+hours of one core, chiefly 309 vref runs, 93 trim runs and 104 wake runs. The cuts since
+are in the design failures notes "Operating points that took a thousand iterations" and
+"Cold points of the vref bench": operating points straight to gmin stepping in steps of
+3, the trim's found deck by alter, the model's decks without a separate operating point,
+every configuration at once, and the vref bench's sweeps from a live state at 0 C, where
+Newton converges without gmin stepping. After each configuration `make signoff` prints
+its benches' runs, wall span, summed run time and longest run. The CI run on 16e6716
+took 48.4 minutes. On 918e7b1 CI took 31.9 minutes; the vref bench's summed run time
+fell from 12,545 to 5,580 s in the locked configuration and from 9,976 to 3,762 s in the
+crossed one (CI runs on 16e6716 and 918e7b1), and the wake (2,843 s) and trim (2,462 and
+3,656 s) benches now lead. The figures do not reach 30 minutes without dropping rows,
 corners or samples, and CI's time stays in the pending list.
 
 ## Layout of the project
