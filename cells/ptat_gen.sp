@@ -33,6 +33,7 @@ xmnc2f dc2b ncas d2 vss sg13_lv_nmos w=4.25u l=5.8u
 * 70 c, 0.75 % of vref; mnd2 holds mnc2's drain, and d2 moves 0.14 mv
 * mnx2 is the diode above mnx, 3u so that mpc2 keeps 59 mv over its vdssat at ss_cold
 * with bcs passives; the start-up injects at its top
+* mnd2 takes mnc2's unit, so that its row above mnc2's matches it in pitch
 xmnx2 ncas2 ncas2 ncas vss sg13_lv_nmos w=3u l=5.8u
 xmnd2a dc2 ncas2 dc2b vss sg13_lv_nmos w=4.25u l=5.8u
 xmnd2b dc2 ncas2 dc2b vss sg13_lv_nmos w=4.25u l=5.8u

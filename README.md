@@ -220,6 +220,11 @@ revision 91c13b9):
 | trim_ladder window outputs tap_low / tap_high | 20 | 27.6 / 33.2 |
 | trim_ladder top / vref | | 3.8 / 1.7 |
 
+The PTAT core's nodes, summed the same way in the extracted ptat_gen of the CI run on
+918e7b1, carry 110.2 fF on ng, 72.1 fF on d2, 45.5 fF on ns, 55.6 and 61.7 fF on the
+cascode gates ncas and ncas2, 35.7 and 25.1 fF on the cascode drains dc2b and dc2, and
+43.8 and 57.3 fF on pg and pcas.
+
 With these loads the OTA loop keeps 65.0 deg of phase margin at ff_hot and 63.0 deg at
 ff with passives wcs (68.9 and 67.0 deg in the CI run on ce7605a, with only the PTAT core
 drawn), and the wake from en at ss_cold takes 40.0 / 44.5 us on the two taps (51.0 /
