@@ -5,7 +5,9 @@ The three locked corners move transistors and passives together. The corners bel
 also cross them, run each block's shortest bench once (vref and wake at both taps, ramp,
 restart, psrr, loop and idd, no mismatch), and are kept out of CI. ``make crossings``
 runs them from ``crossings/crossings.toml`` and rewrites the table, which names the
-revision it was run on. Every block is the netlist extracted from its layout.
+revision it was run on. Every block is the netlist extracted from its own layout, and
+the blocks are joined without the macro's wiring, which lowers PSRR (datasheet, PSRR of
+the drawn macro).
 
 The two passives-against-transistors corners are also rows of CI, with 100 mismatch
 samples for the accuracy rows, in ``signoff/arete_ref_crossed.toml``.

@@ -124,8 +124,11 @@ Electrical characteristics
 
 Every figure in the table below comes from the whole CI run (``.ci/run`` in a clean
 clone) on revision 918e7b1, at the trim's reset code 16. In that run every block is the
-netlist extracted from its drawn layout, with drawn junction areas and wiring
-capacitance and no wiring resistance, and every figure below met its limit. The corners are those of the specification (tt, 1.2 V, 27 C; ss_cold, ss,
+netlist extracted from its own drawn layout, with drawn junction areas and wiring
+capacitance and no wiring resistance, and the six blocks are joined as in the schematic,
+without the wiring of the macro. Every figure below met its limit in that run. On the
+drawn macro PSRR is lower and misses the own 40 dB at some corners (see PSRR of the
+drawn macro). The corners are those of the specification (tt, 1.2 V, 27 C; ss_cold, ss,
 1.08 V, 0 C, passives wcs; ff_hot, ff, 1.32 V, 70 C, passives bcs). Rows with five
 corners add the two corners where transistors and passives are crossed (ss, 0 C, 1.08 V
 with res, cap and hbt bcs; ff, 70 C, 1.32 V with res, cap and hbt wcs). Typical is tt,
@@ -258,7 +261,7 @@ least or greatest value is in parentheses. vref is loaded by 1 pF in every bench
      - us
      - 200 (own)
      - restart
-   * - PSRR at 1 kHz, vdd to vref
+   * - PSRR at 1 kHz, vdd to vref, blocks joined without the macro's wiring
      - 5
      - 40.6 (ss_cold, 0.7 V)
      - 44.4 / 43.2
@@ -294,6 +297,46 @@ their attempts. Supply, power-down and start-up current at the other corners, an
 block's shortest bench at thirteen crossing corners, are given in the crossing corners
 document, from one run with every block extracted on revision 9c76bf4, outside CI.
 
+PSRR of the drawn macro
+-----------------------
+
+In the extracted macro, gn, the gate line of the NTC mirrors, carries 150.5 fF of wiring
+capacitance against 103.9 fF with the blocks joined. Of the 46.6 fF that the macro's
+wiring adds, 6.2 fF go to vss and 39.3 fF to other nets, while Cc ties gn to vdd. This
+lowers PSRR at 1 kHz. On the macro extracted whole and driven as in the psrr bench, PSRR
+at 1 kHz is:
+
+.. list-table:: PSRR at 1 kHz of the extracted macro, revision 99c92fb, outside CI
+   :header-rows: 1
+
+   * - Corner
+     - 0.6 V tap (dB)
+     - 0.7 V tap (dB)
+   * - tt
+     - 41.66
+     - 40.34
+   * - ss_cold
+     - 38.51
+     - 37.22
+   * - ff_hot
+     - 44.29
+     - 43.23
+   * - ss, 0 C, 1.08 V, passives bcs
+     - 42.11
+     - 40.81
+   * - ff, 70 C, 1.32 V, passives wcs
+     - 40.98
+     - 39.92
+
+The specification's 30 dB holds at every corner. The own 40 dB is missed at ss_cold on
+both taps and at ff, 70 C with wcs passives on the 0.7 V tap, and stands in the pending
+list. With every wiring capacitor on gn taken out of the macro's extracted netlist, PSRR
+at 1 kHz is 44.70 / 43.41 dB at tt and 43.12 / 41.88 dB at ss_cold. The figures come
+from the psrr bench run by ``signoff sim`` on the macro's extraction, one run a corner and
+tap without mismatch, and the last two from the same decks with those capacitors
+deleted. The capacitances are summed by net from the extracted netlists of these runs
+and of the psrr runs with the blocks joined.
+
 Curves
 ------
 
@@ -324,9 +367,13 @@ settling times in the legends are those of that run.
 
 .. figure:: psrr.png
 
-   PSRR against frequency at each corner and both taps. The row judges 1 kHz. Above
-   about 5 kHz the rejection falls to about 22 dB between 50 and 100 kHz and rises
-   again above 1 MHz. The mechanism of the dip was not analysed.
+   PSRR against frequency at each corner and both taps, blocks joined without the
+   macro's wiring. The row judges 1 kHz. The rejection is 47 to 52 dB at low
+   frequency, falls from a few hundred hertz to its least value of 19.0 to 21.6 dB at 32
+   to 63 kHz, and lies between 31 and 38 dB above 1 MHz (psrr bench at the three
+   corners, ten points a decade, revision 99c92fb, outside CI). On the drawn macro the
+   least value is 15.6 to 18.4 dB at 25 to 63 kHz at the same corners (the runs of PSRR
+   of the drawn macro). The mechanism of the dip was not analysed.
 
 .. figure:: noise.png
 
@@ -818,27 +865,28 @@ Enable and start-up
 
 en is a static input. With en high, the start-up senses the PTAT loop at pg and the NTC
 branch at V(R2). Until both are live it injects current into ncas2, the top of the diode
-stack on MN1, which reaches MN1 through MNX2 and MNX and opens both of MN2's cascodes, and it ties gn to pg so that the NTC mirrors start
-near their operating point without slewing Cc. Once both loops run the flag releases
-the injection and the tie, and the start-up draws 1.18 nA at tt. No edge of en is used,
-so the same sequence runs on a supply ramp with en tied high.
+stack on MN1, which reaches MN1 through MNX2 and MNX and opens both of MN2's cascodes,
+and it ties gn to pg so that the NTC mirrors start near their operating point without
+slewing Cc. Once both loops run the flag releases the injection and the tie, and the
+start-up then draws its live current. No edge of en is used, so the same sequence runs
+on a supply ramp with en tied high.
 
 With en low, pwrdn clamps pg, pcas and gn to vdd and ng and ncas to vss, opens MN2's
 branch from pg (dc2) and MNB1's return to vss (sb1), and the start-up's injection is
-cut. The cell then draws 0.07 to 6.1 nA over the three corners. vref is not clamped.
-It falls to vss through R3 and the tap switch, which sel keeps on, with the time
-constant given under Output. The idd bench finds vref within 5 % of its tap of vss 150
-us after en falls.
+cut. vref is not clamped. It falls to vss through R3 and the tap switch, which sel keeps
+on, with the time constant given under Output. The idd bench finds vref within 5 % of
+its tap of vss 150 us after en falls.
 
-Wake from en is 13.0 to 30.4 us over five corners and both taps, and at most 39.7 us
-over 30 mismatch samples at each corner on the 0.6 V tap. Wake from the supply ramp,
-with vdd from 0 V in 10 us and en tied to vdd, is 5.4 to 35.9 us from the moment vdd
-crosses 1.08 V. A 150 fF MIM capacitor holds the start-up flag low during the ramp,
-against the coupling of its PMOS wells and gates. After a drop of the supply to 0 V for
-2 us the flag capacitor keeps some charge and releases early on the next ramp. The NTC
-sense on V(R2), which is linear in I_NTC, then holds the start-up until the NTC branch
-carries its current, and VREF settles 6.3 to 38.1 us after the second crossing of
-1.08 V.
+A 150 fF MIM capacitor holds the start-up flag low during a supply ramp, against the
+coupling of its PMOS wells and gates. After a drop of the supply to 0 V for 2 us the
+flag capacitor keeps some charge and releases early on the next ramp. The NTC sense on
+V(R2), which is linear in I_NTC, then holds the start-up until the NTC branch carries
+its current.
+
+The start-up's live current, the power-down current, the wake from en, the wake from a
+supply ramp (vdd from 0 V in 10 us with en tied to vdd, timed from vdd crossing 1.08 V)
+and the restart after a 2 us supply drop (timed from the second crossing of 1.08 V) are
+given in the Electrical characteristics.
 
 sel is static. It must be set before en is raised or while en is low, because a change
 of tap while the reference runs has not been simulated.
@@ -944,8 +992,10 @@ What is not verified
 --------------------
 
 - Every row simulates the six blocks as extracted each on its own. The wiring between
-  them in the macro (the Metal4 channel and the Metal3 risers) is simulated in one
-  configuration only, for the wake and function at the 0.6 V tap at the three corners.
+  them in the macro (the Metal4 channel and the Metal3 risers) is simulated in CI for
+  the wake and function at the 0.6 V tap at the three corners only, and outside CI for
+  PSRR at 1 kHz at five corners (see PSRR of the drawn macro). The other rows were not
+  run on the macro.
 - The extraction gives wiring capacitance and no wiring resistance.
 - The extraction writes Q1's four npn13G2 without the schematic's selft=0, so every
   extracted run simulates Q1 with the kit's self-heating network. The schematics' run

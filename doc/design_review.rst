@@ -555,3 +555,22 @@ at ff, 70 C with wcs passives from 0.20 to 0.35 %.
        mirrors as pending (mirror_headroom) rather than traded.
      - ``make op-points`` on 7f55259 (schematics): MNC2 +6 to +29 mV at the ff, 70 C
        corners with wcs passives or 1.08 V, MND2 -12 mV at ss_cold with bcs passives.
+
+Findings on the drawn macro
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - MR-1
+     - medium
+     - The datasheet gave PSRR of the blocks joined, but the macro's gn wiring leaves
+       37.22 dB (ss_cold, 0.7 V tap), and stale start-up times.
+     - Both corrected; macro_psrr pending.
+     - psrr bench on the extracted macro, 99c92fb, outside CI.

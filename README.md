@@ -34,9 +34,10 @@ the top of the diode stack (ncas2), so that both cascodes open together.
 
 ## Results
 
-Every block in every figure below is the netlist extracted from its drawn layout
+Every block in every figure below is the netlist extracted from its own drawn layout
 (devices with their drawn junction areas and the wiring capacitance from Magic, no
-wiring resistance); signoff labels such runs "configured". The figures come from the
+wiring resistance), and the six blocks are joined as in the schematic, without the
+wiring of the macro; signoff labels such runs "configured". The figures come from the
 whole CI run, `.ci/run` in a clean clone with an empty HOME and `/usr/bin` first on
 PATH, on revision 918e7b1, which passed in 31.9 minutes on 8 cores. The run before it,
 on df79092, gave the same figures and failed only because the patch of one planted fault
@@ -58,7 +59,7 @@ and hbt bcs, and ff, 70 C, 1.32 V with res, cap and hbt wcs.
 | wake from en, worst of 30 mismatch samples, 0.6 V tap (us) | 31.6 | 55.7 | 21.3 | | | 200 (own) | wake |
 | wake from the supply ramp (us) | 26.9 / 30.5 | 58.7 / 60.5 | 17.5 / 19.3 | | | 200 | ramp |
 | restart after a 2 us supply drop, 0.6 V tap (us) | 20.9 | 26.6 | 15.7 | | | 200 (own) | restart |
-| PSRR at 1 kHz (dB) | 44.4 / 43.2 | 41.8 / 40.6 | 46.0 / 45.1 | 45.0 / 43.7 | 43.1 / 42.2 | 30; 40 (own) | psrr |
+| PSRR at 1 kHz, blocks joined without the macro's wiring (dB) | 44.4 / 43.2 | 41.8 / 40.6 | 46.0 / 45.1 | 45.0 / 43.7 | 43.1 / 42.2 | 30; 40 (own) | psrr |
 | OTA loop phase margin (deg) | 66.8 | 69.7 | 64.4 | 70.5 | 62.6 | 45 | loop |
 | supply current (uA) | 0.64 | | | | | 1.8 at tt | idd |
 | power-down current (nA) | 0.61 | 0.13 | 6.3 | | | 10 at tt (own) | idd |
@@ -67,6 +68,13 @@ and hbt bcs, and ff, 70 C, 1.32 V with res, cap and hbt wcs.
 | model against transistors, worst over 0-70 C (%) | 0.047 / 0.045 | 0.029 / 0.029 | 0.085 / 0.076 | 0.026 / 0.026 | 0.098 / 0.084 | 1 | model |
 | V(R1) of the extracted core alone (mV) | 59.0 | 53.3 | 68.9 | | | 45 to 80 (own) | core |
 | LU.b, farthest N+ from a substrate tie, worst cell (um) | 18.20 | | | | | 20 (own check) | make rules |
+
+On the drawn macro, extracted whole, the wiring of the macro adds capacitance on gn, the
+gate line of the NTC mirrors, which Cc ties to vdd, and lowers PSRR at 1 kHz. The
+specification's 30 dB holds there, but the own 40 dB fails at ss_cold on both taps and
+at ff, 70 C with wcs passives on the 0.7 V tap. The figures and their run are in the
+datasheet (PSRR of the drawn macro), and the row stands in `signoff/pending` as
+`macro_psrr`.
 
 The trim rows are the project's own. Trimmed errors are the least and greatest VREF over
 0-70 C and 1.08-1.32 V at the code that the search found at 27 C, against 0.6 or 0.7 V,
@@ -434,8 +442,9 @@ abstract, the wake and function at the 0.6 V tap and its area (see Layout).
 `signoff/trim_ctrl.toml` holds the trim logic to its testbench, its reset test and the
 flow's violations and slack. Its limits are its own, because no locked limits file names
 the trim logic yet. `signoff/pending` lists the macro's area, over its budget (see
-Layout); the headroom of the mirrors and of MN2's NMOS cascodes, under 30 mV at some ff,
-70 C and ss_cold corners in the operating-point table (`doc/op_points.rst`); CI's time;
+Layout); the own PSRR row on the drawn macro, which no configuration of CI runs; the
+headroom of the mirrors and of MN2's NMOS cascodes, under 30 mV at some ff, 70 C and
+ss_cold corners in the operating-point table (`doc/op_points.rst`); CI's time;
 a planted fault that no row catches; and, under a reason that starts with 'tool:', the
 self-heating switch of Q1 that the extraction drops, with the own check that stands in
 for it.
