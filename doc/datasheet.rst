@@ -332,8 +332,9 @@ The specification's 30 dB holds at every corner. The own 40 dB is missed at ss_c
 both taps and at ff, 70 C with wcs passives on the 0.7 V tap, and stands in the pending
 list. With every wiring capacitor on gn taken out of the macro's extracted netlist, PSRR
 at 1 kHz is 44.70 / 43.41 dB at tt and 43.12 / 41.88 dB at ss_cold. The figures come
-from the psrr bench run by ``signoff sim`` on the macro's extraction, one run a corner and
-tap without mismatch, and the last two from the same decks with those capacitors
+from ``signoff sim`` of the psrr bench in a copy of the macro's configuration with the
+psrr bench and both crossed corners added, kept outside the project, one run a corner
+and tap without mismatch. The last two come from the same decks with those capacitors
 deleted. The capacitances are summed by net from the extracted netlists of these runs
 and of the psrr runs with the blocks joined.
 

@@ -950,3 +950,16 @@ A planted fault whose patch no longer applied
    been checked against the tree, and the patch's lines still named ncas.
 :Fix: The patch names ncas2. Planted in a copy of df79092, it gives 1348 nA in power-down
    at tt (idd bench), against the 10 nA budget.
+
+PSRR of the drawn macro
+-----------------------
+
+:Case: The psrr bench on the macro extracted whole gives 37.22 dB at ss_cold on the
+   0.7 V tap and 38.51 dB on the 0.6 V tap, and 39.92 dB at ff, 70 C with wcs passives on
+   the 0.7 V tap, under the own 40 dB, where the blocks joined without the macro's wiring
+   meet it (datasheet, PSRR of the drawn macro, revision 99c92fb, outside CI).
+:Cause: The macro's wiring adds 46.6 fF to gn, 6.2 fF of it to vss and 39.3 fF to other
+   nets, while Cc ties gn to vdd. With every wiring capacitor on gn deleted from the
+   macro's netlist, PSRR at 1 kHz rises above the figures of the blocks joined.
+:Fix: Not mended. It is listed in the pending list (macro_psrr), and no configuration of
+   CI runs the psrr bench on the macro.

@@ -458,10 +458,12 @@ are in the design failures notes "Operating points that took a thousand iteratio
 every configuration at once, and the vref bench's sweeps from a live state at 0 C, where
 Newton converges without gmin stepping. After each configuration `make signoff` prints
 its benches' runs, wall span, summed run time and longest run. The CI run on 16e6716
-took 48.4 minutes. On 918e7b1 CI took 31.9 minutes, and 30.7 on 86c719b with the same figures; the vref bench's summed run time
-fell from 12,545 to 5,580 s in the locked configuration and from 9,976 to 3,762 s in the
-crossed one (CI runs on 16e6716 and 918e7b1), and the wake (2,843 s) and trim (2,462 and
-3,656 s) benches now lead. The figures do not reach 30 minutes without dropping rows,
+took 48.4 minutes. On 918e7b1 CI took 31.9 minutes, and 30.7 on 86c719b with the same
+figures. The vref bench's summed run time fell from 12,545 to 5,580 s in the locked
+configuration and from 9,976 to 3,762 s in the crossed one (CI runs on 16e6716 and
+918e7b1), and the wake (2,843 s) and trim (2,462 and 3,656 s) benches now lead. On
+c86697b, which changed only documents, CI took 41.9 minutes, with every bench's summed
+run time 22 to 43 % above that of 918e7b1, for a cause not found. The figures do not reach 30 minutes without dropping rows,
 corners or samples, and CI's time stays in the pending list.
 
 ## Layout of the project
